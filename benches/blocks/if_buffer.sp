@@ -1,0 +1,130 @@
+* if_buffer block bench: 100 MHz gain, DC levels and margins, grounded and AC-coupled loads
+
+.include cells/if_buffer.spice
+
+.param vin_cm = {vdd-0.6}
+.param ibias_ua = 25
+
+* grounded load
+vsupg vdd_g 0 {vdd}
+ibg 0 ibias_g dc {ibias_ua*1e-6}
+vpg src_pg 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 100meg)
+vng src_ng 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 100meg)
+rpg src_pg if_pg 480
+rng src_ng if_ng 480
+cpg if_pg vdd_g 0.8p
+cng if_ng vdd_g 0.8p
+xg vdd_g 0 ibias_g if_pg if_ng out_g if_buffer
+rlg out_g 0 1k
+clg out_g 0 2p
+
+* AC-coupled load
+vsupa vdd_a 0 {vdd}
+iba 0 ibias_a dc {ibias_ua*1e-6}
+vpa src_pa 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 100meg)
+vna src_na 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 100meg)
+rpa src_pa if_pa 480
+rna src_na if_na 480
+cpa if_pa vdd_a 0.8p
+cna if_na vdd_a 0.8p
+xa vdd_a 0 ibias_a if_pa if_na out_a if_buffer
+cla out_a 0 2p
+cca out_a load_a 10n
+rla load_a 0 1k
+
+.control
+set num_threads=1
+save all @m.xg.xmf.msky130_fd_pr__nfet_01v8[id] @m.xa.xmf.msky130_fd_pr__nfet_01v8[id]
+
+* operating point
+op
+show m : vdsat vds id
+let vin_cm = v(src_pg)
+set vcm = $&vin_cm
+let out_g_dc = v(out_g)
+let out_a_dc = v(out_a)
+let x_dc = v(xg.x)
+let y_dc = v(xg.y)
+let cm_dc = v(xg.cm)
+let fg_dc = v(xg.fgr)
+let supply_g = -i(vsupg)*1e3
+let supply_a = -i(vsupa)*1e3
+let tail1 = @m.xg.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail2 = @m.xg.xmt2.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
+let pair2 = @m.xg.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xg.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let sinkm = @m.xa.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xa.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_id = @m.xg.xmt1.msky130_fd_pr__nfet_01v8[id]*1e3
+let sink_id = @m.xa.xms.msky130_fd_pr__nfet_01v8[id]*1e3
+echo "if_out_dc_grounded_v = $&out_g_dc"
+echo "if_out_dc_coupled_v = $&out_a_dc"
+echo "x_dc_v = $&x_dc"
+echo "y_dc_v = $&y_dc"
+echo "input_cm_v = $&cm_dc"
+echo "follower_gate_v = $&fg_dc"
+echo "tail1_margin_v = $&tail1"
+echo "tail2_margin_v = $&tail2"
+echo "pair_x_margin_v = $&pair2"
+echo "sink_margin_v = $&sinkm"
+echo "tail_ma = $&tail_id"
+echo "sink_ma = $&sink_id"
+echo "supply_grounded_ma = $&supply_g"
+echo "supply_coupled_ma = $&supply_a"
+
+* small signal at 100 MHz
+ac lin 1 100meg 100meg
+let vdiff_g = v(if_pg) - v(if_ng)
+let vdiff_a = v(if_pa) - v(if_na)
+let gain_ss_g = db(v(out_g)/vdiff_g)
+let gain_ss_a = db(v(out_a)/vdiff_a)
+let gain_x = db(v(xg.x)/vdiff_g)
+let gain_fol_g = db(v(out_g)/v(xg.x))
+let gain_fol_a = db(v(out_a)/v(xa.x))
+let x_per_src = mag(v(xg.x))
+echo "gain_small_grounded_db = $&gain_ss_g"
+echo "gain_small_coupled_db = $&gain_ss_a"
+echo "gain_to_x_db = $&gain_x"
+echo "follower_grounded_db = $&gain_fol_g"
+echo "follower_coupled_db = $&gain_fol_a"
+
+* large signal, 0.25 V peak at X
+let amp = 0.25/x_per_src/2
+let amp_neg = -amp
+set amp_side = $&amp
+set amp_side_neg = $&amp_neg
+alter @vpg[sin] = [ $vcm $amp_side 100e6 ]
+alter @vpa[sin] = [ $vcm $amp_side 100e6 ]
+alter @vng[sin] = [ $vcm $amp_side_neg 100e6 ]
+alter @vna[sin] = [ $vcm $amp_side_neg 100e6 ]
+tran 5p 40n 0 5p
+linearize
+let window = time ge 20n
+let c = cos(2*pi*100e6*time)
+let s = sin(2*pi*100e6*time)
+let vd_g = v(if_pg) - v(if_ng)
+let vd_a = v(if_pa) - v(if_na)
+let in_g = sqrt(mean(window*vd_g*c)^2 + mean(window*vd_g*s)^2)
+let in_a = sqrt(mean(window*vd_a*c)^2 + mean(window*vd_a*s)^2)
+let o_g = sqrt(mean(window*v(out_g)*c)^2 + mean(window*v(out_g)*s)^2)
+let o_a = sqrt(mean(window*v(out_a)*c)^2 + mean(window*v(out_a)*s)^2)
+let x_g = sqrt(mean(window*v(xg.x)*c)^2 + mean(window*v(xg.x)*s)^2)
+let gain_ls_g = db(o_g/in_g)
+let gain_ls_a = db(o_a/in_a)
+let vd_src = v(src_pg) - v(src_ng)
+let src_g = sqrt(mean(window*vd_src*c)^2 + mean(window*vd_src*s)^2)
+let dft_check = src_g/mean(window)/$amp_side
+let x_pk = 2*x_g/mean(window)
+let out_pk = 2*o_g/mean(window)
+let ifol_g = @m.xg.xmf.msky130_fd_pr__nfet_01v8[id]
+let ifol_a = @m.xa.xmf.msky130_fd_pr__nfet_01v8[id]
+let imin_g = vecmin(ifol_g + 1 - window)*1e3
+let imin_a = vecmin(ifol_a + 1 - window)*1e3
+echo "dft_check_ratio = $&dft_check"
+echo "x_peak_v = $&x_pk"
+echo "if_out_peak_grounded_v = $&out_pk"
+echo "gain_large_grounded_db = $&gain_ls_g"
+echo "gain_large_coupled_db = $&gain_ls_a"
+echo "follower_min_grounded_ma = $&imin_g"
+echo "follower_min_coupled_ma = $&imin_a"
+.endc
+
+.end

@@ -1,0 +1,37 @@
+rhizo-mixer small-signal gain over temperature
+.include cells/rhizo_mixer.spice
+
+* -30 dBm RF and 0 dBm LO, open-circuit amplitudes a leg
+vsup vdd 0 {vdd}
+xdut vdd 0 rf_p rf_n lo_p lo_n if_out rhizo_mixer
+
+vrfp rf_sp 0 sin(0 5m 2.5g)
+vrfn rf_sn 0 sin(0 -5m 2.5g)
+rrfp rf_sp rf_p 25
+rrfn rf_sn rf_n 25
+
+vlop lo_sp 0 sin(0 0.158 2.4g)
+vlon lo_sn 0 sin(0 -0.158 2.4g)
+rlop lo_sp lo_p 25
+rlon lo_sn lo_n 25
+
+* IF load 1 kohm || 2 pF
+rload if_out 0 1k
+cload if_out 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_out) v(xdut.gate_p) v(xdut.gate_n)
+
+* the corner's own temperature is replaced inside the deck
+foreach temperature -40 -15 10 35 60 85
+  option temp=$temperature
+  tran 2p 20n 0 5p
+  let ifout = v(if_out)
+  let rfdiff = v(xdut.gate_p) - v(xdut.gate_n)
+  wrdata spread_{$temperature}.txt ifout rfdiff
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+* gm_pair: pseudo-differential degenerated transconductor
+
+.subckt gm_pair gate_p gate_n drain_p drain_n vss
+
+* gm devices, 10 uA/um at L 0.35 for flat gm over temperature
+* 0.75 mA a side, which switches better than 1.25 mA at 0 dBm LO
+xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
+
+* degeneration, six 448 ohm units each side for gm*R_S of 0.6
+xrs1 source_p vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
+xrs2 source_n vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
+
+* wire load estimates, removed once drawn
+cwire_dp drain_p vss 30f
+cwire_dn drain_n vss 30f
+cwire_sp source_p vss 20f
+cwire_sn source_n vss 20f
+
+.ends gm_pair

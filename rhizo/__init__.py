@@ -1,0 +1,1 @@
+"""Measurement code and post scripts for the rhizo-mixer benches."""

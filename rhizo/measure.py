@@ -1,0 +1,295 @@
+"""Waveform and operating-point measurements for the mixer benches."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+MINIMUM_ROWS = 8
+WINDOW_POINTS = 4096
+MINIMUM_SAMPLES_PER_PERIOD = 20
+MINIMUM_BIAS_CURRENT = 100e-9
+STARTUP_PREFIX = "xsu"
+
+
+class MeasurementError(ValueError):
+    """An input that cannot be measured."""
+
+
+# Waveform files
+
+def read_wrdata(path, columns=("time",)):
+    """Read an ngspice wrdata file (single scale, vector names) into arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated column name in {names}")
+    if names[0] != "time":
+        raise MeasurementError(f"{path}: first column is {names[0]!r}, not 'time'")
+    for column in columns:
+        if column not in names:
+            raise MeasurementError(f"{path}: no column {column!r} in {names}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: non-numeric field in {fields}") from None
+    if len(rows) < MINIMUM_ROWS:
+        raise MeasurementError(f"{path}: {len(rows)} rows, expected at least {MINIMUM_ROWS}")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite value")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time goes backwards")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# Windowed spectra
+
+def resample_window(time, values, start, duration, points=WINDOW_POINTS):
+    """Cubic-spline interpolation onto points + 1 uniform instants from start to start + duration."""
+    if duration <= 0:
+        raise MeasurementError(f"empty window of {duration} s")
+    stop = start + duration
+
+    # Allow for the eight-digit rounding of printed times at the window ends.
+    tolerance = 1e-6 * duration
+    if time[0] > start + tolerance or time[-1] < stop - tolerance:
+        raise MeasurementError(
+            f"window {start:.4g} to {stop:.4g} s not covered by data from {time[0]:.4g} to {time[-1]:.4g} s")
+
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < MINIMUM_ROWS:
+        raise MeasurementError(f"{inside} samples in window {start:.4g} to {stop:.4g} s")
+
+    # A cubic spline, because linear interpolation of 10 ps steps reads a 2.5 GHz tone 0.02 dB low.
+    # Printed times can repeat after rounding, and the spline needs them strictly rising.
+    distinct = np.append(np.diff(time) > 0, True)
+    spline = CubicSpline(time[distinct], values[distinct])
+    grid = np.linspace(start, stop, points + 1)
+    return grid, spline(grid)
+
+
+def tone_amplitude(time, values, frequency, start, duration, points=WINDOW_POINTS):
+    """Complex amplitude at one frequency, scaled so that A*cos gives A and A*sin gives -jA."""
+    inside = np.count_nonzero((time >= start) & (time <= start + duration))
+    if inside < MINIMUM_SAMPLES_PER_PERIOD * frequency * duration:
+        raise MeasurementError(f"{inside} samples are too few for {frequency:.4g} Hz over {duration:.4g} s")
+    grid, samples = resample_window(time, values, start, duration, points)
+
+    # The end point repeats the start for a whole number of periods, so the sum leaves it out.
+    phasor = np.exp(-2j * np.pi * frequency * grid[:-1])
+    return 2.0 * np.mean(samples[:-1] * phasor)
+
+
+def window_mean(time, values, start, duration, points=WINDOW_POINTS):
+    """Time average over the window."""
+    grid, samples = resample_window(time, values, start, duration, points)
+    return np.trapezoid(samples, grid) / duration
+
+
+def conversion_gain_db(data, if_frequency=100e6, rf_frequency=2.5e9, start=10e-9, duration=10e-9,
+                       if_column="ifout", rf_column="rfdiff"):
+    """IF amplitude over RF amplitude in dB, each from a single-bin DFT over the window."""
+    time = data["time"]
+    if_amplitude = abs(tone_amplitude(time, data[if_column], if_frequency, start, duration))
+    rf_amplitude = abs(tone_amplitude(time, data[rf_column], rf_frequency, start, duration))
+    if rf_amplitude == 0 or if_amplitude == 0:
+        raise MeasurementError(f"zero amplitude (IF {if_amplitude}, RF {rf_amplitude})")
+    return 20.0 * math.log10(if_amplitude / rf_amplitude)
+
+
+# Worst cases
+
+def _finite_values(values):
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasurementError(f"non-finite value {value}")
+    return values
+
+
+def gain_spread(gains_by_temperature):
+    """Peak-to-peak gain, the lowest gain and its temperature."""
+    temperatures = list(gains_by_temperature)
+    gains = _finite_values(gains_by_temperature.values())
+    if len(gains) < 2:
+        raise MeasurementError(f"spread needs two temperatures, got {temperatures}")
+    lowest = int(np.argmin(gains))
+    return max(gains) - min(gains), gains[lowest], temperatures[lowest]
+
+
+def worst_delta(deltas):
+    """The delta of largest magnitude, sign kept."""
+    return max(_finite_values(deltas), key=abs)
+
+
+def worst_gain(gains):
+    """The lowest gain."""
+    return min(_finite_values(gains))
+
+
+# Noise
+
+BOLTZMANN = 1.380649e-23
+
+
+def dsb_noise_figure_db(onoise_total, onoise_source, gate_ratio, conversion_gain, temperature_c,
+                        source_resistance=50.0):
+    """Double-sideband noise figure from a held-state .noise run and the running mixer's gain.
+
+    The circuit's own output noise (total less the source's share) is taken to reach the IF
+    in the same power as with the quad held. The source's noise in each sideband reaches it
+    through the gate ratio and the conversion gain.
+    """
+    values = (onoise_total, onoise_source, gate_ratio, conversion_gain, source_resistance)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"noise inputs must be positive and finite, got {values}")
+    if onoise_source >= onoise_total:
+        raise MeasurementError(f"source noise {onoise_source} is not below the total {onoise_total}")
+    circuit = onoise_total ** 2 - onoise_source ** 2
+    source_density = 4 * BOLTZMANN * (temperature_c + 273.15) * source_resistance
+    source_at_if = 2 * source_density * (gate_ratio * conversion_gain) ** 2
+    return 10 * math.log10(1 + circuit / source_at_if)
+
+
+# Operating points
+
+SHOW_PARAMETERS = ("vdsat", "vds", "id")
+
+
+def parse_show(text):
+    """Devices from ngspice `show m : vdsat vds id`, as dicts with name, vdsat, vds and id."""
+    devices = []
+    group = None
+
+    def close_group():
+        if group is None:
+            return
+        missing = [parameter for parameter in SHOW_PARAMETERS if parameter not in group["values"]]
+        if missing or "model" not in group["values"]:
+            raise MeasurementError(f"devices {group['names']} lack rows {missing or ['model']}")
+        for index, name in enumerate(group["names"]):
+            device = {"name": name}
+            for parameter in SHOW_PARAMETERS:
+                device[parameter] = group["values"][parameter][index]
+            devices.append(device)
+
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        label = fields[0]
+
+        # Model header, such as "BSIM4v5: Berkeley Short Channel IGFET Model-4"
+        if re.fullmatch(r"BSIM\w*:", label):
+            close_group()
+            group = None
+            continue
+
+        if label == "device":
+            close_group()
+            if len(fields) < 2:
+                raise MeasurementError(f"line {number}: device row without names")
+            group = {"names": fields[1:], "values": {}}
+            continue
+
+        if group is None:
+            raise MeasurementError(f"line {number}: unexpected line {line.strip()!r}")
+        if label != "model" and label not in SHOW_PARAMETERS:
+            raise MeasurementError(f"line {number}: unknown row {label!r}")
+        if label in group["values"]:
+            raise MeasurementError(f"line {number}: repeated row {label!r}")
+        if len(fields) != len(group["names"]) + 1:
+            raise MeasurementError(f"line {number}: {len(fields) - 1} values for {len(group['names'])} devices")
+        if label == "model":
+            group["values"]["model"] = fields[1:]
+            continue
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasurementError(f"line {number}: non-numeric value in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"line {number}: non-finite value in {line.strip()!r}")
+        group["values"][label] = values
+
+    close_group()
+    if not devices:
+        raise MeasurementError("no devices in show output")
+    return devices
+
+
+def read_show(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        return parse_show(path.read_text())
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def saturation_margin(device):
+    """|vds| - |vdsat| in volts."""
+    return abs(device["vds"]) - abs(device["vdsat"])
+
+
+def worst_margin(devices, prefix):
+    """Lowest saturation margin over devices named prefix*, with that device's name."""
+    selected = [device for device in devices if device["name"].startswith(prefix)]
+    if not selected:
+        raise MeasurementError(f"no device matches {prefix!r}")
+    worst = min(selected, key=saturation_margin)
+    return saturation_margin(worst), worst["name"]
+
+
+def bias_core_devices(devices, prefix):
+    """Devices under prefix, less start-up devices and devices carrying under 100 nA."""
+    return [device for device in devices
+            if device["name"].startswith(prefix)
+            and not device["name"][len(prefix):].startswith(STARTUP_PREFIX)
+            and abs(device["id"]) >= MINIMUM_BIAS_CURRENT]
+
+
+# Level files
+
+def read_levels(path):
+    """Lines of `name value` into a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    levels = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+        name, text = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: non-numeric value {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: non-finite value {text!r}")
+        if name in levels:
+            raise MeasurementError(f"{path}:{number}: repeated name {name!r}")
+        levels[name] = value
+    if not levels:
+        raise MeasurementError(f"{path}: no levels")
+    return levels

@@ -1,0 +1,284 @@
+import math
+
+import numpy as np
+import pytest
+
+from rhizo import measure
+from rhizo.measure import MeasurementError
+
+TWO_PI = 2 * np.pi
+WINDOW = (10e-9, 10e-9)
+
+
+def db_error(measured, expected):
+    return abs(20 * math.log10(abs(measured) / expected))
+
+
+# Single-bin DFT
+
+def test_cosine_and_sine_amplitude(uneven_time):
+    time = uneven_time()
+    cosine = measure.tone_amplitude(time, 0.3 * np.cos(TWO_PI * 2.5e9 * time), 2.5e9, *WINDOW)
+    sine = measure.tone_amplitude(time, 0.3 * np.sin(TWO_PI * 2.5e9 * time), 2.5e9, *WINDOW)
+    assert db_error(cosine, 0.3) < 0.01
+    assert cosine.real == pytest.approx(0.3, rel=1e-3)
+    assert sine.imag == pytest.approx(-0.3, rel=1e-3)
+
+
+def test_other_tone_reads_near_zero(uneven_time):
+    time = uneven_time()
+    values = 0.9 + 0.3 * np.sin(TWO_PI * 2.4e9 * time)
+    assert abs(measure.tone_amplitude(time, values, 2.5e9, *WINDOW)) < 1e-4
+
+
+def test_repeated_time_point(uneven_time):
+    time = uneven_time()
+    time = np.insert(time, 3000, time[3000])
+    values = 0.3 * np.cos(TWO_PI * 2.5e9 * time)
+    assert db_error(measure.tone_amplitude(time, values, 2.5e9, *WINDOW), 0.3) < 0.01
+
+
+@pytest.mark.parametrize("stop, offset", [(15e-9, 0.0), (20e-9, 12e-9)])
+def test_window_not_covered(uneven_time, stop, offset):
+    time = uneven_time(stop) + offset
+    with pytest.raises(MeasurementError, match="not covered"):
+        measure.tone_amplitude(time, np.sin(TWO_PI * 1e8 * time), 1e8, *WINDOW)
+
+
+def test_too_few_samples():
+    time = np.linspace(0, 20e-9, 401)
+    values = np.cos(TWO_PI * 2.5e9 * time)
+    with pytest.raises(MeasurementError, match="too few"):
+        measure.tone_amplitude(time, values, 2.5e9, *WINDOW)
+    with pytest.raises(MeasurementError, match="samples in window"):
+        measure.window_mean(time[::50], values[::50], *WINDOW)
+
+
+def test_window_mean(uneven_time):
+    time = uneven_time()
+    current = np.where(time < 5e-9, 30e-3, 5.5e-3) + 1e-3 * np.sin(TWO_PI * 1e8 * time)
+    assert measure.window_mean(time, current, *WINDOW) == pytest.approx(5.5e-3, rel=1e-5)
+
+
+# Conversion gain
+
+@pytest.mark.parametrize("if_amplitude, expected_db", [(0.2, 20.0), (0.01, -6.0206)])
+def test_conversion_gain(uneven_time, if_amplitude, expected_db):
+    time = uneven_time()
+    data = {
+        "time": time,
+        "ifout": 0.9 + if_amplitude * np.cos(TWO_PI * 1e8 * time + 0.4)
+                 + 0.05 * np.sin(TWO_PI * 2.4e9 * time) + 0.03 * np.cos(TWO_PI * 2.5e9 * time),
+        "rfdiff": 0.02 * np.sin(TWO_PI * 2.5e9 * time) + 0.01 * np.sin(TWO_PI * 2.4e9 * time),
+    }
+    assert measure.conversion_gain_db(data) == pytest.approx(expected_db, abs=0.01)
+
+
+def test_conversion_gain_without_rf(uneven_time):
+    time = uneven_time()
+    data = {"time": time, "ifout": np.sin(TWO_PI * 1e8 * time), "rfdiff": np.zeros_like(time)}
+    with pytest.raises(MeasurementError, match="zero amplitude"):
+        measure.conversion_gain_db(data)
+
+
+# Waveform files
+
+def test_read_wrdata(tmp_path, uneven_time, write_wrdata):
+    time = uneven_time()
+    path = write_wrdata(tmp_path / "run.txt", time, {"ifout": np.cos(time * 1e9), "rfdiff": -time})
+    data = measure.read_wrdata(path, ("ifout", "rfdiff"))
+    assert list(data) == ["time", "ifout", "rfdiff"]
+    assert data["rfdiff"][-1] == pytest.approx(-20e-9)
+    assert len(data["time"]) == len(time)
+
+
+GOOD_FILE = (" time            ifout           rfdiff\n"
+             + "".join(f" {i:.8e}  {0.5 * i:.8e}  {-0.25 * i:.8e}\n" for i in range(10)))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (GOOD_FILE.replace("ifout", "vout"), "no column 'ifout'"),
+    (GOOD_FILE.replace("time ", "tyme "), "first column"),
+    (GOOD_FILE.replace("2.00000000e+00", "2.0000x000e+00", 1), "non-numeric"),
+    (GOOD_FILE.replace("-1.25000000e+00", "-1.25000000e+00  7.0", 1), "fields"),
+    (GOOD_FILE.replace("-1.25000000e+00", "", 1), "fields"),
+    (GOOD_FILE.replace("-1.25000000e+00", "nan", 1), "non-finite"),
+    (GOOD_FILE.replace(" 6.00000000e+00", " 1.00000000e+00", 1), "backwards"),
+    ("\n".join(GOOD_FILE.splitlines()[:5]), "rows"),
+    (GOOD_FILE.replace("rfdiff", "ifout"), "repeated"),
+])
+def test_read_wrdata_garbled(tmp_path, text, message):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_wrdata(path, ("ifout", "rfdiff"))
+
+
+def test_read_wrdata_good_case_reads(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(GOOD_FILE)
+    assert measure.read_wrdata(path, ("ifout", "rfdiff"))["ifout"][4] == 2.0
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# Worst cases
+
+@pytest.mark.parametrize("gains, expected", [
+    ({-40: 10.0, 27: 10.8, 85: 10.3}, (0.8, 10.0, -40)),
+    ({85: 10.3, 27: 10.8, -40: 10.0}, (0.8, 10.0, -40)),
+    ({-40: 10.8, 27: 10.5, 85: 9.9}, (0.9, 9.9, 85)),
+])
+def test_gain_spread(gains, expected):
+    spread, worst, temperature = measure.gain_spread(gains)
+    assert spread == pytest.approx(expected[0])
+    assert (worst, temperature) == expected[1:]
+
+
+@pytest.mark.parametrize("gains", [{27: 10.0}, {-40: 10.0, 85: float("nan")}, {}])
+def test_gain_spread_bad_input(gains):
+    with pytest.raises(MeasurementError):
+        measure.gain_spread(gains)
+
+
+@pytest.mark.parametrize("deltas, expected", [
+    ([0.3, -0.5], -0.5), ([-0.5, 0.3], -0.5), ([0.5, -0.3], 0.5), ([-0.3, 0.5], 0.5),
+])
+def test_worst_delta(deltas, expected):
+    assert measure.worst_delta(deltas) == expected
+
+
+@pytest.mark.parametrize("gains", [[5.0, 4.0], [4.0, 5.0]])
+def test_worst_gain(gains):
+    assert measure.worst_gain(gains) == 4.0
+
+
+@pytest.mark.parametrize("function", [measure.worst_delta, measure.worst_gain])
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_bad_input(function, values):
+    with pytest.raises(MeasurementError):
+        function(values)
+
+
+# Operating points
+
+def test_parse_show_sample(cases):
+    devices = measure.read_show(cases / "show_sample.txt")
+    assert [device["name"] for device in devices] == ["m.xdut.xquad_core.xm2", "m.xdut.xquad_core.xgm"]
+    assert devices[1] == {"name": "m.xdut.xquad_core.xgm", "vdsat": 0.148518, "vds": 1.79833, "id": 0.000132168}
+
+
+def test_parse_show_blocks(cases):
+    devices = measure.read_show(cases / "show_core.txt")
+    assert len(devices) == 10
+    pfet = next(device for device in devices if device["name"] == "m.xdut.xbm.xm3.msky13")
+    assert measure.saturation_margin(pfet) == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin(cases, order):
+    devices = measure.read_show(cases / "show_core.txt")[::order]
+    assert measure.worst_margin(devices, "m.xdut.xgm.") == (pytest.approx(0.145), "m.xdut.xgm.xm2.msky13")
+    assert measure.worst_margin(devices, "m.xdut.xsq.") == (pytest.approx(0.090), "m.xdut.xsq.xm2.msky13")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_bias_margin(cases, order):
+    devices = measure.read_show(cases / "show_core.txt")[::order]
+    beta = measure.bias_core_devices(devices, "m.xdut.xbm.")
+    threshold = measure.bias_core_devices(devices, "m.xdut.xtr.")
+    assert [device["name"] for device in threshold] == ["m.xdut.xtr.xm2.msky13"]
+    assert measure.worst_margin(beta, "m.xdut.xbm.") == (pytest.approx(0.070), "m.xdut.xbm.xm4.msky13")
+    assert measure.worst_margin(threshold, "m.xdut.xtr.")[0] == pytest.approx(0.110)
+
+
+def test_worst_margin_no_match(cases):
+    devices = measure.read_show(cases / "show_core.txt")
+    with pytest.raises(MeasurementError, match="no device"):
+        measure.worst_margin(devices, "m.xdut.xlb.")
+
+
+SAMPLE_TEXT = (" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
+               "     device m.xdut.xgm.xm1 m.xdut.xgm.xm2\n"
+               "      model xdut.xgm.xm1:n xdut.xgm.xm2:n\n"
+               "      vdsat 0.15 0.16\n"
+               "        vds 0.4 0.5\n"
+               "         id 1e-3 1e-3\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no devices"),
+    (SAMPLE_TEXT.replace("0.16", "0.1x6"), "non-numeric"),
+    (SAMPLE_TEXT.replace("0.16", "nan"), "non-finite"),
+    (SAMPLE_TEXT.replace(" 0.5\n", "\n"), "1 values for 2 devices"),
+    (SAMPLE_TEXT.replace("         id 1e-3 1e-3\n", ""), "lack rows"),
+    (SAMPLE_TEXT + "        vds 0.4 0.5\n", "repeated"),
+    (SAMPLE_TEXT + "        gds 0.4 0.5\n", "unknown row"),
+    ("vds 0.4 0.5\n" + SAMPLE_TEXT, "unexpected line"),
+    (SAMPLE_TEXT + "Error: no such vector\n", "unknown row"),
+])
+def test_parse_show_garbled(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.parse_show(text)
+
+
+def test_parse_show_good_case_reads():
+    assert len(measure.parse_show(SAMPLE_TEXT)) == 2
+
+
+# Level files
+
+def test_read_levels(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text("if_out 0.91\nvdd -1.62e+00\n")
+    assert measure.read_levels(path) == {"if_out": 0.91, "vdd": -1.62}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no levels"),
+    ("if_out = 0.91\n", "expected 'name value'"),
+    ("if_out 0.9.1\n", "non-numeric"),
+    ("if_out nan\n", "non-finite"),
+    ("if_out 0.9\nif_out 1.0\n", "repeated"),
+])
+def test_read_levels_garbled(tmp_path, text, message):
+    path = tmp_path / "levels.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure.read_levels(path)
+
+
+# Noise figure
+
+def test_noise_figure_known_answer():
+    # circuit noise equal to the two sidebands' source noise gives 3.01 dB
+    source_density = 4 * measure.BOLTZMANN * 300.0 * 50.0
+    gate_ratio, gain = 0.9, 2.0
+    source_at_if = 2 * source_density * (gate_ratio * gain) ** 2
+    source = 1e-9
+    total = math.sqrt(source_at_if + source ** 2)
+    figure = measure.dsb_noise_figure_db(total, source, gate_ratio, gain, 300.0 - 273.15)
+    assert figure == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_figure_falls_with_gain():
+    low = measure.dsb_noise_figure_db(1e-7, 1e-8, 0.9, 1.0, 27)
+    high = measure.dsb_noise_figure_db(1e-7, 1e-8, 0.9, 2.0, 27)
+    assert low > high
+    # four times the source's share at the IF lowers the circuit's part by 6 dB
+    assert 10 ** (low / 10) - 1 == pytest.approx(4 * (10 ** (high / 10) - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1e-8, 1e-7, 0.9, 2.0, 27),
+    (1e-7, 1e-8, 0.0, 2.0, 27),
+    (float("nan"), 1e-8, 0.9, 2.0, 27),
+    (1e-7, -1e-8, 0.9, 2.0, 27),
+])
+def test_noise_figure_bad_input(arguments):
+    with pytest.raises(measure.MeasurementError):
+        measure.dsb_noise_figure_db(*arguments)

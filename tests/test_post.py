@@ -1,0 +1,246 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import rhizo
+from rhizo import measure, post
+
+ROOT = Path(__file__).resolve().parent.parent
+TWO_PI = 2 * np.pi
+FIGURE_LINE = re.compile(r"\w+ = -?\d+(\.\d+)?")
+
+
+@pytest.fixture
+def run_post(monkeypatch, capsys):
+    """Run a bench's post step in folder; return its exit status and figures."""
+    def run(bench, folder):
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        status = post.main([bench])
+        lines = capsys.readouterr().out.splitlines()
+        assert all(FIGURE_LINE.fullmatch(line) for line in lines)
+        figures = {}
+        for line in lines:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return status, figures
+    return run
+
+
+def write_gain_run(write_wrdata, path, time, gain_db, rf_amplitude=0.02, supply=5.5e-3):
+    if_amplitude = rf_amplitude * 10 ** (gain_db / 20)
+    write_wrdata(path, time, {
+        "ifout": 0.9 + if_amplitude * np.sin(TWO_PI * 1e8 * time) + 0.05 * np.cos(TWO_PI * 2.4e9 * time),
+        "rfdiff": rf_amplitude * np.cos(TWO_PI * 2.5e9 * time),
+        "isupply": np.where(time < 5e-9, 30e-3, supply) + 1e-3 * np.sin(TWO_PI * 1e8 * time),
+    })
+
+
+def write_mixer_runs(folder, write_wrdata, time, small, delta):
+    for load in ("grounded", "ac"):
+        write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load])
+        write_gain_run(write_wrdata, folder / f"gain_large_{load}.txt", time, small[load] + delta[load],
+                       rf_amplitude=0.0632, supply=7.0e-3)
+
+
+# Mixer
+
+@pytest.mark.parametrize("small, delta, gain, worst_delta", [
+    ({"grounded": 12.0, "ac": 11.0}, {"grounded": -0.4, "ac": 0.7}, 11.0, 0.7),
+    ({"grounded": 11.0, "ac": 12.0}, {"grounded": 0.7, "ac": -0.4}, 11.0, 0.7),
+    ({"grounded": 12.0, "ac": 11.0}, {"grounded": -0.9, "ac": 0.3}, 11.0, -0.9),
+    ({"grounded": 11.0, "ac": 12.0}, {"grounded": 0.3, "ac": -0.9}, 11.0, -0.9),
+])
+def test_mixer(tmp_path, run_post, write_wrdata, uneven_time, small, delta, gain, worst_delta):
+    write_mixer_runs(tmp_path, write_wrdata, uneven_time(), small, delta)
+    status, figures = run_post("mixer", tmp_path)
+    assert status == 0
+    assert figures["gain_db"] == pytest.approx(gain, abs=0.01)
+    assert figures["gain_delta_db"] == pytest.approx(worst_delta, abs=0.01)
+    assert figures["supply_ma"] == pytest.approx(5.5, abs=1e-3)
+    assert figures["gain_ac_db"] == pytest.approx(small["ac"], abs=0.01)
+    assert figures["delta_grounded_db"] == pytest.approx(delta["grounded"], abs=0.01)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "short"])
+def test_mixer_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
+    time = uneven_time()
+    write_mixer_runs(tmp_path, write_wrdata, time, {"grounded": 12.0, "ac": 11.0}, {"grounded": 0.1, "ac": 0.1})
+    path = tmp_path / "gain_large_ac.txt"
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines))
+    else:
+        write_gain_run(write_wrdata, path, time[time < 15e-9], 12.0)
+    assert run_post("mixer", tmp_path) == (1, {})
+
+
+def test_run_folder_missing(tmp_path, run_post, monkeypatch):
+    assert run_post("mixer", tmp_path / "absent") == (1, {})
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["mixer"]) == 1
+
+
+def test_unknown_bench(capsys):
+    assert post.main(["mixr"]) == 2
+    assert post.main([]) == 2
+    assert capsys.readouterr().out == ""
+
+
+# Spread
+
+def write_spread_runs(folder, write_wrdata, time, gains):
+    for temperature, gain in gains.items():
+        if_amplitude = 0.02 * 10 ** (gain / 20)
+        write_wrdata(folder / f"spread_{temperature}.txt", time, {
+            "ifout": 0.9 + if_amplitude * np.cos(TWO_PI * 1e8 * time),
+            "rfdiff": 0.02 * np.sin(TWO_PI * 2.5e9 * time),
+        })
+
+
+@pytest.mark.parametrize("gains, spread", [
+    ({-40: 10.0, 10: 10.8, 85: 10.3}, 0.8),
+    ({-40: 10.8, 10: 10.5, 85: 9.9}, 0.9),
+])
+def test_spread(tmp_path, run_post, write_wrdata, uneven_time, gains, spread):
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), gains)
+    status, figures = run_post("spread", tmp_path)
+    assert status == 0
+    assert figures["spread_db"] == pytest.approx(spread, abs=0.01)
+    assert figures["gain_at_m40_db"] == pytest.approx(gains[-40], abs=0.01)
+    assert figures["gain_at_85_db"] == pytest.approx(gains[85], abs=0.01)
+
+
+@pytest.mark.parametrize("gains, extra", [
+    ({-40: 10.0, 60: 10.3}, None),
+    ({-15: 10.0, 85: 10.3}, None),
+    ({85: 10.3}, None),
+    ({-40: 10.0, 85: 10.3}, "spread_hot.txt"),
+])
+def test_spread_bad_runs(tmp_path, run_post, write_wrdata, uneven_time, gains, extra):
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), gains)
+    if extra:
+        shutil.copy(tmp_path / "spread_85.txt", tmp_path / extra)
+    assert run_post("spread", tmp_path) == (1, {})
+
+
+# Headroom
+
+def write_headroom_run(folder, cases, levels, devices="show_core.txt"):
+    shutil.copy(cases / devices, folder / "devices.txt")
+    if levels is not None:
+        (folder / "levels.txt").write_text(levels)
+
+
+@pytest.mark.parametrize("levels, passed", [
+    ("vdd 1.62\nif_out 0.9\n", 1), ("if_out 1.25\n", 0), ("if_out 0.55\n", 0),
+])
+def test_headroom(tmp_path, cases, run_post, levels, passed):
+    write_headroom_run(tmp_path, cases, levels)
+    status, figures = run_post("headroom", tmp_path)
+    assert status == 0
+    assert figures["pass"] == passed
+    assert figures["margin_mv"] == pytest.approx(90.0)
+    assert figures["bias_margin_mv"] == pytest.approx(70.0)
+
+
+def test_headroom_low_margin(tmp_path, cases, run_post):
+    write_headroom_run(tmp_path, cases, "if_out 0.9\n")
+    devices = tmp_path / "devices.txt"
+    devices.write_text(devices.read_text().replace("0.215", "0.160"))
+    status, figures = run_post("headroom", tmp_path)
+    assert (status, figures["pass"], figures["margin_mv"]) == (0, 0, pytest.approx(35.0))
+
+
+@pytest.mark.parametrize("devices, levels", [
+    ("show_core.txt", None),
+    ("show_core.txt", "vdd 1.62\n"),
+    ("show_core.txt", "if_out 0.9 V\n"),
+    ("show_sample.txt", "if_out 0.9\n"),
+])
+def test_headroom_bad_run(tmp_path, cases, run_post, devices, levels):
+    write_headroom_run(tmp_path, cases, levels, devices)
+    assert run_post("headroom", tmp_path) == (1, {})
+
+
+def test_headroom_missing_devices(tmp_path, run_post):
+    (tmp_path / "levels.txt").write_text("if_out 0.9\n")
+    assert run_post("headroom", tmp_path) == (1, {})
+
+
+# Start-up
+
+def test_startup_dispatch(tmp_path, monkeypatch):
+    startup = types.ModuleType("rhizo.startup")
+    startup.main = lambda: 3
+    monkeypatch.setitem(sys.modules, "rhizo.startup", startup)
+    monkeypatch.setattr(rhizo, "startup", startup, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 3
+
+
+# Command line
+
+def test_command_line(tmp_path, write_wrdata, uneven_time):
+    write_mixer_runs(tmp_path, write_wrdata, uneven_time(), {"grounded": 12.0, "ac": 11.0},
+                     {"grounded": -0.4, "ac": 0.2})
+    command = [sys.executable, "-m", "rhizo.post", "mixer"]
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines and all(FIGURE_LINE.fullmatch(line) for line in lines)
+    assert float(lines[0].removeprefix("gain_db = ")) == pytest.approx(11.0, abs=0.01)
+
+    environment["SIGNOFF_DIR"] = str(tmp_path / "absent")
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# Noise
+
+def write_noise_run(folder, write_wrdata, time, gain_db, levels):
+    write_wrdata(folder / "conversion.txt", time, {
+        "ifout": 0.9 + 0.02 * 10 ** (gain_db / 20) * np.sin(TWO_PI * 1e8 * time),
+        "rfdiff": 0.02 * np.cos(TWO_PI * 2.5e9 * time),
+    })
+    (folder / "noise_levels.txt").write_text("".join(f"{name} {value}\n" for name, value in levels.items()))
+
+
+NOISE_LEVELS = {"gate_ratio": 0.9, "onoise_total": 3e-8, "onoise_source": 1e-8, "temperature": 27}
+
+
+def test_noise(tmp_path, monkeypatch, capsys, write_wrdata, uneven_time):
+    write_noise_run(tmp_path, write_wrdata, uneven_time(), 6.0, NOISE_LEVELS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    expected = measure.dsb_noise_figure_db(3e-8, 1e-8, 0.9, 10 ** (6.0 / 20), 27)
+    assert float(figures["nf_dsb_db"]) == pytest.approx(expected, abs=0.01)
+    assert float(figures["noise_conversion_gain_db"]) == pytest.approx(6.0, abs=0.01)
+    assert any(line.startswith("note:") and "estimate from .noise" in line for line in lines)
+
+
+@pytest.mark.parametrize("fault", ["missing_levels", "missing_name", "missing_run"])
+def test_noise_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
+    levels = dict(NOISE_LEVELS)
+    if fault == "missing_name":
+        del levels["onoise_source"]
+    write_noise_run(tmp_path, write_wrdata, uneven_time(), 6.0, levels)
+    if fault == "missing_levels":
+        (tmp_path / "noise_levels.txt").unlink()
+    if fault == "missing_run":
+        (tmp_path / "conversion.txt").unlink()
+    status, figures = run_post("noise", tmp_path)
+    assert status == 1
+    assert figures == {}
