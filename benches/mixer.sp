@@ -22,8 +22,8 @@ rlon lo_sn lo_n 25
 
 * IF load 1 kohm || 2 pF, returned to ground or through 10 nF
 cload if_out 0 2p
-rload if_out load_return 1k
-rground load_return 0 1m
+rground if_out 0 1k
+rcouple if_out load_return 1e12
 ccouple load_return 0 10n
 
 .control
@@ -37,7 +37,7 @@ let id_replica = @m.xdut.xgb.xmg.msky130_fd_pr__nfet_01v8[id]
 echo "id_replica $&id_replica" > op_levels.txt
 ac lin 1 2.5g 2.5g
 let ratio = mag(v(xdut.gate_p) - v(xdut.gate_n))
-let leg = 0.05 / ratio[0]
+let leg = 0.05 / ratio
 set large_leg = $&leg
 set small_leg = 5m
 echo "large_leg $large_leg" >> op_levels.txt
@@ -47,11 +47,14 @@ save v(if_out) v(xdut.gate_p) v(xdut.gate_n) i(vsup)
 
 * both levels into both loads
 foreach load grounded ac
-  if $load eq ac
+  strcmp coupled $load ac
+  if $coupled = 0
     alter rground 1e12
+    alter rcouple 1k
   end
   foreach level small large
-    if $level eq small
+    strcmp small $level small
+    if $small = 0
       alter @vrfp[sin] = [ 0 $small_leg 2.5g ]
       alter @vrfn[sin] = [ 0 -$small_leg 2.5g ]
     else

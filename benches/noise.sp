@@ -50,8 +50,8 @@ echo "gate_ratio $&gate_ratio" > noise_levels.txt
 * output noise at the IF, and the source's share of it
 noise v(if_out) vinp lin 1 100meg 100meg 1
 setplot noise1
-let total = onoise_spectrum[0]
-let source = sqrt(onoise_rsrcp[0]^2 + onoise_rsrcn[0]^2)
+let total = onoise_spectrum
+let source = sqrt(onoise_rsrcp^2 + onoise_rsrcn^2)
 echo "onoise_total $&total" >> noise_levels.txt
 echo "onoise_source $&source" >> noise_levels.txt
 echo "temperature 27" >> noise_levels.txt

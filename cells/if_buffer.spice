@@ -16,13 +16,13 @@ xmcm pcm ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 xmpcd pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * same as its diode
 xmpco cm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pair width / 8 at ibias, the pair's density
-xmrp cm cm rsrc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair width / 10 at ibias, the pair's density
+xmrp cm cm rsrc vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 10.8 kohm, 0.27 V at 25 uA for the tail's Vds
 xrt rsrc vss vss sky130_fd_pr__res_high_po w=1 l=32.06
 
 * input coupling
-* 2 pF, about 40 times the pair's gate C
+* 2 pF, at least five times the pair's gate C
 xcinp if_p gp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcinn if_n gn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * 50 kohm, input high-pass near 1.6 MHz
@@ -30,21 +30,23 @@ xrbp cm gp vss sky130_fd_pr__res_high_po w=1 l=152.68
 xrbn cm gn vss sky130_fd_pr__res_high_po w=1 l=152.68
 
 * pair with split tails
-* 2.5 uA/um, moderate inversion for gm at 0.2 mA
-xm1 y gp s1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xm2 x gn s2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* 700 ohm between the sources, no DC across it
-xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=2 l=3.07
-* 8 x ibias, 0.2 mA a side
-xmt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 0.8 uA/um, near weak inversion: at L 0.15 its gm rises with the beta-multiplier current,
+* most at ff, which offsets part of the core's loss at hot
+xm1 y gp s1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+xm2 x gn s2 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+* 350 ohm between the sources, no DC across it; sets the linear range at ss, -40 C
+xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=4 l=3.11
+* 10 x ibias, 0.25 mA a side
+xmt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xmt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * mirror load and gain resistor
-* 0.7 uA/um at L 0.15 um keeps Vsg near 0.92 V at ss, -40 C, so X stays at 0.7 V
-xmpy y y vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.6 ps=600.6
-xmpx x y vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.6 ps=600.6
-* 4 kohm, twice the plan's value because the mirror's output conductance shunts X
-xrxy x y vss sky130_fd_pr__res_high_po w=2 l=23.38
+* 1.3 uA/um at L 0.15 keeps X at 0.69 V at ss, -40 C. The output resistance at this
+* length rises with temperature even as the bias rises, which adds to the gain's rise.
+xmpy y y vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 ad=55.1 as=55.1 pd=380.58 ps=380.58
+xmpx x y vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 ad=55.1 as=55.1 pd=380.58 ps=380.58
+* 4 kohm, in parallel with about 2 kohm of mirror output resistance at tt
+xrxy x y vss sky130_fd_pr__res_high_po w=2 l=23.42
 
 * follower gate replica
 * The replica follower carries 1/32 of the follower's grounded-load current into a scaled
@@ -64,8 +66,8 @@ xcf x fg sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * The follower sits in an isolated p-well with its body at its source.
 * 8 uA/um with a grounded load, gm about 22 mS at tt
 xmf vdd fg if_out if_out sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
-* 24 x ibias, 0.6 mA sinks the 0.32 mA load peak of an AC-coupled load
-xms if_out ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+* 32 x ibias, 0.52 mA at ss, -40 C sinks the AC-coupled load's peak at 0.26 V out
+xms if_out ibias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * estimated wire and plate loads
 * The MIM bottom plates face the gates, so their substrate C loads that side.

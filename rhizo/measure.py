@@ -144,6 +144,35 @@ def worst_gain(gains):
     return min(_finite_values(gains))
 
 
+# Bias weighting
+
+def weighting_figures(gains, nominal, cold, hot, room):
+    """Gain slope at a fixed bias current and the gain's sensitivity to that current.
+
+    gains maps (temperature, current) to gain in dB. The slope is taken at the nominal
+    current from cold to hot, the sensitivity at room temperature as dB per unit of
+    ln(current) from the lowest to the highest current. The bias slope that would
+    cancel the gain slope follows from the two.
+    """
+    currents = sorted({current for temperature, current in gains if temperature == room})
+    if len(currents) < 2:
+        raise MeasurementError(f"sensitivity needs two currents at {room} C, got {currents}")
+    for key in ((cold, nominal), (hot, nominal), (room, nominal)):
+        if key not in gains:
+            raise MeasurementError(f"no gain at {key[0]} C and {key[1]}")
+    _finite_values(gains.values())
+
+    slope = (gains[hot, nominal] - gains[cold, nominal]) / (hot - cold)
+    low, high = currents[0], currents[-1]
+    sensitivity = (gains[room, high] - gains[room, low]) / math.log(high / low)
+    required = -slope / sensitivity if sensitivity != 0 else math.inf
+    return {
+        "slope_db_per_k": slope,
+        "sensitivity_db": sensitivity,
+        "required_bias_ppm_per_k": required * 1e6,
+    }
+
+
 # Noise
 
 BOLTZMANN = 1.380649e-23

@@ -14,6 +14,10 @@ LOADS = ("grounded", "ac")
 SPREAD_LOWEST_TEMPERATURE = -40
 SPREAD_HIGHEST_TEMPERATURE = 85
 CORE_PREFIXES = ("m.xdut.xgm.", "m.xdut.xsq.")
+GM_PREFIX = "m.xdut.xgm."
+BUFFER_PREFIX = "m.xdut.xib."
+# gm device width over the gm_bias replica's (75 um against 12.5 um)
+REPLICA_RATIO = 6
 BIAS_PREFIXES = ("m.xdut.xbm.", "m.xdut.xtr.")
 MINIMUM_MARGIN = 0.050
 IF_OUT_RANGE = (0.6, 1.2)
@@ -50,7 +54,31 @@ def mixer_figures(folder):
         figures[f"gain_{load}_db"] = gains["small", load]
         figures[f"gain_large_{load}_db"] = gains["large", load]
         figures[f"delta_{load}_db"] = deltas[load]
+    figures.update(operating_figures(folder))
     return figures
+
+
+def operating_figures(folder):
+    """gm current against the replica's, and the buffer's worst saturation margin."""
+    devices = measure.read_show(folder / "op_devices.txt")
+    levels = measure.read_levels(folder / "op_levels.txt")
+    if "id_replica" not in levels:
+        raise measure.MeasurementError(f"{folder / 'op_levels.txt'}: no id_replica level")
+
+    gm_devices = [device for device in devices if device["name"].startswith(GM_PREFIX)]
+    if len(gm_devices) < 2:
+        raise measure.MeasurementError(f"{len(gm_devices)} devices under {GM_PREFIX!r}, expected two or more")
+    gm_current = sum(abs(device["id"]) for device in gm_devices) / 2
+    weighted = REPLICA_RATIO * levels["id_replica"]
+
+    buffer_margin, buffer_device = measure.worst_margin(devices, BUFFER_PREFIX)
+    print(f"worst buffer device {buffer_device}", file=sys.stderr)
+    return {
+        "id_gm_ua": gm_current * 1e6,
+        "id_weighted_ua": weighted * 1e6,
+        "id_ratio": gm_current / weighted,
+        "buffer_margin_mv": buffer_margin * 1e3,
+    }
 
 
 # Spread
@@ -108,6 +136,34 @@ def headroom_figures(folder):
     }
 
 
+# Weighting
+
+WEIGHTING_NOMINAL_UA = 125
+WEIGHTING_TEMPERATURES = (-40, 27, 85)
+
+
+def weighting_runs(folder):
+    gains = {}
+    for path in folder.glob("weight_*.txt"):
+        match = re.fullmatch(r"weight_(-?\d+)_(\d+)u\.txt", path.name)
+        if not match:
+            raise measure.MeasurementError(f"{path}: no temperature and current in the name")
+        data = measure.read_wrdata(path, ("ifout", "rfdiff"))
+        gains[int(match.group(1)), int(match.group(2))] = measure.conversion_gain_db(
+            data, start=WINDOW_START, duration=WINDOW_DURATION)
+    return gains
+
+
+def weighting_figures(folder):
+    gains = weighting_runs(folder)
+    cold, room, hot = WEIGHTING_TEMPERATURES
+    figures = measure.weighting_figures(gains, WEIGHTING_NOMINAL_UA, cold, hot, room)
+    for (temperature, current), gain in sorted(gains.items()):
+        label = f"m{-temperature}" if temperature < 0 else str(temperature)
+        figures[f"gain_at_{label}_{current}ua_db"] = gain
+    return figures
+
+
 # Noise
 
 def noise_figures(folder):
@@ -129,6 +185,7 @@ BENCHES = {
     "spread": spread_figures,
     "headroom": headroom_figures,
     "noise": noise_figures,
+    "weighting": weighting_figures,
 }
 
 NOTES = {

@@ -282,3 +282,33 @@ def test_noise_figure_falls_with_gain():
 def test_noise_figure_bad_input(arguments):
     with pytest.raises(measure.MeasurementError):
         measure.dsb_noise_figure_db(*arguments)
+
+
+# Bias weighting
+
+def weighting_gains(cold_gain=6.0, hot_gain=4.75, low=4.9, high=5.3):
+    return {(-40, 125): cold_gain, (85, 125): hot_gain, (27, 125): 5.2, (27, 100): low, (27, 150): high}
+
+
+def test_weighting_known_answer():
+    figures = measure.weighting_figures(weighting_gains(), 125, -40, 85, 27)
+    assert figures["slope_db_per_k"] == pytest.approx(-0.01)
+    assert figures["sensitivity_db"] == pytest.approx(0.4 / math.log(1.5))
+    # a falling gain asks for a rising current
+    assert figures["required_bias_ppm_per_k"] == pytest.approx(1e4 * math.log(1.5) / 0.4)
+
+
+def test_weighting_rising_gain_asks_for_falling_current():
+    figures = measure.weighting_figures(weighting_gains(cold_gain=4.75, hot_gain=6.0), 125, -40, 85, 27)
+    assert figures["slope_db_per_k"] == pytest.approx(0.01)
+    assert figures["required_bias_ppm_per_k"] < 0
+
+
+@pytest.mark.parametrize("missing", [(-40, 125), (85, 125), (27, 100)])
+def test_weighting_missing_run(missing):
+    gains = weighting_gains()
+    gains.pop(missing)
+    if missing == (27, 100):
+        gains.pop((27, 150))
+    with pytest.raises(MeasurementError):
+        measure.weighting_figures(gains, 125, -40, 85, 27)

@@ -43,6 +43,8 @@ def write_gain_run(write_wrdata, path, time, gain_db, rf_amplitude=0.02, supply=
 
 
 def write_mixer_runs(folder, write_wrdata, time, small, delta):
+    shutil.copy(ROOT / "tests" / "cases" / "mixer_op_devices.txt", folder / "op_devices.txt")
+    (folder / "op_levels.txt").write_text("id_replica 0.000125\nlarge_leg 0.054\n")
     for load in ("grounded", "ac"):
         write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load])
         write_gain_run(write_wrdata, folder / f"gain_large_{load}.txt", time, small[load] + delta[load],
@@ -66,6 +68,9 @@ def test_mixer(tmp_path, run_post, write_wrdata, uneven_time, small, delta, gain
     assert figures["supply_ma"] == pytest.approx(5.5, abs=1e-3)
     assert figures["gain_ac_db"] == pytest.approx(small["ac"], abs=0.01)
     assert figures["delta_grounded_db"] == pytest.approx(delta["grounded"], abs=0.01)
+    assert figures["id_gm_ua"] == pytest.approx(750.0)
+    assert figures["id_ratio"] == pytest.approx(1.0)
+    assert figures["buffer_margin_mv"] == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("fault", ["missing", "garbled", "short"])
@@ -81,6 +86,22 @@ def test_mixer_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
         path.write_text("\n".join(lines))
     else:
         write_gain_run(write_wrdata, path, time[time < 15e-9], 12.0)
+    assert run_post("mixer", tmp_path) == (1, {})
+
+
+@pytest.mark.parametrize("fault", ["no_devices", "no_levels", "no_replica", "no_buffer"])
+def test_mixer_bad_operating_point(tmp_path, run_post, write_wrdata, uneven_time, fault):
+    write_mixer_runs(tmp_path, write_wrdata, uneven_time(), {"grounded": 12.0, "ac": 11.0},
+                     {"grounded": 0.1, "ac": 0.1})
+    if fault == "no_devices":
+        (tmp_path / "op_devices.txt").unlink()
+    elif fault == "no_levels":
+        (tmp_path / "op_levels.txt").unlink()
+    elif fault == "no_replica":
+        (tmp_path / "op_levels.txt").write_text("large_leg 0.054\n")
+    else:
+        text = (tmp_path / "op_devices.txt").read_text()
+        (tmp_path / "op_devices.txt").write_text(text.replace("xdut.xib.", "xdut.xzz."))
     assert run_post("mixer", tmp_path) == (1, {})
 
 
@@ -244,3 +265,27 @@ def test_noise_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
     status, figures = run_post("noise", tmp_path)
     assert status == 1
     assert figures == {}
+
+
+# Weighting
+
+def write_weighting_runs(folder, write_wrdata, time, gains):
+    for (temperature, current), gain in gains.items():
+        write_gain_run(write_wrdata, folder / f"weight_{temperature}_{current}u.txt", time, gain)
+
+
+def test_weighting(tmp_path, run_post, write_wrdata, uneven_time):
+    gains = {(-40, 125): 6.0, (85, 125): 4.75, (27, 100): 4.9, (27, 125): 5.2, (27, 150): 5.3}
+    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
+    status, figures = run_post("weighting", tmp_path)
+    assert status == 0
+    assert figures["slope_db_per_k"] == pytest.approx(-0.01, abs=2e-4)
+    assert figures["gain_at_m40_125ua_db"] == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["weight_cold_125u.txt", "weight_27_125.txt"])
+def test_weighting_bad_name(tmp_path, run_post, write_wrdata, uneven_time, name):
+    gains = {(-40, 125): 6.0, (85, 125): 4.75, (27, 100): 4.9, (27, 125): 5.2, (27, 150): 5.3}
+    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
+    write_gain_run(write_wrdata, tmp_path / name, uneven_time(), 5.0)
+    assert run_post("weighting", tmp_path) == (1, {})

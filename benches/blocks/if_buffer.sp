@@ -3,17 +3,18 @@
 .include cells/if_buffer.spice
 
 .param vin_cm = {vdd-0.6}
-.param ibias_ua = 25
+.param ibias_ua = 25.7
 
 * grounded load
 vsupg vdd_g 0 {vdd}
 ibg 0 ibias_g dc {ibias_ua*1e-6}
 vpg src_pg 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 100meg)
 vng src_ng 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 100meg)
-rpg src_pg if_pg 480
-rng src_ng if_ng 480
-cpg if_pg vdd_g 0.8p
-cng if_ng vdd_g 0.8p
+* source as rc_load's 800 ohm and 0.2 pF
+rpg src_pg if_pg 800
+rng src_ng if_ng 800
+cpg if_pg vdd_g 0.2p
+cng if_ng vdd_g 0.2p
 xg vdd_g 0 ibias_g if_pg if_ng out_g if_buffer
 rlg out_g 0 1k
 clg out_g 0 2p
@@ -23,10 +24,10 @@ vsupa vdd_a 0 {vdd}
 iba 0 ibias_a dc {ibias_ua*1e-6}
 vpa src_pa 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 100meg)
 vna src_na 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 100meg)
-rpa src_pa if_pa 480
-rna src_na if_na 480
-cpa if_pa vdd_a 0.8p
-cna if_na vdd_a 0.8p
+rpa src_pa if_pa 800
+rna src_na if_na 800
+cpa if_pa vdd_a 0.2p
+cna if_na vdd_a 0.2p
 xa vdd_a 0 ibias_a if_pa if_na out_a if_buffer
 cla out_a 0 2p
 cca out_a load_a 10n

@@ -1,0 +1,47 @@
+rhizo-mixer gain against temperature and gm bias current
+.include cells/rhizo_mixer.spice
+.param ibias=125u
+
+vsup vdd 0 {vdd}
+
+* The top level with the gm bias taken from the bench, so the gain's own
+* temperature slope and its sensitivity to the bias current can be read
+xbm vdd 0 spare_gm ibias_buf ibias_lo beta_multiplier
+xtr vdd 0 spare_gm fall_sink threshold_reference
+rspare spare_gm 0 5k
+igm vdd ibias_gm {ibias}
+xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
+xgm gate_p gate_n drain_p drain_n 0 gm_pair
+xlb vdd 0 ibias_lo lo_cm lo_p lo_n lo_gate_p lo_gate_n lo_bias
+xsq drain_p drain_n lo_gate_p lo_gate_n if_p if_n 0 switch_quad
+xrl vdd if_p if_n rc_load
+xib vdd 0 ibias_buf if_p if_n if_out if_buffer
+
+vrfp rf_sp 0 sin(0 5m 2.5g)
+vrfn rf_sn 0 sin(0 -5m 2.5g)
+rrfp rf_sp rf_p 25
+rrfn rf_sn rf_n 25
+vlop lo_sp 0 sin(0 0.158 2.4g)
+vlon lo_sn 0 sin(0 -0.158 2.4g)
+rlop lo_sp lo_p 25
+rlon lo_sn lo_n 25
+rload if_out 0 1k
+cload if_out 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(if_out) v(gate_p) v(gate_n)
+foreach temperature -40 27 85
+  option temp=$temperature
+  foreach current 100u 125u 150u
+    alter igm dc = $current
+    tran 2p 20n 0 5p
+    let ifout = v(if_out)
+    let rfdiff = v(gate_p) - v(gate_n)
+    wrdata weight_{$temperature}_{$current}.txt ifout rfdiff
+    destroy all
+  end
+end
+.endc
+.end

@@ -42,3 +42,5 @@ tt rises by 0.63 dB from -40 to 85 C, which the mixer's weighting has to absorb.
 density would raise the PMOS output resistance only slowly and adds capacitance at X, so the next
 step is to look at a larger R_XY against the pole at X, or at sharing the gain with a lower
 degeneration resistor.
+
+The corner and temperature dependence is taken up in `if-buffer-temperature-slope.md`.
