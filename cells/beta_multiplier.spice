@@ -14,9 +14,10 @@ xr src vss vss sky130_fd_pr__res_high_po w=1 l=11
 xmp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
-* outputs, 5 uA a finger at tt: gm 75 uA, buffer 25 uA, LO 50 uA
-* gm takes 15 fingers against the falling current's 5 (weighting 3:1)
-xmo_gm i_gm vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15
+* outputs, 5 uA a finger at tt: gm 60 uA, buffer 25 uA, LO 50 uA
+* gm takes 12 fingers against the falling current's 2, the weighting that
+* gave the least spread at tt, ss and ff from the weighting bench
+xmo_gm i_gm vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 xmo_buf i_buffer vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
 xmo_lo i_lo vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 

@@ -3,7 +3,7 @@
 .subckt gm_pair gate_p gate_n drain_p drain_n vss
 
 * gm devices, 10 uA/um at L 0.35 for flat gm over temperature
-* 0.6 mA a side at tt, which switches better than 1.25 mA at 0 dBm LO
+* 0.43 mA a side at tt; the quad switches better at low current
 xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
 

@@ -2,7 +2,7 @@
 
 .subckt rc_load vdd if_p if_n
 
-* 800 ohm, I_D*R_L of 0.5 V at tt
+* 800 ohm, I_D*R_L of 0.35 V at tt, rising at hot and with low-resistance passives
 xrl1 vdd if_p vdd sky130_fd_pr__res_high_po w=5.73 l=13.8
 xrl2 vdd if_n vdd sky130_fd_pr__res_high_po w=5.73 l=13.8
 

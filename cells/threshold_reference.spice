@@ -19,7 +19,7 @@ xmpl vb vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xcc vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * outputs, 5 uA a finger; the sink copies M2 from its gate
-xmo_gm i_gm vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+xmo_gm i_gm vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xmo_sk i_gm_sink vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
 
 * start-up: weak pull-up against a sense device on vr

@@ -151,19 +151,21 @@ def weighting_figures(gains, nominal, cold, hot, room):
 
     gains maps (temperature, current) to gain in dB. The slope is taken at the nominal
     current from cold to hot, the sensitivity at room temperature as dB per unit of
-    ln(current) from the lowest to the highest current. The bias slope that would
-    cancel the gain slope follows from the two.
+    ln(current) between the currents next below and next above the nominal. The bias
+    slope that would cancel the gain slope follows from the two.
     """
     currents = sorted({current for temperature, current in gains if temperature == room})
-    if len(currents) < 2:
-        raise MeasurementError(f"sensitivity needs two currents at {room} C, got {currents}")
+    below = [current for current in currents if current < nominal]
+    above = [current for current in currents if current > nominal]
+    if not below or not above:
+        raise MeasurementError(f"sensitivity needs currents on both sides of {nominal} at {room} C, got {currents}")
     for key in ((cold, nominal), (hot, nominal), (room, nominal)):
         if key not in gains:
             raise MeasurementError(f"no gain at {key[0]} C and {key[1]}")
     _finite_values(gains.values())
 
     slope = (gains[hot, nominal] - gains[cold, nominal]) / (hot - cold)
-    low, high = currents[0], currents[-1]
+    low, high = below[-1], above[0]
     sensitivity = (gains[room, high] - gains[room, low]) / math.log(high / low)
     required = -slope / sensitivity if sensitivity != 0 else math.inf
     return {

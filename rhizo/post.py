@@ -136,6 +136,31 @@ def headroom_figures(folder):
     }
 
 
+# Chain
+
+def chain_figures(folder):
+    data = measure.read_wrdata(folder / "chain.txt", ("ifout", "rfdiff", "ifd", "xnode"))
+    amplitudes = {
+        "rf": measure.tone_amplitude(data["time"], data["rfdiff"], 2.5e9, WINDOW_START, WINDOW_DURATION),
+        "if": measure.tone_amplitude(data["time"], data["ifd"], 100e6, WINDOW_START, WINDOW_DURATION),
+        "x": measure.tone_amplitude(data["time"], data["xnode"], 100e6, WINDOW_START, WINDOW_DURATION),
+        "out": measure.tone_amplitude(data["time"], data["ifout"], 100e6, WINDOW_START, WINDOW_DURATION),
+    }
+    magnitudes = {name: abs(value) for name, value in amplitudes.items()}
+    if min(magnitudes.values()) == 0:
+        raise measure.MeasurementError(f"zero amplitude in {magnitudes}")
+
+    def ratio_db(numerator, denominator):
+        return 20 * math.log10(magnitudes[numerator] / magnitudes[denominator])
+
+    return {
+        "core_db": ratio_db("if", "rf"),
+        "buffer_db": ratio_db("x", "if"),
+        "follower_db": ratio_db("out", "x"),
+        "total_db": ratio_db("out", "rf"),
+    }
+
+
 # Weighting
 
 WEIGHTING_NOMINAL_UA = 125
@@ -186,6 +211,7 @@ BENCHES = {
     "headroom": headroom_figures,
     "noise": noise_figures,
     "weighting": weighting_figures,
+    "chain": chain_figures,
 }
 
 NOTES = {

@@ -304,6 +304,12 @@ def test_weighting_rising_gain_asks_for_falling_current():
     assert figures["required_bias_ppm_per_k"] < 0
 
 
+def test_weighting_uses_the_neighbouring_currents():
+    gains = {**weighting_gains(), (27, 50): 1.0, (27, 200): 9.0}
+    figures = measure.weighting_figures(gains, 125, -40, 85, 27)
+    assert figures["sensitivity_db"] == pytest.approx(0.4 / math.log(1.5))
+
+
 @pytest.mark.parametrize("missing", [(-40, 125), (85, 125), (27, 100)])
 def test_weighting_missing_run(missing):
     gains = weighting_gains()

@@ -289,3 +289,35 @@ def test_weighting_bad_name(tmp_path, run_post, write_wrdata, uneven_time, name)
     write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
     write_gain_run(write_wrdata, tmp_path / name, uneven_time(), 5.0)
     assert run_post("weighting", tmp_path) == (1, {})
+
+
+# Chain
+
+def write_chain_run(path, write_wrdata, time, core_db, buffer_db, follower_db):
+    rf = 0.01
+    ifd = rf * 10 ** (core_db / 20)
+    x = ifd * 10 ** (buffer_db / 20)
+    out = x * 10 ** (follower_db / 20)
+    write_wrdata(path, time, {
+        "ifout": 0.9 + out * np.sin(TWO_PI * 1e8 * time),
+        "rfdiff": rf * np.cos(TWO_PI * 2.5e9 * time),
+        "ifd": ifd * np.sin(TWO_PI * 1e8 * time) + 0.02 * np.sin(TWO_PI * 4.9e9 * time),
+        "xnode": 1.0 - x * np.sin(TWO_PI * 1e8 * time),
+    })
+
+
+@pytest.mark.parametrize("core, buffer, follower", [(4.5, 4.0, -1.5), (4.0, 4.5, -2.0)])
+def test_chain(tmp_path, run_post, write_wrdata, uneven_time, core, buffer, follower):
+    write_chain_run(tmp_path / "chain.txt", write_wrdata, uneven_time(), core, buffer, follower)
+    status, figures = run_post("chain", tmp_path)
+    assert status == 0
+    assert figures["core_db"] == pytest.approx(core, abs=0.01)
+    assert figures["buffer_db"] == pytest.approx(buffer, abs=0.01)
+    assert figures["follower_db"] == pytest.approx(follower, abs=0.01)
+    assert figures["total_db"] == pytest.approx(core + buffer + follower, abs=0.01)
+
+
+def test_chain_missing_column(tmp_path, run_post, write_wrdata, uneven_time):
+    time = uneven_time()
+    write_wrdata(tmp_path / "chain.txt", time, {"ifout": np.sin(time), "rfdiff": np.cos(time)})
+    assert run_post("chain", tmp_path) == (1, {})

@@ -28,7 +28,7 @@ def run_main(monkeypatch, capsys):
 
 def test_error_against_reference_not_sample():
     reference = dict(DESIGN)
-    sample = {**DESIGN, "rise": 73.5e-6}
+    sample = {**DESIGN, "rise": 58.8e-6}
     errors, too_low = startup.current_errors(reference, sample)
     # 2 % of the reference; against the sample it would be 2.04 %
     assert errors["rise"] == pytest.approx(2.0, abs=1e-9)
@@ -86,7 +86,7 @@ def test_main_on_ngspice_output(run_main, tmp_path, cases):
 
 def test_main_reports_the_worst(run_main, tmp_path):
     write_levels(tmp_path / startup.REFERENCE_FILE, DESIGN)
-    write_levels(tmp_path / startup.SAMPLE_FILE, {**DESIGN, "sum": 96e-6, "buffer": 24.5e-6})
+    write_levels(tmp_path / startup.SAMPLE_FILE, {**DESIGN, "sum": 67.2e-6, "buffer": 24.5e-6})
     status, figures = run_main(tmp_path)
     assert status == 0
     assert figures["error_pct"] == pytest.approx(4.0, abs=1e-6)

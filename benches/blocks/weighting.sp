@@ -34,7 +34,7 @@ set wr_vecnames
 save v(if_out) v(gate_p) v(gate_n)
 foreach temperature -40 27 85
   option temp=$temperature
-  foreach current 100u 125u 150u
+  foreach current 50u 75u 100u 125u 150u
     alter igm dc = $current
     tran 2p 20n 0 5p
     let ifout = v(if_out)

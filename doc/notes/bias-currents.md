@@ -2,13 +2,15 @@
 
 ## Design
 
-The beta multiplier runs a 1:4 NMOS pair at L = 0.35 um under a 1:1 PMOS mirror, with its PMOS diode on the resistor branch and a 4 kohm res_high_po. Its core carries about 20 uA at tt. Output fingers of 5 uA each give 100 uA for the gm bias (20 fingers), 25 uA for the buffer (5) and 50 uA for the LO bias (10).
+The beta multiplier runs a 1:4 NMOS pair at L = 0.35 um under a 1:1 PMOS mirror, with its PMOS diode on the resistor branch and a 4 kohm res_high_po. Its core carries about 20 uA at tt. Output fingers of 5 uA each give 60 uA for the gm bias (12 fingers), 25 uA for the buffer (5) and 50 uA for the LO bias (10).
 
-The threshold reference holds the gate of M1 at the drop on a 74 kohm resistor. M1's drain drives the common-source M2, and a 1:1:1 PMOS mirror returns M2's current to the resistor and loads M1. No stack holds more than one Vgs. The core carries about 10 uA. The sourcing output has five 5 uA PMOS fingers and the sinking output five NMOS fingers that copy M2 from its gate.
+The threshold reference holds the gate of M1 at the drop on a 74 kohm resistor. M1's drain drives the common-source M2, and a 1:1:1 PMOS mirror returns M2's current to the resistor and loads M1. No stack holds more than one Vgs. The core carries about 10 uA. The sourcing output has two 5 uA PMOS fingers for the gm bias and the sinking output five NMOS fingers that copy M2 from its gate; the weighting is in `gm-bias-weighting.md`.
 
 Each block has a start-up branch: three long PMOS in series pull a node up, a sense NMOS on the core's NMOS gate pulls it down once the core runs, and an injector NMOS driven by that node pulls the PMOS gates low until then.
 
 ## Currents and temperature slopes
+
+The table below was measured with the earlier outputs of 20 rising and 5 falling fingers. Each finger copies the core current, so the slopes are the core's own.
 
 Block bench `bias_temp` with ideal loads at 0.9 V, run as `signoff sim signoff/rhizo_mixer.toml bias_temp --corner CORNER` for tt, ss_cold and ff_hot. It sweeps the temperature from -40 to 85 C in 1 C steps at the corner's process, passives and supply. The slope is the change from -40 to 85 C over 125 K, relative to the current at 27 C.
 

@@ -1,0 +1,42 @@
+# gm bias weighting
+
+## What failed
+
+With 100 uA of rising and 25 uA of falling current into gm_bias (a 4:1 weighting at 125 uA), the gain
+spread over -40 to 85 C was 1.02 dB at tt, 0.51 dB at ss_cold and 2.54 dB at ff_hot, against the 1.2 dB row.
+Dropping to 75 uA rising and 25 uA falling brought ff_hot to 1.79 dB, still a miss.
+
+## Cause
+
+The weighting bench (`benches/blocks/weighting.sp`) holds the gm bias at a fixed current from the bench and
+reads the gain at -40, 27 and 85 C for 50 to 150 uA. At 125 uA the gain falls with temperature at
+-0.0100 dB/K (tt), -0.0088 dB/K (ss_cold) and -0.0163 dB/K (ff_hot). Its sensitivity to the current near
+125 uA is only 0.81, 0.43 and 1.17 dB per unit of ln(I), so cancelling the slope there would take a bias
+that rises by 12,000 to 21,000 ppm/K, far beyond the +2800 ppm/K of the beta multiplier. Above about 125 uA
+the gain stops rising with current at all, because the quad's overdrive grows with its current and the
+switching loss at a 0 dBm LO grows with it (see `switching-loss.md`). At 85 C, ff, 150 uA gives less gain than
+125 uA.
+
+Below 100 uA the sensitivity is much larger, 2.7 to 3.0 dB per unit of ln(I) from 75 to 100 uA and 3.9 to
+4.3 dB from 50 to 75 uA at 27 C, so a rising bias works there.
+
+## Fix
+
+The gain table from the weighting bench was interpolated in ln(I) at each corner and temperature, and every
+integer pair of output fingers (rising 5 to 30, falling -10 to +10, where a negative count would use the
+threshold reference's sinking output) was scored by its worst spread. The best lay near 70 uA at tt with a
+small positive falling share. We took 12 rising fingers and 2 falling fingers, about 61 uA and 10 uA at tt.
+The interpolation predicted 0.13, 0.27 and 0.88 dB, and the spread bench gave 0.12 dB (tt), 0.28 dB
+(ss_cold) and 0.90 dB (ff_hot). The lowest gain is 4.29 dB, at ff_hot with the AC-coupled load.
+
+The price is noise: the gm pair now runs at 0.43 mA a side at tt, and the noise estimate rose from 19.8 to
+20.4 dB against the 15 dB stretch row.
+
+Runs: `signoff sim signoff/rhizo_mixer.toml weighting --corner C` for tt, ss_cold and ff_hot, then
+`signoff run signoff/rhizo_mixer.toml` for the spread figures.
+
+| Corner | Slope at 125 uA (dB/K) | Sensitivity near 125 uA (dB per ln I) | Bias slope that would cancel it (ppm/K) |
+|---|---|---|---|
+| tt | -0.0100 | 0.81 | 12,300 |
+| ss_cold | -0.0088 | 0.43 | 20,500 |
+| ff_hot | -0.0163 | 1.17 | 13,900 |
