@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: deps mixer test signoff weighting chain if-buffer bias clean
+.PHONY: deps mixer test signoff weighting chain if-buffer bias crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,3 +34,9 @@ bias:
 
 clean:
 	rm -rf build
+
+# the specification's crossings that the locked corners leave out
+CROSSINGS := ss_lowres_cold,ss_highres_hot,ff_lowsupply_hot,ff_highres_hot,tt_lowres_lowsupply_hot
+crossings: deps
+	-$(SIGNOFF) sim sweeps/crossings.toml mixer spread startup --corner $(CROSSINGS) --out build/crossings
+	-$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom

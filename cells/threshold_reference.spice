@@ -29,7 +29,7 @@ xsu_p2 su_b vss su_a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=
 xsu_p3 su_s vss su_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sense, small gate on vr; pulls su_s low once vr passes a threshold
 xsu_sn su_s vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* injector, pulls the PMOS gates low while su_s is high
-xsu_in vp su_s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* injector, charges M2's gate and its 5 pF while su_s is high
+xsu_in vdd su_s vb vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends threshold_reference

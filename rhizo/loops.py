@@ -1,4 +1,4 @@
-"""Loop gain of the bias blocks' feedback loops, broken with a Tian probe."""
+"""Loop gain of the bias feedback loops, broken with a Tian probe."""
 
 import math
 import os
@@ -24,7 +24,8 @@ class Loop:
 
     The probe sits between that terminal and the net that it was on. terminal_drives says
     whether the terminal is the driving side (a drain) or the receiving side (a gate).
-    Ports other than vdd and vss are held at the given voltages. The named core device must
+    Ports other than vdd and vss are held at the given voltages, fed with the given currents
+    from vdd, or loaded with the given capacitances to ground. The named core device must
     carry at least minimum_current at the operating point, which shows that the block runs.
     """
     name: str
@@ -34,6 +35,8 @@ class Loop:
     terminal_drives: bool
     kind: str
     port_voltages: dict = field(default_factory=dict)
+    port_currents: dict = field(default_factory=dict)
+    port_capacitances: dict = field(default_factory=dict)
     nodeset: dict = field(default_factory=dict)
     core_device: str = ""
     minimum_current: float = 1e-6
@@ -48,6 +51,11 @@ LOOPS = (
     Loop(name="beta_multiplier", cell="beta_multiplier", device="xmn2", terminal="g",
          terminal_drives=False, kind="positive", port_voltages={"i_gm": 0.9, "i_buffer": 1.0, "i_lo": 0.9},
          nodeset={"vn": "0.8", "vp": "{vdd-1.1}"}, core_device="xmp2", minimum_current=5e-6),
+    # The replica's diode is taken from the top of the stack, through the quad device.
+    Loop(name="gm_bias_replica", cell="gm_bias", device="xmg", terminal="g",
+         terminal_drives=False, kind="negative", port_voltages={"lo_cm": 1.2, "rf_p": 0, "rf_n": 0},
+         port_currents={"ibias": 70e-6}, port_capacitances={"gate_p": 0.15e-12, "gate_n": 0.15e-12},
+         core_device="xmg", minimum_current=20e-6),
 )
 
 
@@ -125,6 +133,14 @@ def probe_deck(header, netlist_text, loop):
                 node = f"{copy}_{port}"
                 nodes.append(node)
                 lines.append(f"v{copy}_{port} {node} 0 {loop.port_voltages[port]}")
+            elif port in loop.port_currents:
+                node = f"{copy}_{port}"
+                nodes.append(node)
+                lines.append(f"i{copy}_{port} vdd {node} {loop.port_currents[port]}")
+            elif port in loop.port_capacitances:
+                node = f"{copy}_{port}"
+                nodes.append(node)
+                lines.append(f"c{copy}_{port} {node} 0 {loop.port_capacitances[port]}")
             else:
                 raise measure.MeasurementError(f"{loop.name}: no voltage for port {port!r}")
         if loop.terminal_drives:

@@ -16,6 +16,8 @@ SPREAD_HIGHEST_TEMPERATURE = 85
 CORE_PREFIXES = ("m.xdut.xgm.", "m.xdut.xsq.")
 GM_PREFIX = "m.xdut.xgm."
 BUFFER_PREFIX = "m.xdut.xib."
+X_NODE_PREFIXES = ("m.xdut.xib.xm2.", "m.xdut.xib.xmpx.")
+TAIL_PREFIXES = ("m.xdut.xib.xmt1.", "m.xdut.xib.xmt2.")
 # gm device width over the gm_bias replica's (75 um against 12.5 um)
 REPLICA_RATIO = 6
 BIAS_PREFIXES = ("m.xdut.xbm.", "m.xdut.xtr.")
@@ -72,12 +74,16 @@ def operating_figures(folder):
     weighted = REPLICA_RATIO * levels["id_replica"]
 
     buffer_margin, buffer_device = measure.worst_margin(devices, BUFFER_PREFIX)
+    x_margin, _ = min(measure.worst_margin(devices, prefix) for prefix in X_NODE_PREFIXES)
+    tail_margin, _ = min(measure.worst_margin(devices, prefix) for prefix in TAIL_PREFIXES)
     print(f"worst buffer device {buffer_device}", file=sys.stderr)
     return {
         "id_gm_ua": gm_current * 1e6,
         "id_weighted_ua": weighted * 1e6,
         "id_ratio": gm_current / weighted,
         "buffer_margin_mv": buffer_margin * 1e3,
+        "x_margin_mv": x_margin * 1e3,
+        "tail_margin_mv": tail_margin * 1e3,
     }
 
 

@@ -129,6 +129,21 @@ def test_probed_copy_moves_one_terminal():
     assert lines[1].endswith("ps=4.58")
 
 
+def test_deck_feeds_each_port_as_given():
+    loop = loops.Loop(name="ref", cell="ref", device="xm2", terminal="d", terminal_drives=True,
+                      kind="negative", core_device="xmp", port_currents={"out": 70e-6})
+    deck = loops.probe_deck("header.spice", CELL, loop).splitlines()
+    assert "ixv_out vdd xv_out 7e-05" in deck
+    assert "ixi_out vdd xi_out 7e-05" in deck
+    loaded = loops.Loop(name="ref", cell="ref", device="xm2", terminal="d", terminal_drives=True,
+                        kind="negative", core_device="xmp", port_capacitances={"out": 1e-13})
+    assert "cxv_out xv_out 0 1e-13" in loops.probe_deck("header.spice", CELL, loaded).splitlines()
+    unfed = loops.Loop(name="ref", cell="ref", device="xm2", terminal="d", terminal_drives=True,
+                       kind="negative", core_device="xmp")
+    with pytest.raises(measure.MeasurementError):
+        loops.probe_deck("header.spice", CELL, unfed)
+
+
 def test_probed_copy_of_missing_device_fails():
     loop = loops.Loop(name="ref", cell="ref", device="xm9", terminal="g", terminal_drives=False,
                       kind="negative", core_device="xmp")

@@ -71,6 +71,8 @@ def test_mixer(tmp_path, run_post, write_wrdata, uneven_time, small, delta, gain
     assert figures["id_gm_ua"] == pytest.approx(750.0)
     assert figures["id_ratio"] == pytest.approx(1.0)
     assert figures["buffer_margin_mv"] == pytest.approx(100.0)
+    assert figures["x_margin_mv"] == pytest.approx(200.0)
+    assert figures["tail_margin_mv"] == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("fault", ["missing", "garbled", "short"])

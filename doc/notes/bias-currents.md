@@ -6,7 +6,7 @@ The beta multiplier runs a 1:4 NMOS pair at L = 0.35 um under a 1:1 PMOS mirror,
 
 The threshold reference holds the gate of M1 at the drop on a 74 kohm resistor. M1's drain drives the common-source M2, and a 1:1:1 PMOS mirror returns M2's current to the resistor and loads M1. No stack holds more than one Vgs. The core carries about 10 uA. The sourcing output has two 5 uA PMOS fingers for the gm bias and the sinking output five NMOS fingers that copy M2 from its gate; the weighting is in `gm-bias-weighting.md`.
 
-Each block has a start-up branch: three long PMOS in series pull a node up, a sense NMOS on the core's NMOS gate pulls it down once the core runs, and an injector NMOS driven by that node pulls the PMOS gates low until then.
+Each block has a start-up branch: three long PMOS in series pull a node up, and a sense NMOS on the core's NMOS gate pulls it down once the core runs. Until then an injector NMOS driven by that node pulls the beta multiplier's PMOS gates low, and in the threshold reference charges M2's gate from vdd (see `bias-threshold-startup.md`).
 
 ## Currents and temperature slopes
 
