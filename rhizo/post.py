@@ -25,6 +25,20 @@ MINIMUM_MARGIN = 0.050
 IF_OUT_RANGE = (0.6, 1.2)
 
 
+def temperature_label(temperature):
+    """-40 as m40, 85 as 85, for figure names."""
+    return f"m{-temperature}" if temperature < 0 else str(temperature)
+
+
+def read_levels(path, names):
+    """A level file that must hold each of names."""
+    levels = measure.read_levels(path)
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise measure.MeasurementError(f"{path}: no {', '.join(missing)}")
+    return levels
+
+
 def run_folder():
     name = os.environ.get("SIGNOFF_DIR")
     if not name:
@@ -63,9 +77,7 @@ def mixer_figures(folder):
 def operating_figures(folder):
     """gm current against the replica's, and the buffer's worst saturation margin."""
     devices = measure.read_show(folder / "op_devices.txt")
-    levels = measure.read_levels(folder / "op_levels.txt")
-    if "id_replica" not in levels:
-        raise measure.MeasurementError(f"{folder / 'op_levels.txt'}: no id_replica level")
+    levels = read_levels(folder / "op_levels.txt", ("id_replica",))
 
     gm_devices = [device for device in devices if device["name"].startswith(GM_PREFIX)]
     if len(gm_devices) < 2:
@@ -112,8 +124,7 @@ def spread_figures(folder):
     print(f"lowest gain {worst:.3f} dB at {worst_temperature} C", file=sys.stderr)
     figures = {"spread_db": spread}
     for temperature in temperatures:
-        label = f"m{-temperature}" if temperature < 0 else str(temperature)
-        figures[f"gain_at_{label}_db"] = gains[temperature]
+        figures[f"gain_at_{temperature_label(temperature)}_db"] = gains[temperature]
     return figures
 
 
@@ -121,10 +132,7 @@ def spread_figures(folder):
 
 def headroom_figures(folder):
     devices = measure.read_show(folder / "devices.txt")
-    levels = measure.read_levels(folder / "levels.txt")
-    if "if_out" not in levels:
-        raise measure.MeasurementError(f"{folder / 'levels.txt'}: no if_out level")
-    if_out = levels["if_out"]
+    if_out = read_levels(folder / "levels.txt", ("if_out",))["if_out"]
 
     core_margin, core_device = min(measure.worst_margin(devices, prefix) for prefix in CORE_PREFIXES)
     bias_margin, bias_device = min(
@@ -190,19 +198,15 @@ def weighting_figures(folder):
     cold, room, hot = WEIGHTING_TEMPERATURES
     figures = measure.weighting_figures(gains, WEIGHTING_NOMINAL_UA, cold, hot, room)
     for (temperature, current), gain in sorted(gains.items()):
-        label = f"m{-temperature}" if temperature < 0 else str(temperature)
-        figures[f"gain_at_{label}_{current}ua_db"] = gain
+        figures[f"gain_at_{temperature_label(temperature)}_{current}ua_db"] = gain
     return figures
 
 
 # Noise
 
 def noise_figures(folder):
-    levels = measure.read_levels(folder / "noise_levels.txt")
-    missing = [name for name in ("gate_ratio", "onoise_total", "onoise_source", "temperature")
-               if name not in levels]
-    if missing:
-        raise measure.MeasurementError(f"{folder / 'noise_levels.txt'}: no {', '.join(missing)}")
+    levels = read_levels(folder / "noise_levels.txt",
+                         ("gate_ratio", "onoise_total", "onoise_source", "temperature"))
     running = measure.read_wrdata(folder / "conversion.txt", ("ifout", "rfdiff"))
     gain_db = measure.conversion_gain_db(running, start=WINDOW_START, duration=WINDOW_DURATION)
 

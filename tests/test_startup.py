@@ -110,29 +110,18 @@ def test_missing_sample_file_fails(run_main, tmp_path):
     assert figures == {}
 
 
-def test_empty_value_from_failed_measure_fails(run_main, tmp_path):
-    write_levels(tmp_path / startup.REFERENCE_FILE, DESIGN)
-    (tmp_path / startup.SAMPLE_FILE).write_text("rise \nfall 2e-5\nsum 1e-4\nbuffer 2e-5\n")
-    status, _ = run_main(tmp_path)
-    assert status == 1
-
-
-def test_garbled_value_fails(run_main, tmp_path):
-    write_levels(tmp_path / startup.REFERENCE_FILE, {**DESIGN, "sum": "1.2e-4x"})
-    write_levels(tmp_path / startup.SAMPLE_FILE, DESIGN)
-    status, _ = run_main(tmp_path)
-    assert status == 1
-
-
-def test_missing_current_fails(run_main, tmp_path):
-    write_levels(tmp_path / startup.REFERENCE_FILE, DESIGN)
-    write_levels(tmp_path / startup.SAMPLE_FILE, {name: DESIGN[name] for name in ("rise", "fall", "sum")})
-    status, _ = run_main(tmp_path)
-    assert status == 1
-
-
-def test_not_a_number_fails(run_main, tmp_path):
-    write_levels(tmp_path / startup.REFERENCE_FILE, {**DESIGN, "rise": "nan"})
-    write_levels(tmp_path / startup.SAMPLE_FILE, DESIGN)
+@pytest.mark.parametrize("reference, sample", [
+    # an empty value, as a failed measure leaves it
+    (DESIGN, "rise \nfall 2e-5\nsum 1e-4\nbuffer 2e-5\n"),
+    ({**DESIGN, "sum": "1.2e-4x"}, DESIGN),
+    (DESIGN, {name: DESIGN[name] for name in ("rise", "fall", "sum")}),
+    ({**DESIGN, "rise": "nan"}, DESIGN),
+])
+def test_bad_input_fails(run_main, tmp_path, reference, sample):
+    write_levels(tmp_path / startup.REFERENCE_FILE, reference)
+    if isinstance(sample, str):
+        (tmp_path / startup.SAMPLE_FILE).write_text(sample)
+    else:
+        write_levels(tmp_path / startup.SAMPLE_FILE, sample)
     status, _ = run_main(tmp_path)
     assert status == 1

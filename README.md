@@ -100,7 +100,7 @@ Both install the Python packages first. `make signoff` runs the whole sign-off, 
 | noise | nf_dsb_db | tt | 10 s |
 
 The CPU times (user and system) are from `signoff sim signoff/rhizo_mixer.toml BENCH`, one bench at a time on
-8 cores. A whole sign-off, with the planted fault, takes about a minute on 8 cores and about 5.5 CPU minutes.
+8 cores. The whole sign-off, with the planted fault, took 47 s on 8 cores and 5.0 CPU minutes.
 
 The block benches in `benches/blocks` are run by hand and used by no row: `core` (the core on ideal bias),
 `chain` (the gain split into core, buffer and follower), `weighting` (the gain's temperature slope at a fixed
