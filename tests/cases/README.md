@@ -1,0 +1,11 @@
+# Test inputs
+
+These files are inputs for the tests of the measurement code. Some were written by the project's own benches
+and kept as they came out of ngspice, and the rest were written by hand in the same format.
+
+| File | Origin |
+|---|---|
+| loops_*_ac.txt, loops_*_op.txt | written by `python3 -m rhizo.loops` (the `loops` bench) at tt on the first bias blocks |
+| startup_reference.txt, startup_sample.txt | written by `benches/startup.sp` at tt on the first bias blocks |
+| show_sample.txt | ngspice `show m : vdsat vds id` of a one-device test deck |
+| show_core.txt, mixer_op_devices.txt | written by hand in the layout of ngspice's `show` output |
