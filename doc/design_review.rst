@@ -50,8 +50,9 @@ R1 to R8 come from the first review and C1 and C2 from the second.
        trough at 85 C, 1.62 V.
      - moderate
      - I_D*R_L is set to 0.6 V at 27 C, and the LO common mode tracks the quad's Vgs from a replica.
-     - Not run yet. The hand run at 85 C, 1.62 V with tt and ff devices and low-resistance passives is
-       listed as pending.
+     - The hand runs at 85 C, 1.62 V with tt and with ff devices and low-resistance passives, recorded
+       in ``doc/notes/crossings.md``. Every gm and quad device keeps 281 mV or more of saturation margin
+       there.
    * - R6
      - The buffer budget hid the pole at X and the coupling divider, which cost 1 to 1.6 dB at 100 MHz.
      - moderate
@@ -84,6 +85,7 @@ R1 to R8 come from the first review and C1 and C2 from the second.
        at -10 dBm and 100 MHz, but the planned 0.25 mA sink gives about 0.19 mA at ss, -40 C, so the
        output clips in every trough.
      - serious
-     - The follower's sink carries about 0.66 mA at tt, enough for the peak load current at ss_cold.
+     - The follower's sink is 32 times the buffer's bias current, about 0.52 mA at ss_cold, which carries
+       the peak load current there on its own.
      - ``mixer`` runs both levels into a grounded and an AC-coupled load, and ``large_signal_gain`` takes
        the worse of the two.

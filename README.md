@@ -67,7 +67,7 @@ each corner's deck. Changing the temperature inside the deck gave the same gain 
 `mixer` bench at a fixed `.temp` to every printed digit (6.0053 dB at -40 C and 6.0126 dB at 85 C, tt).
 
 Over the 40 headroom samples at ss_cold the worst gm or quad device keeps 145 to 317 mV above Vdsat, if_out
-sits at 0.720 to 0.736 V, and the bias cores keep 231 to 274 mV. The gm current is within 2 % of six times the
+sits at 0.720 to 0.736 V, and the bias cores keep 231 to 274 mV. The gm current is within 2.1 % of six times the
 replica's current at every corner. Six crossings outside these corners were run by hand and are recorded in
 `doc/notes/crossings.md`. The thinnest margin there is 3.14 dB of gain at ff, 1.62 V, 85 C.
 
