@@ -175,6 +175,33 @@ def chain_figures(folder):
     }
 
 
+# Buffer block
+
+BUFFER_WINDOW = (20e-9, 20e-9)
+
+
+def buffer_figures(folder):
+    data = measure.read_wrdata(folder / "buffer_large.txt",
+                               ("ing", "ina", "outg", "outa", "xg", "followerg", "followera"))
+    start, duration = BUFFER_WINDOW
+
+    def amplitude(column):
+        value = abs(measure.tone_amplitude(data["time"], data[column], 100e6, start, duration))
+        if value == 0:
+            raise measure.MeasurementError(f"no 100 MHz tone in {column}")
+        return value
+
+    inside = (data["time"] >= start) & (data["time"] <= start + duration)
+    return {
+        "gain_large_grounded_db": 20 * math.log10(amplitude("outg") / amplitude("ing")),
+        "gain_large_coupled_db": 20 * math.log10(amplitude("outa") / amplitude("ina")),
+        "x_peak_v": amplitude("xg"),
+        "if_out_peak_grounded_v": amplitude("outg"),
+        "follower_min_grounded_ma": float(data["followerg"][inside].min()) * 1e3,
+        "follower_min_coupled_ma": float(data["followera"][inside].min()) * 1e3,
+    }
+
+
 # Weighting
 
 WEIGHTING_NOMINAL_UA = 125
@@ -222,6 +249,7 @@ BENCHES = {
     "noise": noise_figures,
     "weighting": weighting_figures,
     "chain": chain_figures,
+    "if_buffer": buffer_figures,
 }
 
 NOTES = {

@@ -97,35 +97,16 @@ alter @vpa[sin] = [ $vcm $amp_side 100e6 ]
 alter @vng[sin] = [ $vcm $amp_side_neg 100e6 ]
 alter @vna[sin] = [ $vcm $amp_side_neg 100e6 ]
 tran 5p 40n 0 5p
-linearize
-let window = time ge 20n
-let c = cos(2*pi*100e6*time)
-let s = sin(2*pi*100e6*time)
-let vd_g = v(if_pg) - v(if_ng)
-let vd_a = v(if_pa) - v(if_na)
-let in_g = sqrt(mean(window*vd_g*c)^2 + mean(window*vd_g*s)^2)
-let in_a = sqrt(mean(window*vd_a*c)^2 + mean(window*vd_a*s)^2)
-let o_g = sqrt(mean(window*v(out_g)*c)^2 + mean(window*v(out_g)*s)^2)
-let o_a = sqrt(mean(window*v(out_a)*c)^2 + mean(window*v(out_a)*s)^2)
-let x_g = sqrt(mean(window*v(xg.x)*c)^2 + mean(window*v(xg.x)*s)^2)
-let gain_ls_g = db(o_g/in_g)
-let gain_ls_a = db(o_a/in_a)
-let vd_src = v(src_pg) - v(src_ng)
-let src_g = sqrt(mean(window*vd_src*c)^2 + mean(window*vd_src*s)^2)
-let dft_check = src_g/mean(window)/$amp_side
-let x_pk = 2*x_g/mean(window)
-let out_pk = 2*o_g/mean(window)
-let ifol_g = @m.xg.xmf.msky130_fd_pr__nfet_01v8[id]
-let ifol_a = @m.xa.xmf.msky130_fd_pr__nfet_01v8[id]
-let imin_g = vecmin(ifol_g + 1 - window)*1e3
-let imin_a = vecmin(ifol_a + 1 - window)*1e3
-echo "dft_check_ratio = $&dft_check"
-echo "x_peak_v = $&x_pk"
-echo "if_out_peak_grounded_v = $&out_pk"
-echo "gain_large_grounded_db = $&gain_ls_g"
-echo "gain_large_coupled_db = $&gain_ls_a"
-echo "follower_min_grounded_ma = $&imin_g"
-echo "follower_min_coupled_ma = $&imin_a"
+let ing = v(if_pg) - v(if_ng)
+let ina = v(if_pa) - v(if_na)
+let outg = v(out_g)
+let outa = v(out_a)
+let xg = v(xg.x)
+let followerg = @m.xg.xmf.msky130_fd_pr__nfet_01v8[id]
+let followera = @m.xa.xmf.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata buffer_large.txt ing ina outg outa xg followerg followera
 .endc
 
 .end
