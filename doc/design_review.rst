@@ -88,4 +88,5 @@ R1 to R8 come from the first review and C1 and C2 from the second.
      - The follower's sink is 32 times the buffer's bias current, about 0.52 mA at ss_cold, which carries
        the peak load current there on its own.
      - ``mixer`` runs both levels into a grounded and an AC-coupled load, and ``large_signal_gain`` takes
-       the worse of the two.
+       the worse of the two. With the sink cut to 10 times the bias (about 0.16 mA at ss_cold) the
+       AC-coupled load compressed by 1.42 dB at ss_cold while the grounded one passed at 0.51 dB.
