@@ -115,6 +115,17 @@ def probed_subcircuit(text, loop, name):
     return copy, ports, model
 
 
+def port_feed(loop, copy, port, node):
+    """The element that holds, feeds or loads one port of a probed copy."""
+    if port in loop.port_voltages:
+        return f"v{copy}_{port} {node} 0 {loop.port_voltages[port]}"
+    if port in loop.port_currents:
+        return f"i{copy}_{port} vdd {node} {loop.port_currents[port]}"
+    if port in loop.port_capacitances:
+        return f"c{copy}_{port} {node} 0 {loop.port_capacitances[port]}"
+    raise measure.MeasurementError(f"{loop.name}: no voltage for port {port!r}")
+
+
 def probe_deck(header, netlist_text, loop):
     """The deck: one copy with voltage injection, one with current injection."""
     lines = [f"Loop gain of {loop.name}", f".include {header}"]
@@ -129,20 +140,10 @@ def probe_deck(header, netlist_text, loop):
                 nodes.append("vdd")
             elif port == "vss":
                 nodes.append("0")
-            elif port in loop.port_voltages:
-                node = f"{copy}_{port}"
-                nodes.append(node)
-                lines.append(f"v{copy}_{port} {node} 0 {loop.port_voltages[port]}")
-            elif port in loop.port_currents:
-                node = f"{copy}_{port}"
-                nodes.append(node)
-                lines.append(f"i{copy}_{port} vdd {node} {loop.port_currents[port]}")
-            elif port in loop.port_capacitances:
-                node = f"{copy}_{port}"
-                nodes.append(node)
-                lines.append(f"c{copy}_{port} {node} 0 {loop.port_capacitances[port]}")
             else:
-                raise measure.MeasurementError(f"{loop.name}: no voltage for port {port!r}")
+                node = f"{copy}_{port}"
+                nodes.append(node)
+                lines.append(port_feed(loop, copy, port, node))
         if loop.terminal_drives:
             probe_nodes = [f"{copy}_receive", f"{copy}_drive"]
         else:

@@ -13,8 +13,8 @@ WINDOW_DURATION = 10e-9
 LOADS = ("grounded", "ac")
 SPREAD_LOWEST_TEMPERATURE = -40
 SPREAD_HIGHEST_TEMPERATURE = 85
-CORE_PREFIXES = ("m.xdut.xgm.", "m.xdut.xsq.")
 GM_PREFIX = "m.xdut.xgm."
+CORE_PREFIXES = (GM_PREFIX, "m.xdut.xsq.")
 BUFFER_PREFIX = "m.xdut.xib."
 X_NODE_PREFIXES = ("m.xdut.xib.xm2.", "m.xdut.xib.xmpx.")
 TAIL_PREFIXES = ("m.xdut.xib.xmt1.", "m.xdut.xib.xmt2.")
@@ -37,6 +37,31 @@ def read_levels(path, names):
     if missing:
         raise measure.MeasurementError(f"{path}: no {', '.join(missing)}")
     return levels
+
+
+def gains_by_name(folder, glob, pattern, what):
+    """Gain of each run in folder named as glob, keyed by the integer groups of pattern
+    (one group gives a plain integer key)."""
+    gains = {}
+    for path in folder.glob(glob):
+        match = re.fullmatch(pattern, path.name)
+        if not match:
+            raise measure.MeasurementError(f"{path}: no {what} in the name")
+        data = measure.read_wrdata(path, ("ifout", "rfdiff"))
+        key = tuple(int(group) for group in match.groups())
+        gains[key if len(key) > 1 else key[0]] = measure.conversion_gain_db(
+            data, start=WINDOW_START, duration=WINDOW_DURATION)
+    return gains
+
+
+def tone_magnitudes(data, tones, start=WINDOW_START, duration=WINDOW_DURATION):
+    """|amplitude| of each column at its frequency, given as {column: frequency}; none may be zero."""
+    magnitudes = {column: abs(measure.tone_amplitude(data["time"], data[column], frequency, start, duration))
+                  for column, frequency in tones.items()}
+    silent = [column for column, value in magnitudes.items() if value == 0]
+    if silent:
+        raise measure.MeasurementError(f"no tone in {', '.join(silent)}")
+    return magnitudes
 
 
 def run_folder():
@@ -102,15 +127,7 @@ def operating_figures(folder):
 # Spread
 
 def spread_figures(folder):
-    gains = {}
-    for path in folder.glob("spread_*.txt"):
-        match = re.fullmatch(r"spread_(-?\d+)\.txt", path.name)
-        if not match:
-            raise measure.MeasurementError(f"{path}: no integer temperature in the name")
-        temperature = int(match.group(1))
-        data = measure.read_wrdata(path, ("ifout", "rfdiff"))
-        gains[temperature] = measure.conversion_gain_db(data, start=WINDOW_START,
-                                                        duration=WINDOW_DURATION)
+    gains = gains_by_name(folder, "spread_*.txt", r"spread_(-?\d+)\.txt", "integer temperature")
 
     temperatures = sorted(gains)
     if len(temperatures) < 2:
@@ -154,24 +171,16 @@ def headroom_figures(folder):
 
 def chain_figures(folder):
     data = measure.read_wrdata(folder / "chain.txt", ("ifout", "rfdiff", "ifd", "xnode"))
-    amplitudes = {
-        "rf": measure.tone_amplitude(data["time"], data["rfdiff"], 2.5e9, WINDOW_START, WINDOW_DURATION),
-        "if": measure.tone_amplitude(data["time"], data["ifd"], 100e6, WINDOW_START, WINDOW_DURATION),
-        "x": measure.tone_amplitude(data["time"], data["xnode"], 100e6, WINDOW_START, WINDOW_DURATION),
-        "out": measure.tone_amplitude(data["time"], data["ifout"], 100e6, WINDOW_START, WINDOW_DURATION),
-    }
-    magnitudes = {name: abs(value) for name, value in amplitudes.items()}
-    if min(magnitudes.values()) == 0:
-        raise measure.MeasurementError(f"zero amplitude in {magnitudes}")
+    magnitudes = tone_magnitudes(data, {"rfdiff": 2.5e9, "ifd": 100e6, "xnode": 100e6, "ifout": 100e6})
 
     def ratio_db(numerator, denominator):
         return 20 * math.log10(magnitudes[numerator] / magnitudes[denominator])
 
     return {
-        "core_db": ratio_db("if", "rf"),
-        "buffer_db": ratio_db("x", "if"),
-        "follower_db": ratio_db("out", "x"),
-        "total_db": ratio_db("out", "rf"),
+        "core_db": ratio_db("ifd", "rfdiff"),
+        "buffer_db": ratio_db("xnode", "ifd"),
+        "follower_db": ratio_db("ifout", "xnode"),
+        "total_db": ratio_db("ifout", "rfdiff"),
     }
 
 
@@ -184,19 +193,14 @@ def buffer_figures(folder):
     data = measure.read_wrdata(folder / "buffer_large.txt",
                                ("ing", "ina", "outg", "outa", "xg", "followerg", "followera"))
     start, duration = BUFFER_WINDOW
-
-    def amplitude(column):
-        value = abs(measure.tone_amplitude(data["time"], data[column], 100e6, start, duration))
-        if value == 0:
-            raise measure.MeasurementError(f"no 100 MHz tone in {column}")
-        return value
+    amplitude = tone_magnitudes(data, dict.fromkeys(("ing", "ina", "outg", "outa", "xg"), 100e6), start, duration)
 
     inside = (data["time"] >= start) & (data["time"] <= start + duration)
     return {
-        "gain_large_grounded_db": 20 * math.log10(amplitude("outg") / amplitude("ing")),
-        "gain_large_coupled_db": 20 * math.log10(amplitude("outa") / amplitude("ina")),
-        "x_peak_v": amplitude("xg"),
-        "if_out_peak_grounded_v": amplitude("outg"),
+        "gain_large_grounded_db": 20 * math.log10(amplitude["outg"] / amplitude["ing"]),
+        "gain_large_coupled_db": 20 * math.log10(amplitude["outa"] / amplitude["ina"]),
+        "x_peak_v": amplitude["xg"],
+        "if_out_peak_grounded_v": amplitude["outg"],
         "follower_min_grounded_ma": float(data["followerg"][inside].min()) * 1e3,
         "follower_min_coupled_ma": float(data["followera"][inside].min()) * 1e3,
     }
@@ -208,20 +212,9 @@ WEIGHTING_NOMINAL_UA = 125
 WEIGHTING_TEMPERATURES = (-40, 27, 85)
 
 
-def weighting_runs(folder):
-    gains = {}
-    for path in folder.glob("weight_*.txt"):
-        match = re.fullmatch(r"weight_(-?\d+)_(\d+)u\.txt", path.name)
-        if not match:
-            raise measure.MeasurementError(f"{path}: no temperature and current in the name")
-        data = measure.read_wrdata(path, ("ifout", "rfdiff"))
-        gains[int(match.group(1)), int(match.group(2))] = measure.conversion_gain_db(
-            data, start=WINDOW_START, duration=WINDOW_DURATION)
-    return gains
-
-
 def weighting_figures(folder):
-    gains = weighting_runs(folder)
+    gains = gains_by_name(folder, "weight_*.txt", r"weight_(-?\d+)_(\d+)u\.txt",
+                          "temperature and current")
     cold, room, hot = WEIGHTING_TEMPERATURES
     figures = measure.weighting_figures(gains, WEIGHTING_NOMINAL_UA, cold, hot, room)
     for (temperature, current), gain in sorted(gains.items()):
