@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 * noise analysis, so the quad is frozen in one switching state and the measured
 * conversion gain of the running mixer below scales the result.
 xbm vdd 0 ibias_gm ibias_buf ibias_lo beta_multiplier
-xtr vdd 0 ibias_gm fall_sink threshold_reference
+xtr vdd 0 ibias_gm threshold_reference
 xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
 xgm gate_p gate_n drain_p drain_n 0 gm_pair
 xlb vdd 0 ibias_lo lo_cm 0 0 lo_idle_p lo_idle_n lo_bias

@@ -15,9 +15,11 @@ vlon lo_sn 0 sin(0 -0.158 2.4g)
 rlop lo_sp lo_p 25
 rlon lo_sn lo_n 25
 
-* IF load 1 kohm || 2 pF
-rload if_out 0 1k
+* IF load 1 kohm || 2 pF, returned to ground or through 10 nF
 cload if_out 0 2p
+rground if_out 0 1k
+rcouple if_out load_return 1e12
+ccouple load_return 0 10n
 
 .control
 set wr_singlescale
@@ -25,13 +27,20 @@ set wr_vecnames
 save v(if_out) v(xdut.gate_p) v(xdut.gate_n)
 
 * the corner's own temperature is replaced inside the deck
-foreach temperature -40 -15 10 35 60 85
-  option temp=$temperature
-  tran 2p 20n 0 5p
-  let ifout = v(if_out)
-  let rfdiff = v(xdut.gate_p) - v(xdut.gate_n)
-  wrdata spread_{$temperature}.txt ifout rfdiff
-  destroy all
+foreach load grounded ac
+  strcmp coupled $load ac
+  if $coupled = 0
+    alter rground 1e12
+    alter rcouple 1k
+  end
+  foreach temperature -40 -15 10 35 60 85
+    option temp=$temperature
+    tran 2p 20n 0 5p
+    let ifout = v(if_out)
+    let rfdiff = v(xdut.gate_p) - v(xdut.gate_n)
+    wrdata spread_{$load}_{$temperature}.txt ifout rfdiff
+    destroy all
+  end
 end
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * bias references
 xbm vdd vss ibias_gm ibias_buf ibias_lo beta_multiplier
-xtr vdd vss ibias_gm fall_sink threshold_reference
+xtr vdd vss ibias_gm threshold_reference
 
 * signal path
 xgb vdd vss ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias

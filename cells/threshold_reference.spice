@@ -1,6 +1,6 @@
 * threshold_reference: falling bias current, Vgs/R
 
-.subckt threshold_reference vdd vss i_gm i_gm_sink
+.subckt threshold_reference vdd vss i_gm
 
 * R, 74 kohm in a narrow strip, sets 10 uA at 0.71 V of Vgs at tt
 xr vr vss vss sky130_fd_pr__res_high_po w=0.5 l=110
@@ -18,9 +18,8 @@ xmpl vb vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * 5 pF at the high-impedance node vb, the dominant pole (margin 56 deg or more)
 xcc vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* outputs, 5 uA a finger; the sink copies M2 from its gate
+* output, 5 uA a finger
 xmo_gm i_gm vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xmo_sk i_gm_sink vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
 
 * start-up: weak pull-up against a sense device on vr
 * three long PMOS in series keep the pull-up under 0.3 uA at ff, 85 C, 1.98 V

@@ -46,7 +46,7 @@ class Loop:
 # M1's PMOS load too, so the circuit with that break is stable and the margin is the usual one.
 LOOPS = (
     Loop(name="threshold_reference", cell="threshold_reference", device="xm2", terminal="d",
-         terminal_drives=True, kind="negative", port_voltages={"i_gm": 0.9, "i_gm_sink": 0.9},
+         terminal_drives=True, kind="negative", port_voltages={"i_gm": 0.9},
          nodeset={"vr": "0.8", "vp": "{vdd-1.1}"}, core_device="xmpr", minimum_current=5e-6),
     Loop(name="beta_multiplier", cell="beta_multiplier", device="xmn2", terminal="g",
          terminal_drives=False, kind="positive", port_voltages={"i_gm": 0.9, "i_buffer": 1.0, "i_lo": 0.9},

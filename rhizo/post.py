@@ -127,22 +127,26 @@ def operating_figures(folder):
 # Spread
 
 def spread_figures(folder):
-    gains = gains_by_name(folder, "spread_*.txt", r"spread_(-?\d+)\.txt", "integer temperature")
+    """Spread on each load, and the worse of the two as spread_db."""
+    figures = {}
+    spreads = {}
+    for load in LOADS:
+        gains = gains_by_name(folder, f"spread_{load}_*.txt", rf"spread_{load}_(-?\d+)\.txt",
+                              "integer temperature")
+        temperatures = sorted(gains)
+        if len(temperatures) < 2:
+            raise measure.MeasurementError(f"{folder}: {load} spread needs two temperatures, found {temperatures}")
+        if temperatures[0] > SPREAD_LOWEST_TEMPERATURE or temperatures[-1] < SPREAD_HIGHEST_TEMPERATURE:
+            raise measure.MeasurementError(
+                f"{folder}: {load} temperatures {temperatures} do not reach "
+                f"{SPREAD_LOWEST_TEMPERATURE} and {SPREAD_HIGHEST_TEMPERATURE} C")
 
-    temperatures = sorted(gains)
-    if len(temperatures) < 2:
-        raise measure.MeasurementError(f"{folder}: spread needs two temperatures, found {temperatures}")
-    if temperatures[0] > SPREAD_LOWEST_TEMPERATURE or temperatures[-1] < SPREAD_HIGHEST_TEMPERATURE:
-        raise measure.MeasurementError(
-            f"{folder}: temperatures {temperatures} do not reach "
-            f"{SPREAD_LOWEST_TEMPERATURE} and {SPREAD_HIGHEST_TEMPERATURE} C")
-
-    spread, worst, worst_temperature = measure.gain_spread({t: gains[t] for t in temperatures})
-    print(f"lowest gain {worst:.3f} dB at {worst_temperature} C", file=sys.stderr)
-    figures = {"spread_db": spread}
-    for temperature in temperatures:
-        figures[f"gain_at_{temperature_label(temperature)}_db"] = gains[temperature]
-    return figures
+        spreads[load], worst, worst_temperature = measure.gain_spread({t: gains[t] for t in temperatures})
+        print(f"{load}: lowest gain {worst:.3f} dB at {worst_temperature} C", file=sys.stderr)
+        figures[f"spread_{load}_db"] = spreads[load]
+        for temperature in temperatures:
+            figures[f"gain_{load}_at_{temperature_label(temperature)}_db"] = gains[temperature]
+    return {"spread_db": max(spreads.values()), **figures}
 
 
 # Headroom

@@ -121,38 +121,53 @@ def test_unknown_bench(capsys):
 
 # Spread
 
-def write_spread_runs(folder, write_wrdata, time, gains):
+def write_spread_runs(folder, write_wrdata, time, gains, load):
     for temperature, gain in gains.items():
         if_amplitude = 0.02 * 10 ** (gain / 20)
-        write_wrdata(folder / f"spread_{temperature}.txt", time, {
+        write_wrdata(folder / f"spread_{load}_{temperature}.txt", time, {
             "ifout": 0.9 + if_amplitude * np.cos(TWO_PI * 1e8 * time),
             "rfdiff": 0.02 * np.sin(TWO_PI * 2.5e9 * time),
         })
 
 
-@pytest.mark.parametrize("gains, spread", [
-    ({-40: 10.0, 10: 10.8, 85: 10.3}, 0.8),
-    ({-40: 10.8, 10: 10.5, 85: 9.9}, 0.9),
+FLAT = {-40: 10.0, 10: 10.05, 85: 10.1}
+
+
+# the worse load is taken whichever of the two it is
+@pytest.mark.parametrize("grounded, ac, spread", [
+    ({-40: 10.0, 10: 10.8, 85: 10.3}, FLAT, 0.8),
+    (FLAT, {-40: 10.0, 10: 10.8, 85: 10.3}, 0.8),
+    ({-40: 10.8, 10: 10.5, 85: 9.9}, FLAT, 0.9),
+    (FLAT, {-40: 10.8, 10: 10.5, 85: 9.9}, 0.9),
 ])
-def test_spread(tmp_path, run_post, write_wrdata, uneven_time, gains, spread):
-    write_spread_runs(tmp_path, write_wrdata, uneven_time(), gains)
+def test_spread(tmp_path, run_post, write_wrdata, uneven_time, grounded, ac, spread):
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), grounded, "grounded")
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), ac, "ac")
     status, figures = run_post("spread", tmp_path)
     assert status == 0
     assert figures["spread_db"] == pytest.approx(spread, abs=0.01)
-    assert figures["gain_at_m40_db"] == pytest.approx(gains[-40], abs=0.01)
-    assert figures["gain_at_85_db"] == pytest.approx(gains[85], abs=0.01)
+    assert figures["spread_grounded_db"] == pytest.approx(max(grounded.values()) - min(grounded.values()), abs=0.01)
+    assert figures["spread_ac_db"] == pytest.approx(max(ac.values()) - min(ac.values()), abs=0.01)
+    assert figures["gain_grounded_at_m40_db"] == pytest.approx(grounded[-40], abs=0.01)
+    assert figures["gain_ac_at_85_db"] == pytest.approx(ac[85], abs=0.01)
 
 
 @pytest.mark.parametrize("gains, extra", [
     ({-40: 10.0, 60: 10.3}, None),
     ({-15: 10.0, 85: 10.3}, None),
     ({85: 10.3}, None),
-    ({-40: 10.0, 85: 10.3}, "spread_hot.txt"),
+    ({-40: 10.0, 85: 10.3}, "spread_ac_hot.txt"),
 ])
 def test_spread_bad_runs(tmp_path, run_post, write_wrdata, uneven_time, gains, extra):
-    write_spread_runs(tmp_path, write_wrdata, uneven_time(), gains)
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), FLAT, "grounded")
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), gains, "ac")
     if extra:
-        shutil.copy(tmp_path / "spread_85.txt", tmp_path / extra)
+        shutil.copy(tmp_path / "spread_ac_85.txt", tmp_path / extra)
+    assert run_post("spread", tmp_path) == (1, {})
+
+
+def test_spread_one_load_missing(tmp_path, run_post, write_wrdata, uneven_time):
+    write_spread_runs(tmp_path, write_wrdata, uneven_time(), FLAT, "grounded")
     assert run_post("spread", tmp_path) == (1, {})
 
 

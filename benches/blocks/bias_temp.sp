@@ -9,11 +9,10 @@ vsupply vdd 0 {vdd}
 vgm ibias_gm 0 0.9
 vbuf ibias_buf 0 1.0
 vlo ibias_lo 0 0.9
-vsink fall_sink 0 0.9
 vtr ibias_tr ibias_gm 0
 
 xbm vdd 0 ibias_gm ibias_buf ibias_lo beta_multiplier
-xtr vdd 0 ibias_tr fall_sink threshold_reference
+xtr vdd 0 ibias_tr threshold_reference
 
 .nodeset v(xbm.vn)=0.8 v(xbm.vp)={vdd-1.1} v(xtr.vr)=0.8 v(xtr.vp)={vdd-1.1}
 

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 * The top level with the gm bias taken from the bench, so the gain's own
 * temperature slope and its sensitivity to the bias current can be read
 xbm vdd 0 spare_gm ibias_buf ibias_lo beta_multiplier
-xtr vdd 0 spare_gm fall_sink threshold_reference
+xtr vdd 0 spare_gm threshold_reference
 rspare spare_gm 0 5k
 igm vdd ibias_gm {ibias}
 xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
