@@ -9,12 +9,10 @@ vsup vdd 0 {vdd}
 xbm vdd 0 ibias_gm ibias_buf ibias_lo beta_multiplier
 xtr vdd 0 ibias_gm threshold_reference
 xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
-xgm gate_p gate_n drain_p drain_n 0 gm_pair
 xlb vdd 0 ibias_lo lo_cm 0 0 lo_idle_p lo_idle_n lo_bias
 vholdp lo_gate_p lo_cm 0.3
 vholdn lo_gate_n lo_cm -0.3
-xsq drain_p drain_n lo_gate_p lo_gate_n if_p if_n 0 switch_quad
-xrl vdd if_p if_n rc_load
+xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
 xib vdd 0 ibias_buf if_p if_n if_out if_buffer
 rload if_out 0 1k
 cload if_out 0 2p

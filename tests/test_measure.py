@@ -182,8 +182,8 @@ def test_parse_show_blocks(cases):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_margin(cases, order):
     devices = measure.read_show(cases / "show_core.txt")[::order]
-    assert measure.worst_margin(devices, "m.xdut.xgm.") == (pytest.approx(0.145), "m.xdut.xgm.xm2.msky13")
-    assert measure.worst_margin(devices, "m.xdut.xsq.") == (pytest.approx(0.090), "m.xdut.xsq.xm2.msky13")
+    assert measure.worst_margin(devices, "m.xdut.xcore.xgm.") == (pytest.approx(0.145), "m.xdut.xcore.xgm.xm2.msky13")
+    assert measure.worst_margin(devices, "m.xdut.xcore.xsq.") == (pytest.approx(0.090), "m.xdut.xcore.xsq.xm2.msky13")
 
 
 @pytest.mark.parametrize("order", [1, -1])

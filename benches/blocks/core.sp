@@ -9,10 +9,8 @@ ibl vdd ibias_lo 50u
 
 * core
 xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
-xgm gate_p gate_n drain_p drain_n 0 gm_pair
 xlb vdd 0 ibias_lo lo_cm lo_in_p lo_in_n lo_gate_p lo_gate_n lo_bias
-xsq drain_p drain_n lo_gate_p lo_gate_n if_p if_n 0 switch_quad
-xrl vdd if_p if_n rc_load
+xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
 * buffer input estimate
 cbp if_p 0 0.15p
 cbn if_n 0 0.15p
@@ -29,9 +27,9 @@ rlon lo_sn lo_in_n 25
 
 .control
 op
-print v(lo_cm) v(ibias_gm) v(drain_p) v(if_p) v(xgb.mid) v(xlb.level)
+print v(lo_cm) v(ibias_gm) v(xcore.drain_p) v(if_p) v(xgb.mid) v(xlb.level)
 show m : vdsat vds id
-save v(if_p) v(if_n) v(gate_p) v(gate_n) i(vsup) v(lo_gate_p) v(lo_gate_n) v(drain_p)
+save v(if_p) v(if_n) v(gate_p) v(gate_n) i(vsup) v(lo_gate_p) v(lo_gate_n) v(xcore.drain_p)
 tran 2p 20n 0 5p
 let ifd = v(if_p) - v(if_n)
 let rfd = v(gate_p) - v(gate_n)
@@ -39,7 +37,7 @@ let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
 let lod = v(lo_gate_p) - v(lo_gate_n)
-let dp = v(drain_p)
+let dp = v(xcore.drain_p)
 wrdata core.txt ifd rfd isup lod dp
 .endc
 .end

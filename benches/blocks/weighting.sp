@@ -11,10 +11,8 @@ xtr vdd 0 spare_gm threshold_reference
 rspare spare_gm 0 5k
 igm vdd ibias_gm {ibias}
 xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
-xgm gate_p gate_n drain_p drain_n 0 gm_pair
 xlb vdd 0 ibias_lo lo_cm lo_p lo_n lo_gate_p lo_gate_n lo_bias
-xsq drain_p drain_n lo_gate_p lo_gate_n if_p if_n 0 switch_quad
-xrl vdd if_p if_n rc_load
+xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
 xib vdd 0 ibias_buf if_p if_n if_out if_buffer
 
 vrfp rf_sp 0 sin(0 5m 2.5g)
