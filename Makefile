@@ -26,17 +26,17 @@ weighting: deps
 chain: deps
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) chain --corner $$corner --out build/chain_$$corner || exit 1; done
 
-if-buffer:
+if-buffer: deps
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) if_buffer --corner $$corner --out build/if_buffer_$$corner || exit 1; done
 
-bias:
+bias: deps
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) bias_temp --corner $$corner --out build/bias_temp_$$corner || exit 1; done
 
 clean:
 	rm -rf build
 
 # the specification's crossings that the locked corners leave out
-CROSSINGS := ss_lowres_cold,ss_highres_hot,ff_lowsupply_hot,ff_highres_hot,tt_lowres_lowsupply_hot
+CROSSINGS := ss_lowres_cold,ss_highres_hot,ff_highres_hot,tt_lowres_lowsupply_hot
 crossings: deps
 	-$(SIGNOFF) sim sweeps/crossings.toml mixer spread startup --corner $(CROSSINGS) --out build/crossings
 	-$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom

@@ -6,15 +6,20 @@ import re
 import sys
 from pathlib import Path
 
-from rhizo import measure
+from rhizo import measure, netlist
 
 WINDOW_START = 10e-9
 WINDOW_DURATION = 10e-9
 LOADS = ("grounded", "ac")
 SPREAD_LOWEST_TEMPERATURE = -40
 SPREAD_HIGHEST_TEMPERATURE = 85
-GM_PREFIX = "m.xdut.xcore.xgm."
-CORE_PREFIXES = (GM_PREFIX, "m.xdut.xcore.xsq.")
+# The core is drawn and extracted, so its devices are found by the nets on their gates.
+CORE_CELL = "mixer_core"
+CORE_PATH = "xdut.xcore"
+GM_GATES = {"gate_p", "gate_n"}
+QUAD_GATES = {"lo_p", "lo_n"}
+MINIMUM_GM_DEVICES = 2
+MINIMUM_QUAD_DEVICES = 4
 BUFFER_PREFIX = "m.xdut.xib."
 X_NODE_PREFIXES = ("m.xdut.xib.xm2.", "m.xdut.xib.xmpx.")
 TAIL_PREFIXES = ("m.xdut.xib.xmt1.", "m.xdut.xib.xmt2.")
@@ -82,14 +87,17 @@ def mixer_figures(folder):
             for load in LOADS for level in ("small", "large")}
     gains = {key: measure.conversion_gain_db(data, start=WINDOW_START, duration=WINDOW_DURATION)
              for key, data in runs.items()}
-    reference = runs["small", "grounded"]
-    supply = measure.window_mean(reference["time"], reference["isupply"], WINDOW_START, WINDOW_DURATION)
+    supplies = {load: measure.window_mean(runs["small", load]["time"], runs["small", load]["isupply"],
+                                          WINDOW_START, WINDOW_DURATION)
+                for load in LOADS}
 
     deltas = {load: gains["large", load] - gains["small", load] for load in LOADS}
     figures = {
         "gain_db": measure.worst_gain(gains["small", load] for load in LOADS),
         "gain_delta_db": measure.worst_delta(deltas.values()),
-        "supply_ma": supply * 1e3,
+        "supply_ma": supplies["grounded"] * 1e3,
+        # the IP's own current: the AC-coupled load draws no DC
+        "supply_ip_ma": supplies["ac"] * 1e3,
     }
     for load in LOADS:
         figures[f"gain_{load}_db"] = gains["small", load]
@@ -99,14 +107,24 @@ def mixer_figures(folder):
     return figures
 
 
+def core_listing(folder, devices):
+    """The show entries of the core's gm and quad devices, found in the run's netlist."""
+    listed = []
+    for gates, least in ((GM_GATES, MINIMUM_GM_DEVICES), (QUAD_GATES, MINIMUM_QUAD_DEVICES)):
+        found = netlist.core_devices(folder, CORE_CELL, CORE_PATH, gates)
+        if len(found) < least:
+            raise measure.MeasurementError(
+                f"{len(found)} devices gated by {sorted(gates)}, expected {least} or more")
+        listed.append(netlist.match_show(found, devices))
+    return listed
+
+
 def operating_figures(folder):
     """gm current against the replica's, and the buffer's worst saturation margin."""
     devices = measure.read_show(folder / "op_devices.txt")
     levels = read_levels(folder / "op_levels.txt", ("id_replica",))
 
-    gm_devices = [device for device in devices if device["name"].startswith(GM_PREFIX)]
-    if len(gm_devices) < 2:
-        raise measure.MeasurementError(f"{len(gm_devices)} devices under {GM_PREFIX!r}, expected two or more")
+    gm_devices, _ = core_listing(folder, devices)
     gm_current = sum(abs(device["id"]) for device in gm_devices) / 2
     weighted = REPLICA_RATIO * levels["id_replica"]
 
@@ -155,7 +173,7 @@ def headroom_figures(folder):
     devices = measure.read_show(folder / "devices.txt")
     if_out = read_levels(folder / "levels.txt", ("if_out",))["if_out"]
 
-    core_margin, core_device = min(measure.worst_margin(devices, prefix) for prefix in CORE_PREFIXES)
+    core_margin, core_device = measure.worst_margin(sum(core_listing(folder, devices), []), "m.")
     bias_margin, bias_device = min(
         measure.worst_margin(measure.bias_core_devices(devices, prefix), prefix)
         for prefix in BIAS_PREFIXES)

@@ -174,7 +174,7 @@ def test_parse_show_sample(cases):
 
 def test_parse_show_blocks(cases):
     devices = measure.read_show(cases / "show_core.txt")
-    assert len(devices) == 10
+    assert len(devices) == 12
     pfet = next(device for device in devices if device["name"] == "m.xdut.xbm.xm3.msky13")
     assert measure.saturation_margin(pfet) == pytest.approx(0.42)
 
@@ -182,8 +182,8 @@ def test_parse_show_blocks(cases):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_margin(cases, order):
     devices = measure.read_show(cases / "show_core.txt")[::order]
-    assert measure.worst_margin(devices, "m.xdut.xcore.xgm.") == (pytest.approx(0.145), "m.xdut.xcore.xgm.xm2.msky13")
-    assert measure.worst_margin(devices, "m.xdut.xcore.xsq.") == (pytest.approx(0.090), "m.xdut.xcore.xsq.xm2.msky13")
+    assert measure.worst_margin(devices, "m.xdut.xcore.xgm.") == (pytest.approx(0.145), "m.xdut.xcore.xgm.xm2.m")
+    assert measure.worst_margin(devices, "m.xdut.xcore.xsq.") == (pytest.approx(0.090), "m.xdut.xcore.xsq.xq2.")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -44,9 +44,10 @@ def write_gain_run(write_wrdata, path, time, gain_db, rf_amplitude=0.02, supply=
 
 def write_mixer_runs(folder, write_wrdata, time, small, delta):
     shutil.copy(ROOT / "tests" / "cases" / "mixer_op_devices.txt", folder / "op_devices.txt")
+    shutil.copy(ROOT / "tests" / "cases" / "core_schematic.spice", folder / "cells.spice")
     (folder / "op_levels.txt").write_text("id_replica 0.000125\nlarge_leg 0.054\n")
-    for load in ("grounded", "ac"):
-        write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load])
+    for load, supply in (("grounded", 5.5e-3), ("ac", 4.6e-3)):
+        write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load], supply=supply)
         write_gain_run(write_wrdata, folder / f"gain_large_{load}.txt", time, small[load] + delta[load],
                        rf_amplitude=0.0632, supply=7.0e-3)
 
@@ -66,6 +67,7 @@ def test_mixer(tmp_path, run_post, write_wrdata, uneven_time, small, delta, gain
     assert figures["gain_db"] == pytest.approx(gain, abs=0.01)
     assert figures["gain_delta_db"] == pytest.approx(worst_delta, abs=0.01)
     assert figures["supply_ma"] == pytest.approx(5.5, abs=1e-3)
+    assert figures["supply_ip_ma"] == pytest.approx(4.6, abs=1e-3)
     assert figures["gain_ac_db"] == pytest.approx(small["ac"], abs=0.01)
     assert figures["delta_grounded_db"] == pytest.approx(delta["grounded"], abs=0.01)
     assert figures["id_gm_ua"] == pytest.approx(750.0)
@@ -173,8 +175,9 @@ def test_spread_one_load_missing(tmp_path, run_post, write_wrdata, uneven_time):
 
 # Headroom
 
-def write_headroom_run(folder, cases, levels, devices="show_core.txt"):
+def write_headroom_run(folder, cases, levels, devices="show_core.txt", cells="core_schematic.spice"):
     shutil.copy(cases / devices, folder / "devices.txt")
+    shutil.copy(cases / cells, folder / "cells.spice")
     if levels is not None:
         (folder / "levels.txt").write_text(levels)
 
@@ -212,6 +215,27 @@ def test_headroom_bad_run(tmp_path, cases, run_post, devices, levels):
 
 def test_headroom_missing_devices(tmp_path, run_post):
     (tmp_path / "levels.txt").write_text("if_out 0.9\n")
+    assert run_post("headroom", tmp_path) == (1, {})
+
+
+def test_headroom_missing_netlist(tmp_path, cases, run_post):
+    write_headroom_run(tmp_path, cases, "if_out 0.9\n")
+    (tmp_path / "cells.spice").unlink()
+    assert run_post("headroom", tmp_path) == (1, {})
+
+
+def test_headroom_quad_device_not_listed(tmp_path, cases, run_post):
+    write_headroom_run(tmp_path, cases, "if_out 0.9\n")
+    devices = tmp_path / "devices.txt"
+    devices.write_text(devices.read_text().replace("xsq.xq4.", "xsq.xq9."))
+    assert run_post("headroom", tmp_path) == (1, {})
+
+
+def test_headroom_quad_gate_moved(tmp_path, cases, run_post):
+    """A quad device whose gate leaves the LO nets is no longer a quad device, so too few remain."""
+    write_headroom_run(tmp_path, cases, "if_out 0.9\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("xq4 if_n lo_p", "xq4 if_n vss"))
     assert run_post("headroom", tmp_path) == (1, {})
 
 

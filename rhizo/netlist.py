@@ -1,0 +1,131 @@
+"""Device connectivity from a run's SPICE netlist, for finding devices by their nets."""
+
+from pathlib import Path
+
+from rhizo.measure import MeasurementError
+
+MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+MOS_TERMINALS = ("d", "g", "s", "b")
+# ngspice names the model instance inside the kit's MOS subcircuit after the model
+SHOW_SUFFIX = ".m{model}"
+
+
+def logical_lines(text):
+    """Lines with comments dropped and '+' continuations joined, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasurementError(f"continuation with nothing to continue: {stripped!r}")
+            lines[-1] += " " + stripped[1:]
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def read_subcircuits(text):
+    """{name: (ports, instance lines)} for every .subckt in text."""
+    subcircuits = {}
+    current = None
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            if current is not None:
+                raise MeasurementError(f".subckt {fields[1:2]} inside .subckt {current}")
+            if len(fields) < 2:
+                raise MeasurementError("a .subckt without a name")
+            current = fields[1]
+            ports = [field for field in fields[2:] if "=" not in field]
+            subcircuits[current] = (ports, [])
+        elif fields[0] == ".ends":
+            if current is None:
+                raise MeasurementError(".ends outside a .subckt")
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            subcircuits[current][1].append(fields)
+    if current is not None:
+        raise MeasurementError(f".subckt {current} has no .ends")
+    return subcircuits
+
+
+def transistors(subcircuits, name, path, nets=None):
+    """MOS devices under subcircuit name, flattened, each as {path, model, d, g, s, b}.
+
+    path is the instance path of name, such as xdut.xcore. A net that is a port of name is
+    given its outer name from nets (the port's own name where nets is None), and inner nets
+    carry their instance path."""
+    if name not in subcircuits:
+        raise MeasurementError(f"no .subckt {name}")
+    ports, instances = subcircuits[name]
+    nets = dict(zip(ports, ports)) if nets is None else nets
+
+    def outer(net):
+        return nets.get(net, f"{path}.{net}")
+
+    found = []
+    for fields in instances:
+        connections = [field for field in fields[1:] if "=" not in field]
+        if not connections:
+            raise MeasurementError(f"instance {fields[0]} in {name} has no subcircuit")
+        *terminals, model = connections
+        instance = f"{path}.{fields[0]}"
+        if model in MOS_MODELS:
+            if len(terminals) != len(MOS_TERMINALS):
+                raise MeasurementError(f"{instance}: {len(terminals)} terminals on a MOS")
+            device = {"path": instance, "model": model}
+            device.update(zip(MOS_TERMINALS, (outer(net) for net in terminals)))
+            found.append(device)
+        elif model in subcircuits:
+            inner_ports = subcircuits[model][0]
+            if len(terminals) != len(inner_ports):
+                raise MeasurementError(f"{instance}: {len(terminals)} nets for {len(inner_ports)} ports of {model}")
+            found += transistors(subcircuits, model, instance,
+                                 dict(zip(inner_ports, (outer(net) for net in terminals))))
+    return found
+
+
+def gated_by(devices, nets):
+    """Devices whose gate is on one of nets."""
+    return [device for device in devices if device["g"] in nets]
+
+
+def show_name(device):
+    """The name that ngspice's `show` gives the device, before it cuts the column."""
+    return "m." + device["path"] + SHOW_SUFFIX.format(model=device["model"])
+
+
+def match_show(devices, shown):
+    """The entries of a `show` listing for devices, matched by name; `show` cuts long names
+    short, so a listed name must be the start of exactly one device's full name."""
+    full_names = {show_name(device): device for device in devices}
+    matched = []
+    for entry in shown:
+        owners = [name for name in full_names if name.startswith(entry["name"])]
+        if len(owners) > 1:
+            raise MeasurementError(f"show name {entry['name']!r} fits {len(owners)} devices")
+        if owners:
+            matched.append(entry)
+    if len(matched) != len(devices):
+        raise MeasurementError(f"{len(matched)} of {len(devices)} devices found in the show listing")
+    return matched
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    return read_subcircuits(path.read_text())
+
+
+def core_devices(folder, cell, path, gate_nets):
+    """MOS devices of cell (instance path) in the run folder's netlist, gated by gate_nets."""
+    subcircuits = read_netlist(Path(folder) / "cells.spice")
+    devices = gated_by(transistors(subcircuits, cell, path), gate_nets)
+    if not devices:
+        raise MeasurementError(f"no device of {cell} has its gate on {sorted(gate_nets)}")
+    return devices
+
+
