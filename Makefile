@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: deps mixer test signoff weighting chain if-buffer bias crossings clean
+.PHONY: deps mixer test signoff weighting chain if-buffer bias crossings layout clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,10 @@ if-buffer:
 
 bias:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) bias_temp --corner $$corner --out build/bias_temp_$$corner || exit 1; done
+
+# mixer_core's GDS into build/gds; needs the klayout module
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 clean:
 	rm -rf build

@@ -11,10 +11,4 @@ xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=
 xrs1 source_p vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
 xrs2 source_n vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
 
-* wire load estimates, removed once drawn
-cwire_dp drain_p vss 30f
-cwire_dn drain_n vss 30f
-cwire_sp source_p vss 20f
-cwire_sn source_n vss 20f
-
 .ends gm_pair

@@ -8,10 +8,4 @@ xq2 if_n lo_n drain_p vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd
 xq3 if_p lo_n drain_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xq4 if_n lo_p drain_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* wire load estimates, removed once drawn
-cwire_lp lo_p vss 20f
-cwire_ln lo_n vss 20f
-cwire_ip if_p vss 20f
-cwire_in if_n vss 20f
-
 .ends switch_quad
