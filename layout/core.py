@@ -32,6 +32,12 @@ LAYERS = {
 }
 
 SD = 0.29            # source and drain strip
+# Outer strips leave downwards and inner ones upwards. A strip gets met1 over a share of its
+# height from the end it leaves, so that neighbours' met1 overlaps little and li carries the rest.
+# The gm sources keep the whole height, because li there would add to R_S, and extraction
+# (capacitance only) would not show it.
+REACH_GM = {"outer": 1.0, "inner": 0.5}
+REACH_QUAD = {"outer": 0.5, "inner": 0.5}
 BUS = 0.4            # met2 bus height
 PITCH_BUS = 0.8
 
@@ -96,10 +102,16 @@ class Sheet:
 
 # Devices
 
-def strip_contacts(sheet, xc, y, width):
-    """licon, li, mcon and met1 down a diffusion strip; returns the met1 y range."""
+def strip_contacts(sheet, xc, y, width, end, share):
+    """licon and li down a diffusion strip, mcon and met1 over a share of it at the end it
+    leaves from ("low" or "high"); returns the met1 y range."""
     _, y1, _, y2 = sheet.cuts("licon", xc - 0.085, y + 0.06, xc + 0.085, y + width - 0.06, 0.17, 0.17)
     sheet.box("li", xc - 0.085, y1 - 0.08, xc + 0.085, y2 + 0.08)
+    reach = share * (y2 - y1)
+    if end == "low":
+        y2 = y1 + reach
+    else:
+        y1 = y2 - reach
     _, m1, _, m2 = sheet.cuts("mcon", xc - 0.085, y1, xc + 0.085, y2, 0.17, 0.19)
     sheet.box("met1", xc - 0.115, m1 - 0.06, xc + 0.115, m2 + 0.06)
     return m1 - 0.06, m2 + 0.06
@@ -116,9 +128,9 @@ def gate_contact(sheet, xc, y, x_poly1, x_poly2, metal=True):
         sheet.box("met1", xc - 0.115, y - 0.61, xc + 0.115, y - 0.32)
 
 
-def mos_row(sheet, x, y, width, length, units):
+def mos_row(sheet, x, y, width, length, units, reach):
     """NMOS fingers in units of two (outer, gate, inner, gate, outer), sharing outer strips
-    where neighbours share the net. Returns the strips and gate pads."""
+    where neighbours share the net. Returns the strips, gate pads and the x past the row."""
     strips, pads = [], []
     pitch = SD + length
     cursor = x
@@ -146,7 +158,8 @@ def mos_row(sheet, x, y, width, length, units):
     close_island(sheet, island_start, cursor, y, width)
 
     for strip in strips:
-        strip["y1"], strip["y2"] = strip_contacts(sheet, strip["x"], y, width)
+        end = "low" if strip["role"] == "outer" else "high"
+        strip["y1"], strip["y2"] = strip_contacts(sheet, strip["x"], y, width, end, reach[strip["role"]])
     return strips, pads, cursor
 
 
@@ -171,14 +184,15 @@ def dummy(sheet, x, y, width, length, tap_side):
 
     sheet.box("tap", tap_x, y, tap_x + tap_width, y + width)
     sheet.box("psdm", tap_x - 0.15, y - 0.15, tap_x + tap_width + 0.15, y + width + 0.15)
-    _, y1, _, y2 = sheet.cuts("licon", tap_x + 0.12, y + 0.12, tap_x + 0.29, y + width - 0.12, 0.17, 0.17)
+    _, _, _, tap_top = sheet.cuts("licon", tap_x + 0.12, y + 0.12, tap_x + 0.29, y + width - 0.12, 0.17, 0.17)
     tap_center = tap_x + tap_width / 2
-    sheet.box("li", tap_center - 0.085, y - 0.63, tap_center + 0.085, y2 + 0.08)
+    sheet.box("li", tap_center - 0.085, y - 0.63, tap_center + 0.085, tap_top + 0.08)
 
     centers = [diff_x + SD / 2, diff_x + SD + length + SD / 2]
     for center in centers:
-        _, c1, _, c2 = sheet.cuts("licon", center - 0.085, y + 0.06, center + 0.085, y + width - 0.06, 0.17, 0.17)
-        sheet.box("li", center - 0.085, y - 0.63, center + 0.085, c2 + 0.08)
+        _, _, _, strip_top = sheet.cuts("licon", center - 0.085, y + 0.06, center + 0.085, y + width - 0.06,
+                                        0.17, 0.17)
+        sheet.box("li", center - 0.085, y - 0.63, center + 0.085, strip_top + 0.08)
     # li tie under the finger, joining drain, source, gate and tap
     sheet.box("li", min(centers + [tap_center]) - 0.085, y - 0.63,
               max(centers + [tap_center]) + 0.085, y - 0.30)
@@ -218,7 +232,8 @@ def mim(sheet, x, y, size):
 
 
 def interleave(count):
-    """A and B units for two nets of count units each, common centroid in x."""
+    """A and B units for two nets of count units each: ABAB mirrored about the middle
+    (common centroid) for an even count, plain ABAB for an odd one."""
     if count % 2 == 0:
         half = ["AB"[k % 2] for k in range(count)]
         return half + half[::-1]
@@ -245,32 +260,27 @@ def gm_pair(layout):
     sheet = Sheet(layout, "gm_pair")
     nets = {"A": ("source_p", "gate_p", "drain_p"), "B": ("source_n", "gate_n", "drain_n")}
 
-    # R_S units beside the fingers, interleaved
     resistor_pitch = RS_W + 0.4 + 0.84
     pattern = interleave(RS_UNITS)
-    head_y = 2.28
-    units_x = []
-    for k, side in enumerate(pattern):
-        group = 0 if k < len(pattern) // 2 else 1
-        units_x.append((side, group, k))
+    half = len(pattern) // 2
 
-    # fingers
+    # fingers between the two R_S groups
     source_bus = {"source_p": 0.8, "source_n": 1.6}
     gate_bus = {"gate_p": 2.8, "gate_n": 3.6}
     row_y = 3.6 + BUS / 2 + 0.3 + 0.63
-    row_x = len(pattern) // 2 * resistor_pitch + 1.2
+    row_x = half * resistor_pitch + 1.2
     x = dummy(sheet, row_x, row_y, GM_FINGER_W, GM_L, "left") + 0.27
     units = [nets[side] for side in abba(GM_FINGERS // 2)]
-    strips, pads, x = mos_row(sheet, x, row_y, GM_FINGER_W, GM_L, units)
+    strips, pads, x = mos_row(sheet, x, row_y, GM_FINGER_W, GM_L, units, REACH_GM)
     row_end = dummy(sheet, x + 0.27, row_y, GM_FINGER_W, GM_L, "right")
 
-    # resistors, left group then right group
+    # R_S units interleaved, source heads at the bottom
     heads_by_net = {"source_p": [], "source_n": []}
     edges = []
-    for side, group, k in units_x:
-        offset = 0 if group == 0 else row_end + 1.2 - len(pattern) // 2 * resistor_pitch
+    for k, side in enumerate(pattern):
+        offset = 0 if k < half else row_end + 1.2 - half * resistor_pitch
         xc = offset + k * resistor_pitch + 0.2 + RS_W / 2
-        source_head, vss_head = resistor(sheet, xc, head_y, RS_W, RS_L)
+        source_head, vss_head = resistor(sheet, xc, 2.28, RS_W, RS_L)
         heads_by_net[nets[side][0]].append(source_head)
         edges.append(vss_head)
     width = edges[-1][2] + 0.26
@@ -289,7 +299,6 @@ def gm_pair(layout):
             vertical(sheet, strip["x"], strip["y1"], strip["y2"], source_bus[strip["net"]])
 
     # vss bars over the far heads of each group
-    half = len(edges) // 2
     for group in (edges[:half], edges[half:]):
         sheet.box("met1", group[0][0], group[0][1], group[-1][2], group[0][3])
 
@@ -317,29 +326,46 @@ def switch_quad(layout):
     q3 = ("drain_n", "lo_n", "if_p")
     q4 = ("drain_n", "lo_p", "if_n")
     drain_y = 0.4
-    lo_bus = {"lo_p": drain_y + PITCH_BUS, "lo_n": drain_y + 2 * PITCH_BUS}
-    row_y = lo_bus["lo_n"] + BUS / 2 + 0.3 + 0.63
+    low, high = drain_y + PITCH_BUS, drain_y + 2 * PITCH_BUS
+    row_y = high + BUS / 2 + 0.3 + 0.63
 
     blocks = []
     x = dummy(sheet, 0, row_y, QUAD_FINGER_W, QUAD_L, "left") + 0.27
     for a_unit, b_unit in ((q1, q2), (q4, q3)):
         units = [a_unit if side == "A" else b_unit for side in abba(QUAD_FINGERS // 2)]
         start = x
-        strips, pads, x = mos_row(sheet, x, row_y, QUAD_FINGER_W, QUAD_L, units)
+        strips, pads, x = mos_row(sheet, x, row_y, QUAD_FINGER_W, QUAD_L, units, REACH_QUAD)
         blocks.append((start, x, strips, pads))
         x = dummy(sheet, x + 0.27, row_y, QUAD_FINGER_W, QUAD_L, "right")
         if len(blocks) == 1:
             x = dummy(sheet, x, row_y, QUAD_FINGER_W, QUAD_L, "left") + 0.27
     width = x
 
+    # LO buses change places between the blocks, so that lo_p and lo_n see the same neighbours
+    middle = (blocks[0][1] + blocks[1][0]) / 2
+    first_strip = blocks[0][2][0]["x"] - 0.16
+    last_strip = blocks[1][2][-1]["x"] + 0.16
+    lo_buses = ({"lo_p": low, "lo_n": high}, {"lo_p": high, "lo_n": low})
+    for net in ("lo_p", "lo_n"):
+        bus(sheet, first_strip, middle - 0.6, lo_buses[0][net])
+        bus(sheet, middle + 0.6, last_strip, lo_buses[1][net])
+    sheet.via1(middle - 0.92, low - BUS / 2, middle - 0.6, low + BUS / 2)
+    sheet.box("met1", middle - 0.92, low - BUS / 2, middle + 0.16, low + BUS / 2)
+    sheet.box("met1", middle - 0.16, low - BUS / 2, middle + 0.16, high + BUS / 2)
+    sheet.box("met1", middle - 0.16, high - BUS / 2, middle + 0.92, high + BUS / 2)
+    sheet.via1(middle + 0.6, high - BUS / 2, middle + 0.92, high + BUS / 2)
+    sheet.via2(middle - 1.0, high - BUS / 2, middle - 0.6, high + BUS / 2)
+    sheet.box("met3", middle - 1.0, high - BUS / 2, middle + 0.2, high + BUS / 2)
+    sheet.box("met3", middle - 0.2, low - BUS / 2, middle + 0.2, high + BUS / 2)
+    sheet.box("met3", middle - 0.2, low - BUS / 2, middle + 1.0, low + BUS / 2)
+    sheet.via2(middle + 0.6, low - BUS / 2, middle + 1.0, low + BUS / 2)
+
     top = row_y + QUAD_FINGER_W
     if_bus = {"if_p": top + 0.6, "if_n": top + 0.6 + PITCH_BUS}
-    first_strip = blocks[0][2][0]["x"]
-    last_strip = blocks[1][2][-1]["x"]
-    for net, bus_y in list(lo_bus.items()) + list(if_bus.items()):
-        bus(sheet, first_strip - 0.16, last_strip + 0.16, bus_y)
+    for net, bus_y in if_bus.items():
+        bus(sheet, first_strip, last_strip, bus_y)
     drain_ranges = {}
-    for start, end, strips, pads in blocks:
+    for (start, end, strips, pads), lo_bus in zip(blocks, lo_buses):
         outer = [strip for strip in strips if strip["role"] == "outer"]
         net = outer[0]["net"]
         drain_ranges[net] = (outer[0]["x"] - 0.16, outer[-1]["x"] + 0.16)
@@ -354,8 +380,8 @@ def switch_quad(layout):
 
     sheet.info = {
         "width": width, "height": if_bus["if_n"] + BUS / 2, "drain_y": drain_y,
-        "drain_ranges": drain_ranges, "lo_bus": lo_bus, "if_bus": if_bus,
-        "bus_x": (first_strip - 0.16, last_strip + 0.16),
+        "drain_ranges": drain_ranges, "lo_bus": {"lo_p": low, "lo_n": low}, "if_bus": if_bus,
+        "bus_x": (first_strip, last_strip),
     }
     return sheet
 
@@ -365,7 +391,6 @@ def rc_load(layout):
     if_bar = {"if_p": 0.75, "if_n": 1.75}
     head_y = 2.28
     resistor_pitch = RL_W + 0.4 + 0.84
-    cap_width = CL_SIZE + 0.28
 
     # R_L units ABAB between the two C_L units
     cap_a = 0.14
@@ -383,7 +408,6 @@ def rc_load(layout):
     cap_b = resistors_end + 2.0 + 0.14
 
     # n-well under R_L, tied to vdd through an n-tap above the heads
-    head_top = top_heads[0][3]
     poly_top = head_y + RL_L + 2.08
     tap_y = poly_top + 0.6
     sheet.box("tap", resistors_x, tap_y, resistors_end, tap_y + 0.41)
@@ -508,7 +532,7 @@ def mixer_core(layout):
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    top, children = mixer_core(layout)
+    top, _ = mixer_core(layout)
     os.makedirs(OUT, exist_ok=True)
     layout.write(os.path.join(OUT, "mixer_core.gds"))
     box = top.cell.dbbox()
