@@ -1,5 +1,6 @@
 # rhizo-mixer
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot
@@ -16,7 +17,7 @@ mixer: deps
 test: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps
+signoff: deps layout
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches that no row uses, run by hand and recorded in doc/notes

@@ -40,6 +40,16 @@ def test_gated_by_splits_pair_and_quad(cases):
     assert len(quad) == 4
 
 
+def test_extracted_listing(cases):
+    devices = netlist.transistors(subcircuits_of(cases, "core_extracted.spice"), "mixer_core", "xdut.xcore")
+    assert len(devices) == 10
+    gm = netlist.gated_by(devices, {"gate_p", "gate_n"})
+    quad = netlist.gated_by(devices, {"lo_p", "lo_n"})
+    assert [device["path"] for device in gm] == ["xdut.xcore.x3", "xdut.xcore.x4", "xdut.xcore.x9", "xdut.xcore.x15"]
+    assert [device["path"] for device in quad] == ["xdut.xcore.x0", "xdut.xcore.x1", "xdut.xcore.x2", "xdut.xcore.x5"]
+    assert gm[2]["d"] == "xdut.xcore.drain_n" and gm[2]["s"] == "xdut.xcore.xgm_source_n"
+
+
 def test_flat_listing_drops_dummies():
     devices = netlist.transistors(netlist.read_subcircuits(FLAT), "mixer_core", "xdut.xcore")
     assert [device["path"] for device in netlist.gated_by(devices, {"lo_p", "lo_n"})] == \

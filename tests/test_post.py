@@ -218,6 +218,15 @@ def test_headroom_missing_devices(tmp_path, run_post):
     assert run_post("headroom", tmp_path) == (1, {})
 
 
+def test_headroom_extracted(tmp_path, cases, run_post):
+    """Fingers of the extracted core are found by their gates, and the shorted dummies are left out."""
+    write_headroom_run(tmp_path, cases, "if_out 0.9\n", "show_extracted.txt", "core_extracted.spice")
+    status, figures = run_post("headroom", tmp_path)
+    assert status == 0
+    assert figures["margin_mv"] == pytest.approx(85.0)
+    assert figures["bias_margin_mv"] == pytest.approx(70.0)
+
+
 def test_headroom_missing_netlist(tmp_path, cases, run_post):
     write_headroom_run(tmp_path, cases, "if_out 0.9\n")
     (tmp_path / "cells.spice").unlink()

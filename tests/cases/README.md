@@ -8,4 +8,7 @@ and kept as they came out of ngspice, and the rest were written by hand in the s
 | loops_*_ac.txt, loops_*_op.txt | written by `python3 -m rhizo.loops` (the `loops` bench) at tt on the first bias blocks |
 | startup_reference.txt, startup_sample.txt | written by `benches/startup.sp` at tt on the first bias blocks |
 | show_sample.txt | ngspice `show m : vdsat vds id` of a one-device test deck |
-| show_core.txt, mixer_op_devices.txt | written by hand in the layout of ngspice's `show` output |
+| show_core.txt, mixer_op_devices.txt | written by hand in the layout of ngspice's `show` output, with the names of the schematic core |
+| core_schematic.spice | the drawn core's three cells and mixer_core, written by hand from their schematics |
+| core_extracted.spice | 13 device lines and 4 wire capacitors cut from the extracted mixer_core that a `mixer` run at tt listed in its cells.spice |
+| show_extracted.txt | written by hand in the layout of ngspice's `show` output, for the devices of core_extracted.spice |
