@@ -33,10 +33,14 @@ let rise = @m.xdut.xbm.xmo_gm.msky130_fd_pr__pfet_01v8[id]
 let fall = @m.xdut.xtr.xmo_gm.msky130_fd_pr__pfet_01v8[id]
 let sum = rise + fall
 let buffer = @m.xdut.xbm.xmo_buf.msky130_fd_pr__pfet_01v8[id]
+let lo = @m.xdut.xbm.xmo_lo.msky130_fd_pr__pfet_01v8[id]
+let replica = @m.xdut.xgb.xmpo.msky130_fd_pr__pfet_01v8[id]
 echo "rise $&rise" > startup_reference.txt
 echo "fall $&fall" >> startup_reference.txt
 echo "sum $&sum" >> startup_reference.txt
 echo "buffer $&buffer" >> startup_reference.txt
+echo "lo $&lo" >> startup_reference.txt
+echo "replica $&replica" >> startup_reference.txt
 
 * start-up branches once running, in uA
 let bm_injector = 1e6 * @m.xdut.xbm.xsu_in.msky130_fd_pr__nfet_01v8[id]
@@ -58,20 +62,27 @@ if max_step > step_cap
   let max_step = step_cap
 end
 save @m.xdut.xbm.xmo_gm.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtr.xmo_gm.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbm.xmo_buf.msky130_fd_pr__pfet_01v8[id] vdd
+save @m.xdut.xbm.xmo_buf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbm.xmo_lo.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xgb.xmpo.msky130_fd_pr__pfet_01v8[id] vdd
 set sample_time = $&sample_time
 tran $&max_step $&stop_time 0 $&max_step
 let rise_t = @m.xdut.xbm.xmo_gm.msky130_fd_pr__pfet_01v8[id]
 let fall_t = @m.xdut.xtr.xmo_gm.msky130_fd_pr__pfet_01v8[id]
 let buffer_t = @m.xdut.xbm.xmo_buf.msky130_fd_pr__pfet_01v8[id]
+let lo_t = @m.xdut.xbm.xmo_lo.msky130_fd_pr__pfet_01v8[id]
+let replica_t = @m.xdut.xgb.xmpo.msky130_fd_pr__pfet_01v8[id]
 meas tran rise_s find rise_t at=$sample_time
 meas tran fall_s find fall_t at=$sample_time
 meas tran buffer_s find buffer_t at=$sample_time
+meas tran lo_s find lo_t at=$sample_time
+meas tran replica_s find replica_t at=$sample_time
 let sum_s = rise_s + fall_s
 echo "rise $&rise_s" > startup_sample.txt
 echo "fall $&fall_s" >> startup_sample.txt
 echo "sum $&sum_s" >> startup_sample.txt
 echo "buffer $&buffer_s" >> startup_sample.txt
+echo "lo $&lo_s" >> startup_sample.txt
+echo "replica $&replica_s" >> startup_sample.txt
 .endc
 
 .end

@@ -12,10 +12,12 @@ SAMPLE_FILE = "startup_sample.txt"
 # Design values at tt, in amperes. A reference below half of its design value means that the
 # operating point did not find the running state, so that current counts as 100 % off.
 DESIGN_CURRENTS = {
-    "rise": 60e-6,
-    "fall": 10e-6,
+    "rise": 65e-6,
+    "fall": 5e-6,
     "sum": 70e-6,
     "buffer": 25e-6,
+    "lo": 50e-6,
+    "replica": 210e-6,
 }
 MINIMUM_SHARE = 0.5
 MISSING_REFERENCE_ERROR_PCT = 100.0

@@ -28,7 +28,7 @@ def run_main(monkeypatch, capsys):
 
 def test_error_against_reference_not_sample():
     reference = dict(DESIGN)
-    sample = {**DESIGN, "rise": 58.8e-6}
+    sample = {**DESIGN, "rise": 63.7e-6}
     errors, too_low = startup.current_errors(reference, sample)
     # 2 % of the reference; against the sample it would be 2.04 %
     assert errors["rise"] == pytest.approx(2.0, abs=1e-9)
@@ -81,7 +81,9 @@ def test_main_on_ngspice_output(run_main, tmp_path, cases):
     status, figures = run_main(tmp_path)
     assert status == 0
     assert figures["error_pct"] < 0.01
-    assert figures["rise_reference_ua"] == pytest.approx(101.78, abs=0.01)
+    assert figures["rise_reference_ua"] == pytest.approx(66.16, abs=0.01)
+    assert figures["lo_reference_ua"] == pytest.approx(50.66, abs=0.01)
+    assert figures["replica_reference_ua"] == pytest.approx(212.18, abs=0.01)
 
 
 def test_main_reports_the_worst(run_main, tmp_path):
@@ -91,6 +93,16 @@ def test_main_reports_the_worst(run_main, tmp_path):
     assert status == 0
     assert figures["error_pct"] == pytest.approx(4.0, abs=1e-6)
     assert figures["buffer_error_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["lo", "replica"])
+def test_main_judges_lo_and_replica(run_main, tmp_path, name):
+    write_levels(tmp_path / startup.REFERENCE_FILE, DESIGN)
+    write_levels(tmp_path / startup.SAMPLE_FILE, {**DESIGN, name: 0.97 * DESIGN[name]})
+    status, figures = run_main(tmp_path)
+    assert status == 0
+    assert figures["error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures[f"{name}_error_pct"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_main_with_unstarted_reference(run_main, tmp_path):
@@ -112,9 +124,12 @@ def test_missing_sample_file_fails(run_main, tmp_path):
 
 @pytest.mark.parametrize("reference, sample", [
     # an empty value, as a failed measure leaves it
-    (DESIGN, "rise \nfall 2e-5\nsum 1e-4\nbuffer 2e-5\n"),
+    (DESIGN, "rise \nfall 2e-5\nsum 1e-4\nbuffer 2e-5\nlo 5e-5\nreplica 2e-4\n"),
     ({**DESIGN, "sum": "1.2e-4x"}, DESIGN),
     (DESIGN, {name: DESIGN[name] for name in ("rise", "fall", "sum")}),
+    # the four currents that the first bench sampled, without the LO bias
+    (DESIGN, {name: DESIGN[name] for name in ("rise", "fall", "sum", "buffer")}),
+    ({name: DESIGN[name] for name in DESIGN if name != "lo"}, DESIGN),
     ({**DESIGN, "rise": "nan"}, DESIGN),
 ])
 def test_bad_input_fails(run_main, tmp_path, reference, sample):

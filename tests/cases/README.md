@@ -6,6 +6,6 @@ and kept as they came out of ngspice, and the rest were written by hand in the s
 | File | Origin |
 |---|---|
 | loops_*_ac.txt, loops_*_op.txt | written by `python3 -m rhizo.loops` (the `loops` bench) at tt on the first bias blocks |
-| startup_reference.txt, startup_sample.txt | written by `benches/startup.sp` at tt on the first bias blocks |
+| startup_reference.txt, startup_sample.txt | written by `benches/startup.sp` at tt with the 1 us ramp, after the bias matching change |
 | show_sample.txt | ngspice `show m : vdsat vds id` of a one-device test deck |
 | show_core.txt, mixer_op_devices.txt | written by hand in the layout of ngspice's `show` output |
