@@ -40,3 +40,10 @@ Runs: `signoff sim signoff/rhizo_mixer.toml weighting --corner C` for tt, ss_col
 | tt | -0.0100 | 0.81 | 12,300 |
 | ss_cold | -0.0088 | 0.43 | 20,500 |
 | ff_hot | -0.0163 | 1.17 | 13,900 |
+
+## After the matching change
+
+The beta multiplier was rebuilt for matching (see `bias-matching.md`), and its current now rises at about
++2460 ppm/K instead of +2790 ppm/K. The weighting bench was run again at tt, ss_cold, ff_hot and
+ff_hot_low_supply, and the same interpolation now favours 13 rising fingers and 1 falling finger (about 66 uA
+and 5 uA at tt, the same total). The spread bench gives 0.15, 0.26, 0.71 and 1.00 dB at those corners.
