@@ -23,9 +23,9 @@ MINIMUM_QUAD_DEVICES = 4
 BUFFER_PREFIX = "m.xdut.xib."
 X_NODE_PREFIXES = ("m.xdut.xib.xm2.", "m.xdut.xib.xmpx.")
 TAIL_PREFIXES = ("m.xdut.xib.xmt1.", "m.xdut.xib.xmt2.")
-# gm device width over the gm_bias replica's (75 um against 12.5 um)
-REPLICA_RATIO = 6
-BIAS_PREFIXES = ("m.xdut.xbm.", "m.xdut.xtr.")
+# gm device width over the gm_bias replica's (75 um against 37.5 um)
+REPLICA_RATIO = 2
+BIAS_PREFIXES = ("m.xdut.xbm.", "m.xdut.xtr.", "m.xdut.xgb.")
 MINIMUM_MARGIN = 0.050
 IF_OUT_RANGE = (0.6, 1.2)
 
@@ -230,7 +230,7 @@ def buffer_figures(folder):
 
 # Weighting
 
-WEIGHTING_NOMINAL_UA = 125
+WEIGHTING_NOMINAL_UA = 75
 WEIGHTING_TEMPERATURES = (-40, 27, 85)
 
 

@@ -174,7 +174,7 @@ def test_parse_show_sample(cases):
 
 def test_parse_show_blocks(cases):
     devices = measure.read_show(cases / "show_core.txt")
-    assert len(devices) == 12
+    assert len(devices) == 13
     pfet = next(device for device in devices if device["name"] == "m.xdut.xbm.xm3.msky13")
     assert measure.saturation_margin(pfet) == pytest.approx(0.42)
 

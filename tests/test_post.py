@@ -45,7 +45,7 @@ def write_gain_run(write_wrdata, path, time, gain_db, rf_amplitude=0.02, supply=
 def write_mixer_runs(folder, write_wrdata, time, small, delta):
     shutil.copy(ROOT / "tests" / "cases" / "mixer_op_devices.txt", folder / "op_devices.txt")
     shutil.copy(ROOT / "tests" / "cases" / "core_schematic.spice", folder / "cells.spice")
-    (folder / "op_levels.txt").write_text("id_replica 0.000125\nlarge_leg 0.054\n")
+    (folder / "op_levels.txt").write_text("id_replica 0.000375\nlarge_leg 0.054\n")
     for load, supply in (("grounded", 5.5e-3), ("ac", 4.6e-3)):
         write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load], supply=supply)
         write_gain_run(write_wrdata, folder / f"gain_large_{load}.txt", time, small[load] + delta[load],
@@ -325,17 +325,17 @@ def write_weighting_runs(folder, write_wrdata, time, gains):
 
 
 def test_weighting(tmp_path, run_post, write_wrdata, uneven_time):
-    gains = {(-40, 125): 6.0, (85, 125): 4.75, (27, 100): 4.9, (27, 125): 5.2, (27, 150): 5.3}
+    gains = {(-40, 75): 6.0, (85, 75): 4.75, (27, 50): 4.9, (27, 75): 5.2, (27, 100): 5.3}
     write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
     status, figures = run_post("weighting", tmp_path)
     assert status == 0
     assert figures["slope_db_per_k"] == pytest.approx(-0.01, abs=2e-4)
-    assert figures["gain_at_m40_125ua_db"] == pytest.approx(6.0, abs=0.01)
+    assert figures["gain_at_m40_75ua_db"] == pytest.approx(6.0, abs=0.01)
 
 
 @pytest.mark.parametrize("name", ["weight_cold_125u.txt", "weight_27_125.txt"])
 def test_weighting_bad_name(tmp_path, run_post, write_wrdata, uneven_time, name):
-    gains = {(-40, 125): 6.0, (85, 125): 4.75, (27, 100): 4.9, (27, 125): 5.2, (27, 150): 5.3}
+    gains = {(-40, 75): 6.0, (85, 75): 4.75, (27, 50): 4.9, (27, 75): 5.2, (27, 100): 5.3}
     write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
     write_gain_run(write_wrdata, tmp_path / name, uneven_time(), 5.0)
     assert run_post("weighting", tmp_path) == (1, {})

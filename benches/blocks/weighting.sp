@@ -1,6 +1,6 @@
 rhizo-mixer gain against temperature and gm bias current
 .include cells/rhizo_mixer.spice
-.param ibias=125u
+.param ibias=75u
 
 vsup vdd 0 {vdd}
 
