@@ -2,9 +2,9 @@
 
 .subckt rc_load vdd if_p if_n
 
-* 800 ohm, I_D*R_L of 0.35 V at tt, rising at hot and with low-resistance passives
-xrl1 vdd if_p vdd sky130_fd_pr__res_high_po w=5.73 l=13.8
-xrl2 vdd if_n vdd sky130_fd_pr__res_high_po w=5.73 l=13.8
+* 1.07 kohm, I_D*R_L of 0.46 V at tt, 0.52 V at ff, 1.62 V, 85 C
+xrl1 vdd if_p vdd sky130_fd_pr__res_high_po w=5.73 l=17.6
+xrl2 vdd if_n vdd sky130_fd_pr__res_high_po w=5.73 l=17.6
 
 * 0.2 pF, IF pole near 400 MHz with the quad and buffer loading
 xcl1 if_p vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10

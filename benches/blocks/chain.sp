@@ -16,7 +16,7 @@ cload if_out 0 2p
 set wr_singlescale
 set wr_vecnames
 op
-print v(xdut.if_p) v(xdut.drain_p) v(xdut.lo_cm) v(xdut.ibias_gm) v(xdut.xib.x) v(if_out) v(xdut.xib.fg) v(xdut.xib.gp)
+print v(xdut.if_p) v(xdut.xcore.drain_p) v(xdut.lo_cm) v(xdut.ibias_gm) v(xdut.xib.x) v(if_out) v(xdut.xib.fg) v(xdut.xib.gp)
 save v(if_out) v(xdut.gate_p) v(xdut.gate_n) v(xdut.if_p) v(xdut.if_n) v(xdut.xib.x)
 tran 2p 20n 0 5p
 let ifout = v(if_out)
