@@ -2,8 +2,8 @@
 
 .subckt gm_pair gate_p gate_n drain_p drain_n vss
 
-* gm devices, 10 uA/um at L 0.35 for flat gm over temperature
-* 0.43 mA a side at tt; the quad switches better at low current
+* gm devices, 0.43 mA a side at tt (5.8 uA/um), twelve fingers of 6.25 um.
+* L 0.35 keeps gm's temperature ratio the same at every corner.
 xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
