@@ -16,8 +16,8 @@ xmcm pcm ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1.5 ad=4.35 as=4.35 pd=30.
 xmpcd pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * same as its diode
 xmpco cm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pair width / 12 at ibias, the pair's density
-xmrp cm cm rsrc vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* pair width / 14 at ibias, the pair's density, body at its source as in the pair
+xmrp cm cm rsrc rsrc sky130_fd_pr__nfet_01v8 w=21.4 l=0.15 ad=6.21 as=6.21 pd=43.38 ps=43.38
 * 10.8 kohm, 0.27 V at 25 uA for the tail's Vds
 xrt rsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=45.66
 
@@ -30,15 +30,16 @@ xrbp cm gp vss sky130_fd_pr__res_high_po w=0.69 l=104.99
 xrbn cm gn vss sky130_fd_pr__res_high_po w=0.69 l=104.99
 
 * pair with split tails
-* 0.8 uA/um, near weak inversion: at L 0.15 its gm rises with the beta-multiplier current,
-* most at ff, which offsets part of the core's loss at hot
-xm1 y gp s1 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
-xm2 x gn s2 vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
-* 350 ohm between the sources, no DC across it; sets the linear range at ss, -40 C
-xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=4.99
-* 12 x ibias, 0.3 mA a side, for the linear range at ss, -40 C
-xmt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
-xmt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1.5 ad=52.2 as=52.2 pd=360.58 ps=360.58
+* 1.2 uA/um, near weak inversion: at L 0.15 its gm rises with the beta-multiplier current.
+* Each device sits in an isolated p-well with its body at its source. With the body at
+* vss, gmbs stepped by a quarter near Vbs = -0.29 V at ff, which put a bend in the gain.
+xm1 y gp s1 s1 sky130_fd_pr__nfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+xm2 x gn s2 s2 sky130_fd_pr__nfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
+* 420 ohm between the sources, no DC across it, sets the linear range at ss, -40 C
+xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=5.73 l=6.13
+* 14 x ibias, 0.36 mA a side, for the linear range at ss, -40 C
+xmt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=210 l=1.5 ad=60.9 as=60.9 pd=420.58 ps=420.58
+xmt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=210 l=1.5 ad=60.9 as=60.9 pd=420.58 ps=420.58
 
 * mirror load and gain resistor
 * 1.3 uA/um at L 0.15 keeps X at 0.69 V at ss, -40 C. The output resistance at this
