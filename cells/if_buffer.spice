@@ -42,11 +42,11 @@ xmt1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=210 l=1.5 ad=60.9 as=60.9 pd=420
 xmt2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=210 l=1.5 ad=60.9 as=60.9 pd=420.58 ps=420.58
 
 * mirror load and gain resistor
-* 1.3 uA/um at L 0.15 keeps X at 0.69 V at ss, -40 C. The output resistance at this
+* 1.8 uA/um at L 0.15 keeps X at 0.68 V at ss, -40 C. The output resistance at this
 * length rises with temperature even as the bias rises, which adds to the gain's rise.
 xmpy y y vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 ad=55.1 as=55.1 pd=380.58 ps=380.58
 xmpx x y vdd vdd sky130_fd_pr__pfet_01v8 w=190 l=0.15 ad=55.1 as=55.1 pd=380.58 ps=380.58
-* 4 kohm, in parallel with about 2 kohm of mirror output resistance at tt
+* 4 kohm, in parallel with about 1.7 kohm of mirror output resistance at tt
 xrxy x y vss sky130_fd_pr__res_high_po w=1.41 l=16.17
 
 * follower gate replica

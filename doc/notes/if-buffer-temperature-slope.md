@@ -57,3 +57,6 @@ The ff spread still misses the 1.2 dB limit. The buffer now rises by 0.8 to 1.0 
 and the core falls by 3.2 dB at ff, so about 1 dB more has to come from the core's own slope at ff.
 A steeper rise in the buffer would need a pair gm that dominates its transconductance, which breaks
 the 1 dB compression row at ss, -40 C.
+
+Most of the core's fall at hot turned out to come from the quad's output conductance at L 0.15 um. With the
+quad at L 0.25 um the ff spread is 0.41 dB, and the pair's body is now at its source (`gain-margin.md`).

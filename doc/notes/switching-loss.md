@@ -26,3 +26,13 @@ noise, because the gm stage's input-referred noise rises with the lower gm.
 
 Runs: `signoff sim signoff/rhizo_mixer.toml core --corner tt` with the core block bench, and with throwaway
 diagnostic decks (quad held in one state, DC steering sweep, ideal square LO) that were not kept, at tt only.
+
+## Later changes
+
+The 0.75 mA a side did not last. The gm bias weighting (`gm-bias-weighting.md`) settled at 71 uA into
+gm_bias, so the pair now runs at 0.43 mA a side at tt with the same 75 um devices and R_S, and gm*R_S is about
+0.6. R_L went from 800 ohm to 1.07 kohm (I_D*R_L of 0.46 V at tt), and the quad from L 0.15 um to L 0.25 um at
+the same 60 um. At L 0.15 um the output conductance of the quad's conducting pair loaded the IF nodes through
+each LO crossing and took 2.6 dB at tt and 3.3 dB at ff, 1.62 V, 85 C against the static gain times 2/pi
+(`gain-margin.md`). The core bench now holds its ideal bias at the tt values (71 uA and 51 uA) and prints
+core_gain_db, which is 5.31 dB at tt with the present cells.
