@@ -8,14 +8,14 @@ cbn if_n 0 0.15p
 
 * gate common mode from gm_bias's replica stack on an ideal 72 uA (0.43 mA a side)
 ibg vdd gate_cm 72u
-xmq gate_cm lo_cm mid 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmq gate_cm lo_cm mid 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmg mid gate_cm source 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.35 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xrs source 0 0 sky130_fd_pr__res_high_po w=5.73 l=6.63
 cgcm gate_cm 0 10p
 
 * LO common mode from lo_bias's quad replica on an ideal 50 uA
 ibl vdd lo_cm 50u
-xml lo_cm lo_cm level 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml lo_cm lo_cm level 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrl level 0 0 sky130_fd_pr__res_high_po w=1.41 l=38
 clcm lo_cm 0 10p
 

@@ -15,7 +15,7 @@ xmpo bias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.5
 
 * replica at 1/2 of one gm side, diode taken from the top
 * so the replica gm device sees the pair's Vds
-xmq bias lo_cm mid vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmq bias lo_cm mid vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmg mid bias source vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.35 ad=10.88 as=10.88 pd=75.58 ps=75.58
 * three 448 ohm units, twice R_S
 xrs source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 m=3 mult=3

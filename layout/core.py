@@ -11,11 +11,11 @@ GM_L = 0.35
 RS_W = 5.73
 RS_L = 6.63
 RS_UNITS = 6         # a side, in parallel
-QUAD_FINGER_W = 7.5
-QUAD_FINGERS = 8     # a device, a multiple of 4
-QUAD_L = 0.15
+QUAD_FINGER_W = 5.0
+QUAD_FINGERS = 12    # a device, a multiple of 4
+QUAD_L = 0.25
 RL_W = 5.73
-RL_L = 13.8
+RL_L = 17.6
 RL_UNITS = 1         # a side, in parallel
 CL_SIZE = 10.0       # MIM unit, square, one a side
 
