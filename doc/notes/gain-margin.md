@@ -9,9 +9,9 @@ tails carry 14 times the buffer bias. The estimated wire loads are unchanged (30
 
 | Device | Size | Reason |
 |---|---|---|
-| gm pair | 75 um / 0.35 um, twelve fingers of 6.25 um | unchanged; gm_bias's replica is a 1/6 copy |
+| gm pair | 75 um / 0.35 um, twelve fingers of 6.25 um | unchanged; gm_bias's replica is a 1/2 copy |
 | R_S | six res_high_po 5.73 x 6.63 um a side (448 ohm each) | unchanged |
-| quad | four 60 um / 0.25 um, ten fingers of 6 um each | output resistance, see below |
+| quad | four 60 um / 0.25 um, twelve fingers of 5 um each (drawn) | output resistance, see below |
 | R_L | res_high_po 5.73 x 17.6 um (1.07 kohm at tt) | gain; quad Vds 0.46 V at ff, 1.62 V, 85 C |
 | C_L | cap_mim_m3_1 10 x 10 um (0.2 pF) | unchanged |
 | buffer pair | 300 um / 0.15 um, body at source | removes the bend at ff_hot |
@@ -20,15 +20,15 @@ tails carry 14 times the buffer bias. The estimated wire loads are unchanged (30
 | buffer bias diode and replica copy | 15 um / 1.5 um | mirror matching |
 | follower sink | 480 um / 1.5 um (32 x ibias) | mirror matching |
 
-With the quad at L 0.25 um, gm_bias's replica quad device (`xmq`, 20 um at L 0.15 um) no longer has the
-quad's length. To stay a 1/6 copy it should become 20 um at L 0.25 um. That cell belongs to the bias work
-and was not edited. With it unchanged, the mixer bench gives a gm current of 0.993 to 1.012 times six times
-the replica's at the five corners.
+With the quad at L 0.25 um, gm_bias's replica quad device (`xmq`) must have the quad's length too. It is now
+60 um at L 0.25 um, half of one side's quad width, as the replica is half of one gm side (see
+`bias-matching.md`).
 
 ## Results
 
 Each figure is from `signoff sim signoff/rhizo_mixer.toml BENCH --corner C --samples 0 -j 2` on the
-schematic, with the corner named in the row. The gain is the worse load's and the spread is the worse of
+schematic, with the corner named in the row. These runs were made on the first circuit's bias blocks, before
+the matched bias and the drawn core came in, so the README's table has the figures of the circuit as it stands. The gain is the worse load's and the spread is the worse of
 both loads over -40 to 85 C.
 
 | Corner | gain_db (mixer) | spread_db (spread) | gain_delta_db (mixer) | supply_ma (mixer) |
