@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, and a second review of the plan followed. Each
 case below was worked through by hand from the requirements and the plan. The table keeps the failing
 case, how serious it was, what the design does about it, and the bench or run that now covers it. Rows
-R1 to R8 come from the first review and C1 and C2 from the second.
+R1 to R8 come from the first review and C1 and C2 from the second. Rows R9 to R22 come from the review of the
+first transistor circuit and the revised plan, which measured the circuit with benches of its own.
 
 .. list-table::
    :header-rows: 1
@@ -49,10 +50,10 @@ R1 to R8 come from the first review and C1 and C2 from the second.
      - I_D*R_L grows at hot and with low-resistance passives, leaving the quad almost no Vds at an IF
        trough at 85 C, 1.62 V.
      - moderate
-     - I_D*R_L is set to 0.6 V at 27 C, and the LO common mode tracks the quad's Vgs from a replica.
-     - The hand runs at 85 C, 1.62 V with tt and with ff devices and low-resistance passives, recorded
-       in ``doc/notes/crossings.md``. Every gm and quad device keeps 281 mV or more of saturation margin
-       there.
+     - I_D*R_L is 0.46 V at 27 C (R_L of 1.07 kohm) and 0.51 V at ff, 1.62 V, 85 C, and the LO common mode
+       tracks the quad's Vgs from a replica.
+     - The locked corner ff_hot_low_supply (``conversion_gain`` and ``large_signal_gain``), and the hand runs
+       at the crossings recorded in ``doc/notes/crossings.md``.
    * - R6
      - The buffer budget hid the pole at X and the coupling divider, which cost 1 to 1.6 dB at 100 MHz.
      - moderate
@@ -90,3 +91,97 @@ R1 to R8 come from the first review and C1 and C2 from the second.
      - ``mixer`` runs both levels into a grounded and an AC-coupled load, and ``large_signal_gain`` takes
        the worse of the two. With the sink cut to 10 times the bias (about 0.16 mA at ss_cold) the
        AC-coupled load compressed by 1.42 dB at ss_cold while the grounded one passed at 0.51 dB.
+   * - R9
+     - The beta multiplier's pair was 0.7 um2 a device at about 60 mV across its resistor, so every bias
+       current had a sigma of 11 to 16 % over mismatch. With the rows' fixed seeds the gain fell to 2.24 dB in
+       one sample at ff, 1.62 V, 85 C.
+     - serious
+     - The pair is 1:32 at w=16 l=2.5 with 150 mV across the resistor, and the PMOS mirror and output fingers
+       are w=32 l=4. The gm pair's current now has a sigma of 1.39 % at tt and 1.80 % at ss_cold
+       (``doc/notes/bias-matching.md``).
+     - ``conversion_gain_mismatch`` and ``gain_spread_mismatch`` over 10 samples at the four locked corners,
+       and the ``bias_match`` block bench with 40 samples, which prints each bias current.
+   * - R10
+     - At ff, 1.62 V, 85 C the gain stood at 3.14 dB and fell by about 9 mdB per fF at the quad sources, so 16
+       fF more than the wire estimate would use the margin.
+     - serious
+     - The quad is at L 0.25 um, whose output conductance no longer loads the IF nodes through each LO
+       crossing, and R_L is 1.07 kohm. The gain there is 5.67 dB on the schematic with estimates. The budget is
+       7.6 mdB per fF, and 4 dB holds up to about 250 fF a side (``doc/notes/gain-margin.md``). The drawn core
+       has 29 fF of wire on each quad source.
+     - ``conversion_gain`` and ``conversion_gain_mismatch`` at ff_hot_low_supply on the extracted core.
+   * - R11
+     - Nine resistors used widths that the kit does not offer and ten MIM capacitors exceeded its 30 by 30 um
+       unit, so they could not be drawn as written.
+     - serious
+     - Every res_high_po is at a kit width and every cap_mim_m3_1 is an array of units of 30 by 30 um or less,
+       in every cell. Lengths follow the kit model's single contact head. The weighting was checked again after
+       the change.
+     - The gain and spread rows after the change, and LVS of ``mixer_core`` for the drawn passives.
+   * - R12
+     - The spread row read the grounded load while the gain rows took the worse load.
+     - moderate
+     - The spread bench runs both loads and takes the worse, as the gain does.
+     - ``gain_spread``, with ``spread_grounded_db`` and ``spread_ac_db`` printed beside it.
+   * - R13
+     - The threshold reference's sinking output drove a net that went nowhere.
+     - moderate
+     - The sinking output is removed, because the falling share is positive (13 rising and 1 falling finger).
+     - The ``bias_match`` and ``bias_op`` block benches, which load every output the IP has.
+   * - R14
+     - The start-up bench sampled the rising, falling, weighted and buffer currents but not the LO bias.
+     - moderate
+     - The bench samples every bias current, the LO bias and the gm_bias replica included.
+     - ``startup`` at every corner and both ramps.
+   * - R15
+     - At ff_hot the gain dipped at -20 C and peaked at -2.5 C before it fell.
+     - moderate
+     - The cause was the buffer pair's body effect: in the kit model its gmbs drops by a quarter within about 2
+       K near Vbs = -0.29 V at ff. The pair now sits in isolated p-wells with each body at its source, and the
+       gain on a 2.5 C grid falls monotonically (``doc/notes/gain-margin.md``).
+     - ``gain_spread`` at ff_hot. The fine grid was run once, outside CI.
+   * - R16
+     - The headroom bench found the gm and quad devices by instance name, which extraction renumbers.
+     - moderate
+     - The post step reads the run's netlist and takes the core's devices by the nets on their gates (gate_p
+       and gate_n for the pair, lo_p and lo_n for the quad), so shorted dummies drop out.
+     - ``headroom_yield`` on the extracted core, and ``tests/test_netlist.py`` on a listing cut from an
+       extracted run.
+   * - R17
+     - The IF pole near 200 MHz cost about 1 dB at 100 MHz, and the gain fell below 3 dB at a -6 dBm LO.
+     - moderate
+     - The gain margin was won at the quad and R_L, and the core's loss at the weakest corner was found to come
+       from the quad's output conductance rather than the pole. The curves of gain against IF frequency and LO
+       level belong to the datasheet, which is not written yet.
+     - Pending with the datasheet.
+   * - R18
+     - The plan's 2 % budget counted only the beta multiplier's pair. The loop doubles its PMOS mirror's error,
+       and the output mirrors and the gm_bias replica add their own.
+     - serious
+     - Every term has its own area, and the replica is half a gm side behind a 1:3 mirror. The terms add to
+       1.41 % against 1.39 % measured (``doc/notes/bias-matching.md``).
+     - ``conversion_gain_mismatch``, ``gain_spread_mismatch`` and the ``bias_match`` block bench.
+   * - R19
+     - The drain_p and drain_n wires between the pair and the quad lay in neither drawn cell, so no extracted
+       row would have seen them.
+     - serious
+     - The pair, the quad and the load are placed and wired in one drawn cell, ``mixer_core``, which is
+       extracted as a whole and simulated in every whole-circuit bench.
+     - ``signoff/mixer_core.toml`` (DRC, LVS, extraction and the core's own gain row) and every row of
+       ``signoff/rhizo_mixer.toml`` on the extracted core.
+   * - R20
+     - The CPU estimate left out the mismatch samples, which cost about 22 CPU minutes on the schematic alone.
+     - moderate
+     - The time of the whole CI run is measured on the extracted core and given in the README.
+     - CI, whose time the README records.
+   * - R21
+     - The model formed one product of stage gains while the gain rows take the worse of two loads.
+     - moderate
+     - The model will form the product for each load and take the same worse one.
+     - ``model_agreement``, pending until the model is built.
+   * - R22
+     - One quad finger of twelve on the wrong LO phase costs only about 0.35 dB, which no gain row would catch.
+     - moderate
+     - The layout fault wires one quad unit (the two fingers that share a gate contact) to the other LO phase,
+       and names LVS of ``mixer_core``.
+     - The ``quad_lo_phase`` fault in ``signoff/mixer_core.toml``.

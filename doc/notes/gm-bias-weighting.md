@@ -47,3 +47,24 @@ The beta multiplier was rebuilt for matching (see `bias-matching.md`), and its c
 +2460 ppm/K instead of +2790 ppm/K. The weighting bench was run again at tt, ss_cold, ff_hot and
 ff_hot_low_supply, and the same interpolation now favours 13 rising fingers and 1 falling finger (about 66 uA
 and 5 uA at tt, the same total). The spread bench gives 0.15, 0.26, 0.71 and 1.00 dB at those corners.
+
+## After the core change
+
+The quad moved to L 0.25 um and R_L to 1.07 kohm (see `gain-margin.md`), which changed the core's own
+slope. On the merged circuit with the drawn core extracted, the weighting bench at its nominal 75 uA
+(`signoff sim signoff/rhizo_mixer.toml weighting --corner tt,ss_cold,ff_hot,ff_hot_low_supply`) gives:
+
+| Corner | Slope at 75 uA (dB/K) | Sensitivity, 50 to 100 uA (dB per ln I) | Bias slope that would cancel it (ppm/K) |
+|---|---|---|---|
+| tt | -0.0077 | 3.90 | 1980 |
+| ss_cold | -0.0096 | 3.62 | 2640 |
+| ff_hot | -0.0104 | 4.09 | 2540 |
+| ff_hot_low_supply | -0.0114 | 4.04 | 2830 |
+
+With 13 rising fingers (66.2 uA, +2460 ppm/K) and 1 falling finger (4.8 uA, -1240 ppm/K) the gm bias rises at
+about +2210 ppm/K. To first order that leaves 0.11, 0.19, 0.17 and 0.31 dB of slope over the range at the four
+corners. Dropping the falling finger (14:0, +2460 ppm/K) would leave 0.23, 0.08, 0.04 and 0.18 dB, a little
+less at the hot corners and more at tt, but it gives up the falling share. We kept 13:1. The spread bench gives
+0.31 dB (tt), 0.26 dB (ss_cold), 0.29 dB (ff_hot) and 0.45 dB (ff_hot_low_supply) on the worse load
+(`signoff sim signoff/rhizo_mixer.toml spread --corner C --samples 0`), and the sign-off's own spread rows are
+in the README.
