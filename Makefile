@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: deps mixer test signoff weighting chain if-buffer bias crossings layout clean
+.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings layout clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,6 +32,11 @@ if-buffer: deps
 
 bias: deps
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) bias_temp --corner $$corner --out build/bias_temp_$$corner || exit 1; done
+
+# Every bias current over 40 mismatch samples. The gm device's current is read by its
+# instance name, which only the schematic keeps, so the core runs from its schematic here.
+bias-match: deps
+	$(SIGNOFF) sim $(CONFIG) bias_match --corner tt --samples 40 --schematic --out build/bias_match
 
 # mixer_core's GDS into build/gds; needs the klayout module
 layout:

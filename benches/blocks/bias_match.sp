@@ -25,7 +25,8 @@ xdut vdd vss rf_p rf_n lo_p lo_n if_out rhizo_mixer
 .control
 op
 
-* currents in uA; gm is one side of the gm pair, read on the schematic
+* currents in uA; gm is one side of the gm pair, read by instance name, so the bench
+* runs with --schematic (extraction renumbers the core's devices)
 let rise_ua = 1e6 * @m.xdut.xbm.xmo_gm.msky130_fd_pr__pfet_01v8[id]
 let fall_ua = 1e6 * @m.xdut.xtr.xmo_gm.msky130_fd_pr__pfet_01v8[id]
 let sum_ua = rise_ua + fall_ua

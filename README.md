@@ -50,19 +50,20 @@ RESULTS_TABLE
 ## Bias matching
 
 The bias currents that set the gain are matched like a signal path. Over 40 mismatch samples of the
-`bias_match` block bench (`signoff sim signoff/rhizo_mixer.toml bias_match --corner tt --samples 40`,
-schematic), each current has the sigma below, relative to its mean. The budget by term is in
-`doc/notes/bias-matching.md`.
+`bias_match` block bench (`make bias-match`, which runs `signoff sim signoff/rhizo_mixer.toml bias_match
+--corner tt --samples 40 --schematic`, and the same at ss_cold), each current has the sigma below, relative to
+its mean. The gm device is read by its instance name, so this bench runs the core from its schematic. The
+budget by term is in `doc/notes/bias-matching.md`.
 
-| Current | Nominal at tt | Sigma at tt | Sigma at ss_cold |
-|---|---|---|---|
-| rising (gm share) | 66.2 uA | 0.73 % | 0.93 % |
-| falling (gm share) | 4.83 uA | 7.2 % | 8.3 % |
-| sum into gm_bias | 71.0 uA | 0.89 % | 1.21 % |
-| gm_bias replica | 212 uA | 0.93 % | 1.27 % |
-| gm pair, one side | 428 uA | 1.39 % | 1.80 % |
-| IF buffer bias | 25.4 uA | 0.85 % | 1.08 % |
-| LO bias | 50.7 uA | 0.77 % | 0.97 % |
+| Current | Mean at tt | Sigma at tt | Mean at ss_cold | Sigma at ss_cold |
+|---|---|---|---|---|
+| rising (gm share) | 66.2 uA | 0.73 % | 46.4 uA | 0.93 % |
+| falling (gm share) | 4.88 uA | 7.2 % | 4.88 uA | 8.2 % |
+| sum into gm_bias | 71.0 uA | 0.89 % | 51.3 uA | 1.21 % |
+| gm_bias replica | 212 uA | 0.93 % | 150 uA | 1.27 % |
+| gm pair, one side | 425 uA | 1.40 % | 301 uA | 1.81 % |
+| IF buffer bias | 25.5 uA | 0.85 % | 17.9 uA | 1.08 % |
+| LO bias | 50.6 uA | 0.77 % | 35.5 uA | 0.97 % |
 
 ## Running
 
@@ -129,7 +130,7 @@ Each design failure met so far has a short note in `doc/notes`, with its cause a
 
 The design reviews are in `doc/design_review.rst`, with the test or run that covers each case. The plan's
 budgets have moved: the gm pair runs at about 0.43 mA a side instead of 1.25 mA, the quad is at L 0.25 um, R_L
-is 1.07 kohm, and the buffer carries more of the gain. At tt the core gives CHAIN_CORE dB from the gm gates to
-the IF nodes, the buffer CHAIN_BUFFER dB from the IF nodes to X and the follower CHAIN_FOLLOWER dB
+is 1.07 kohm, and the buffer carries more of the gain. At tt the core gives +5.27 dB from the gm gates to
+the IF nodes, the buffer +4.64 dB from the IF nodes to X and the follower -1.32 dB
 (`signoff sim signoff/rhizo_mixer.toml chain --corner tt`, extracted core). The blocks and their structure are
 those of the plan.

@@ -53,6 +53,11 @@ the first circuit for comparison. The sigma is over the 40 samples, relative to 
 The ss_cold column is the same bench with `--corner ss_cold --samples 40`, taken against the nominal values
 (46.4, 4.82, 51.3, 150.0, 302.4, 17.9 and 35.5 uA).
 
+After the quad moved to L 0.25 um and R_L to 1.07 kohm, the bench was run again on the merged circuit
+(`make bias-match`, with `--schematic` because the gm device is read by its instance name, and the same at
+ss_cold). The sigmas moved by 0.01 % at most: the gm pair's side is at 1.40 % (tt) and 1.81 % (ss_cold), and the
+README carries the whole table.
+
 ## Budget by term
 
 Each device's current sensitivity to its threshold voltage (or to its resistance) was taken from the operating
