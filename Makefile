@@ -47,6 +47,7 @@ clean:
 
 # the specification's crossings that the locked corners leave out
 CROSSINGS := ss_lowres_cold,ss_highres_hot,ff_highres_hot,tt_lowres_lowsupply_hot
-crossings: deps
-	-$(SIGNOFF) sim sweeps/crossings.toml mixer spread startup --corner $(CROSSINGS) --out build/crossings
-	-$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom
+crossings: deps layout
+	$(SIGNOFF) sim sweeps/crossings.toml core if_buffer loops mixer spread startup --corner $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim sweeps/crossings.toml bias_match --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings_bias
+	$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom
