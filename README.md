@@ -45,7 +45,66 @@ temperature slopes are derived in `doc/notes/gm-bias-weighting.md`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure in this table is from one whole CI run (`.ci/run` on a clean clone of commit d0fe073, with an
+empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. In
+every whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
+`mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
+loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The gain
+is the single-ended IF over the differential RF at the gm gates, with a 0 dBm LO (632 mVpp differential
+open-circuit) and a -30 dBm RF, and is the worse of a grounded and an AC-coupled 1 kohm parallel 2 pF load.
+The spread is the worse of the two loads too. A mismatch entry gives the least and greatest of its 10 samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain | at least 3 dB | 8.24 dB | 8.92 dB | 6.75 dB | 5.90 dB | 9.60 dB | met |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.15 to 8.36 dB | 8.82 to 9.04 dB | 6.62 to 6.87 dB | 5.77 to 6.01 dB | not run (locked corners only) | met |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | met |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.27 to 0.35 dB | 0.23 to 0.29 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run (locked corners only) | met |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.30 dB | -0.60 dB | -0.17 dB | -0.18 dB | -0.61 dB | met |
+| Headroom yield, 40 mismatch samples | at least 38 of 40 | not run (ss_cold only) | 40 of 40 | not run | not run | not run | met |
+| Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | met |
+| Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run (tt only) | not run | not run | not run | met |
+| Model gain against the transistors | within 0.5 dB | no model yet | no model yet | no model yet | no model yet | no model yet | pending |
+| Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | met |
+| Phase margin, gm_bias replica loop | at least 45 deg | 95.0 deg | 94.4 deg | 95.6 deg | 95.7 deg | 94.3 deg | met |
+| Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | met |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.9 dB | not run (tt only) | not run | not run | not run | missed, stretch |
+| Gain spread (stretch) | at most 0.6 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | met, stretch |
+| Core alone on ideal bias, extracted (`mixer_core.toml`) | at least 2 dB | 6.03 dB | 7.25 dB | 4.77 dB | 4.70 dB | not a corner there | met |
+
+The start-up errors printed as 0.000000 % at every corner and ramp: each bias current at 10 us after the ramp
+equals its operating-point value to the six digits that the bench writes. The planted fault that leaves the
+threshold reference's start-up open reads 100 % there, and the sign-off's fault check caught it. The supply
+current with the AC-coupled load, the IP's own, is 3.11 mA at tt (`supply_ip_ma`), against 4.04 mA with the
+grounded load's DC.
+
+The corners are tt (1.8 V, 27 C), ss_cold (slow devices, high-resistance and high-capacitance passives,
+1.62 V, -40 C), ff_hot (fast devices, low-resistance and low-capacitance passives, 1.98 V, 85 C) and
+ff_hot_low_supply (as ff_hot but at 1.62 V), from the locked limits, and ss_cold_high_supply (as ss_cold but at
+1.98 V), which the project adds because the threshold reference once failed to start there. The spread bench
+sweeps -40, -15, 10, 35, 60 and 85 C inside each corner's deck on both loads.
+
+Over the 40 headroom samples at ss_cold the worst gm or quad device keeps 257 to 278 mV above Vdsat, if_out sits
+at 0.726 to 0.731 V, and the bias devices keep 217 to 222 mV. The gm current is within 4 % of twice the
+replica's current at every corner (`id_ratio` of the mixer bench, 0.96 at ss_cold). Four crossings outside
+these corners, and the block benches at them, were run by hand and are recorded in `doc/notes/crossings.md`.
+The lowest gain there is 5.88 dB (ff devices, high-resistance passives, 1.62 V, 85 C, in a mismatch sample).
+
+The whole CI run took 13 minutes 40 seconds on 8 cores and 101 CPU minutes (user and system), most of it in
+the spread and mixer benches over the mismatch samples on the extracted core. On a machine with 2 cores the
+same run would take about 50 minutes, past the 30 minutes that CI aims at.
+
+The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
+full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF OPEN for
+`signoff/rhizo_mixer.toml`, whose only open row is the model's agreement. `signoff/pending` lists that row and
+the parts of the specification not built yet: the model, its planted fault and the datasheet (which also
+carries the curves of gain against LO level and IF frequency).
+
+![mixer_core layout](doc/plots/mixer_core.png)
+
+The drawn core (`doc/plots/mixer_core.png`, made by `layout/plot.py`) is 112.0 by 53.0 um. Its quad sources
+carry 29.5 and 29.2 fF of extracted wire, against a budget of about 250 fF a side before the gain at
+ff_hot_low_supply falls to 4 dB (`doc/notes/gain-margin.md`).
 
 ## Bias matching
 
