@@ -120,12 +120,8 @@ def read_netlist(path):
     return read_subcircuits(path.read_text())
 
 
-def core_devices(folder, cell, path, gate_nets):
-    """MOS devices of cell (instance path) in the run folder's netlist, gated by gate_nets."""
-    subcircuits = read_netlist(Path(folder) / "cells.spice")
-    devices = gated_by(transistors(subcircuits, cell, path), gate_nets)
-    if not devices:
-        raise MeasurementError(f"no device of {cell} has its gate on {sorted(gate_nets)}")
-    return devices
+def core_transistors(folder, cell, path):
+    """MOS devices of cell, at instance path, in the run folder's netlist."""
+    return transistors(read_netlist(Path(folder) / "cells.spice"), cell, path)
 
 

@@ -109,9 +109,10 @@ def mixer_figures(folder):
 
 def core_listing(folder, devices):
     """The show entries of the core's gm and quad devices, found in the run's netlist."""
+    transistors = netlist.core_transistors(folder, CORE_CELL, CORE_PATH)
     listed = []
     for gates, least in ((GM_GATES, MINIMUM_GM_DEVICES), (QUAD_GATES, MINIMUM_QUAD_DEVICES)):
-        found = netlist.core_devices(folder, CORE_CELL, CORE_PATH, gates)
+        found = netlist.gated_by(transistors, gates)
         if len(found) < least:
             raise measure.MeasurementError(
                 f"{len(found)} devices gated by {sorted(gates)}, expected {least} or more")
@@ -173,7 +174,8 @@ def headroom_figures(folder):
     devices = measure.read_show(folder / "devices.txt")
     if_out = read_levels(folder / "levels.txt", ("if_out",))["if_out"]
 
-    core_margin, core_device = measure.worst_margin(sum(core_listing(folder, devices), []), "m.")
+    gm_devices, quad_devices = core_listing(folder, devices)
+    core_margin, core_device = measure.worst_margin(gm_devices + quad_devices, "")
     bias_margin, bias_device = min(
         measure.worst_margin(measure.bias_core_devices(devices, prefix), prefix)
         for prefix in BIAS_PREFIXES)

@@ -100,4 +100,4 @@ def test_missing_cell(cases):
 
 def test_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
-        netlist.core_devices(tmp_path, "mixer_core", "xdut.xcore", {"lo_p"})
+        netlist.core_transistors(tmp_path, "mixer_core", "xdut.xcore")
