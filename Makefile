@@ -11,7 +11,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: the whole mixer at typical, printing its gain
-mixer: deps
+mixer: deps layout
 	$(SIGNOFF) sim $(CONFIG) mixer --corner tt
 
 test: deps
@@ -21,10 +21,10 @@ signoff: deps layout
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches that no row uses, run by hand and recorded in doc/notes
-weighting: deps
+weighting: deps layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) weighting --corner $$corner --out build/weighting_$$corner || exit 1; done
 
-chain: deps
+chain: deps layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) chain --corner $$corner --out build/chain_$$corner || exit 1; done
 
 if-buffer: deps
