@@ -46,7 +46,9 @@ temperature slopes are derived in `doc/notes/gm-bias-weighting.md`.
 ## Results
 
 Every figure in this table is from one whole CI run (`.ci/run` on a clean clone of commit d0fe073, with an
-empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. In
+empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. A
+second whole run on commit 67184a9, after a change to how the post step reads the netlist, gave the same value
+in every row at every corner and sample. In
 every whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
 `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
 loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The gain
