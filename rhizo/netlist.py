@@ -100,16 +100,20 @@ def show_name(device):
 def match_show(devices, shown):
     """The entries of a `show` listing for devices, matched by name; `show` cuts long names
     short, so a listed name must be the start of exactly one device's full name."""
-    full_names = {show_name(device): device for device in devices}
+    full_names = [show_name(device) for device in devices]
     matched = []
+    found = set()
     for entry in shown:
         owners = [name for name in full_names if name.startswith(entry["name"])]
         if len(owners) > 1:
             raise MeasurementError(f"show name {entry['name']!r} fits {len(owners)} devices")
         if owners:
+            if owners[0] in found:
+                raise MeasurementError(f"show lists {entry['name']!r} twice")
+            found.add(owners[0])
             matched.append(entry)
-    if len(matched) != len(devices):
-        raise MeasurementError(f"{len(matched)} of {len(devices)} devices found in the show listing")
+    if len(found) != len(devices):
+        raise MeasurementError(f"{len(found)} of {len(devices)} devices found in the show listing")
     return matched
 
 

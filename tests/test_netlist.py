@@ -75,6 +75,14 @@ def test_show_name_missing():
         netlist.match_show(quad, [{"name": "m.xdut.xcore.x1.msky1"}])
 
 
+def test_show_name_listed_twice():
+    """A repeated entry must not stand in for a device that the listing lacks."""
+    devices = netlist.transistors(netlist.read_subcircuits(FLAT), "mixer_core", "xdut.xcore")
+    quad = netlist.gated_by(devices, {"lo_p", "lo_n"})
+    with pytest.raises(MeasurementError, match="twice"):
+        netlist.match_show(quad, [{"name": "m.xdut.xcore.x1.msky1"}, {"name": "m.xdut.xcore.x1.msky1"}])
+
+
 def test_show_name_ambiguous():
     devices = [{"path": "xdut.xcore.x1", "model": "sky130_fd_pr__nfet_01v8"},
                {"path": "xdut.xcore.x1a", "model": "sky130_fd_pr__nfet_01v8"}]

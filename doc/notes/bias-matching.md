@@ -138,6 +138,10 @@ first cut, because the core is being retuned.
 
 ## Other checks
 
+These runs were made on the first circuit's core and buffer (quad at L 0.15 um, R_L 800 ohm), before the
+core change and the drawn core came in. They are kept as the record of the bias work; the README has the
+figures of the circuit as it stands.
+
 | Check | Command | Result |
 |---|---|---|
 | Start-up, every bias current (rise, fall, sum, buffer, LO, replica) | `startup --corner` all five `--at ramp=1e-6,1e-3` | worst 0.00064 % (ss_cold_high_supply, 1 us ramp) |
