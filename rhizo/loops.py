@@ -1,7 +1,6 @@
 """Loop gain of the bias feedback loops, broken with a Tian probe."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,11 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from rhizo import measure
+from rhizo.spice import SPICEINIT, environment_path
 
 NEVER_REACHES_ONE_DEG = 180.0
 MOS_PINS = ("d", "g", "s", "b")
 AC_SWEEP = "dec 50 1 10g"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 
 @dataclass(frozen=True)
@@ -277,16 +276,6 @@ def loop_figures(folder, loop, prefix=""):
 
 
 # Runs
-
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasurementError(f"{name} is not set")
-    path = Path(value)
-    if not path.exists():
-        raise measure.MeasurementError(f"{name} {path} does not exist")
-    return path
-
 
 def simulate(folder, header, netlist_text, loop):
     deck = folder / f"{loop.name}.sp"
