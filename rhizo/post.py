@@ -81,6 +81,12 @@ def run_folder():
 
 # Mixer
 
+def load_gain_db(folder, level, load):
+    """Gain of one level on one load, from the mixer deck's waveforms."""
+    data = measure.read_wrdata(Path(folder) / f"gain_{level}_{load}.txt", ("ifout", "rfdiff"))
+    return measure.conversion_gain_db(data, start=WINDOW_START, duration=WINDOW_DURATION)
+
+
 def mixer_figures(folder):
     runs = {(level, load): measure.read_wrdata(folder / f"gain_{level}_{load}.txt",
                                                ("ifout", "rfdiff", "isupply"))
