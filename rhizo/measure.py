@@ -194,8 +194,27 @@ def dsb_noise_figure_db(onoise_total, onoise_source, gate_ratio, conversion_gain
     if onoise_source >= onoise_total:
         raise MeasurementError(f"source noise {onoise_source} is not below the total {onoise_total}")
     circuit = onoise_total ** 2 - onoise_source ** 2
+    return dsb_noise_figure_from_circuit_db(circuit, gate_ratio, conversion_gain, temperature_c,
+                                            source_resistance)
+
+
+def dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c, source_resistance=50.0):
+    """The source's noise density at the IF in V^2/Hz, both sidebands."""
+    values = (gate_ratio, conversion_gain, source_resistance, temperature_c + 273.15)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"gate ratio, gain, source resistance and temperature must be positive "
+                               f"and finite, got {values}")
     source_density = 4 * BOLTZMANN * (temperature_c + 273.15) * source_resistance
-    source_at_if = 2 * source_density * (gate_ratio * conversion_gain) ** 2
+    return 2 * source_density * (gate_ratio * conversion_gain) ** 2
+
+
+def dsb_noise_figure_from_circuit_db(circuit, gate_ratio, conversion_gain, temperature_c,
+                                     source_resistance=50.0):
+    """Double-sideband noise figure from the circuit's own output noise density (V^2/Hz at
+    the IF) against the source's, which reaches the IF in both sidebands."""
+    if not (math.isfinite(circuit) and circuit >= 0):
+        raise MeasurementError(f"circuit noise must be finite and not negative, got {circuit}")
+    source_at_if = dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c, source_resistance)
     return 10 * math.log10(1 + circuit / source_at_if)
 
 
