@@ -1,9 +1,6 @@
 """Input 1 dB compression of the core and the IF buffer, from odd polynomials fitted to their large-signal runs."""
 
 import math
-import os
-import resource
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,7 +8,6 @@ from scipy.optimize import brentq
 
 from rhizo import measure
 from rhizo.measure import MeasurementError
-from rhizo.spice import Session
 
 COMPRESSION_DB = 1.0
 # 0 dBm is 632 mVpp differential open-circuit, so a quarter of that in amplitude a leg.
@@ -33,8 +29,7 @@ FIT_TERMS = 3
 FIT_WINDOW_DB = 2.0
 GRID_POINTS = 4001
 CHECK_GATE_VPP = 0.2
-TT_BIAS = {"gm": 71.0e-6, "lo": 50.6e-6, "buffer": 25.5e-6}
-BIAS_VARIABLES = {"gm": "RHIZO_GM_BIAS_UA", "lo": "RHIZO_LO_BIAS_UA", "buffer": "RHIZO_BUFFER_BIAS_UA"}
+BIAS_NAMES = ("gm", "lo", "buffer")
 LARGEST_BIAS = 1e-3
 
 
@@ -198,14 +193,14 @@ def source_dbm(gate_amplitude, gate_ratio):
 
 def checked_bias(bias):
     """The gm, LO and buffer currents in amperes."""
-    missing = [name for name in TT_BIAS if name not in bias]
+    missing = [name for name in BIAS_NAMES if name not in bias]
     if missing:
         raise MeasurementError(f"no bias current for {', '.join(missing)}")
-    for name in TT_BIAS:
+    for name in BIAS_NAMES:
         value = bias[name]
         if not (math.isfinite(value) and 0 < value < LARGEST_BIAS):
             raise MeasurementError(f"{name} bias {value} A is not a current in amperes below {LARGEST_BIAS} A")
-    return {name: float(bias[name]) for name in TT_BIAS}
+    return {name: float(bias[name]) for name in BIAS_NAMES}
 
 
 # Runs
@@ -413,64 +408,3 @@ def large_signal_figures(session, bias):
     amplitudes = [share * float(core.points.outputs.max()) for share in BUFFER_SHARES]
     buffers = run_buffer(session, bias, core.if_cm, amplitudes)
     return compression_figures(core, buffers)
-
-
-# Command bench
-
-def bias_from_environment():
-    """Currents from the environment in uA, all three or none (then the tt currents)."""
-    given = {name: os.environ.get(variable) for name, variable in BIAS_VARIABLES.items()}
-    if not any(given.values()):
-        return dict(TT_BIAS)
-    missing = [BIAS_VARIABLES[name] for name, value in given.items() if not value]
-    if missing:
-        raise MeasurementError(f"{', '.join(missing)} not set, the bias currents are given all together")
-    bias = {}
-    for name, text in given.items():
-        try:
-            bias[name] = float(text) * 1e-6
-        except ValueError:
-            raise MeasurementError(f"{BIAS_VARIABLES[name]} is {text!r}, not a number of uA") from None
-    return bias
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def main():
-    # noise_model imports this module, so it is imported here
-    from rhizo import noise_model
-
-    try:
-        session = Session.from_environment()
-        bias = bias_from_environment()
-        start = child_cpu_seconds()
-        large = large_signal_figures(session, bias)
-        large_cpu = child_cpu_seconds() - start
-
-        # The noise block runs on the grounded load, so its gain is the one to scale by.
-        gain = large.fits["core"].coefficients[0] * large.fits["buffer_grounded"].coefficients[0]
-        start = child_cpu_seconds()
-        noise = noise_model.noise_figures(session, bias, gain)
-        noise_cpu = child_cpu_seconds() - start
-
-        figures = {**{f"bias_{name}_ua": value * 1e6 for name, value in bias.items()}, **large.figures,
-                   **noise, "cpu_large_signal_s": large_cpu, "cpu_noise_s": noise_cpu}
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
-    except MeasurementError as error:
-        print(f"rhizo.compression: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"note: the input P1dB is that of the {large.worse_load} load, the worse one")
-    print(f"note: {noise_model.NOTE}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

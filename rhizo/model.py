@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rhizo import measure, netlist, post
+from rhizo import compression, measure, netlist, noise_model, post
 from rhizo.spice import ROOT, Session
 
 IF_FREQUENCY = 100e6
@@ -508,10 +508,18 @@ def run(session, temperature):
         for at, gain in curve.items():
             figures[f"model_gain{suffix}_at_{temperature_name(at)}_db"] = gain
         figures[f"model_spread{suffix}_db"] = max(curve.values()) - min(curve.values())
+    # large signal and noise at the corner, on the design's bias
+    currents = {"gm": corner_row["gm_bias_ua"] * 1e-6, "lo": corner_row["lo_bias_ua"] * 1e-6,
+                "buffer": corner_row["buffer_bias_ua"] * 1e-6}
+    large = compression.large_signal_figures(session, currents)
+    figures.update(large.figures)
+    # the noise runs on the grounded load
+    figures.update(noise_model.noise_figures(session, currents, 10 ** (corner_gains["grounded"] / 20)))
+
     for at in TEMPERATURES:
         figures[f"rising_ua_at_{temperature_name(at)}"] = bias[at]["rise"] * 1e6
         figures[f"falling_ua_at_{temperature_name(at)}"] = bias[at]["fall"] * 1e6
-    print(f"model: worse load {worse_load}", file=sys.stderr)
+    print(f"model: worse load {worse_load}, input P1dB on the {large.worse_load} load", file=sys.stderr)
     return figures
 
 
@@ -524,8 +532,9 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6f}")
-    print("note: the model's gains are formed from block simulations at this corner; "
+    print("note: the model's gains are formed from block simulations at this corner, and "
           "transistor_gain_db is the mixer bench's deck run here")
+    print(f"note: {noise_model.NOTE}")
     return 0
 
 

@@ -7,7 +7,7 @@ from rhizo.compression import checked_bias
 from rhizo.measure import MeasurementError
 
 NOTE = ("nf_dsb_estimate_db is an estimate from .noise of the core with its quad held in one state and of"
-        " the buffer alone, scaled by the running mixer's conversion gain")
+        " the buffer alone, set against the source's noise through the conversion gain it is given")
 NOISE_FREQUENCY = 100e6
 RF_FREQUENCY = 2.5e9
 HOLD_V = 0.3

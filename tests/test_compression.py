@@ -186,15 +186,3 @@ def test_run_file_without_column(tmp_path, write_wrdata, uneven_time):
 def test_bad_bias(bias, message):
     with pytest.raises(MeasurementError, match=message):
         compression.checked_bias(bias)
-
-
-def test_bias_from_environment(monkeypatch):
-    for variable in compression.BIAS_VARIABLES.values():
-        monkeypatch.delenv(variable, raising=False)
-    assert compression.bias_from_environment() == compression.TT_BIAS
-    monkeypatch.setenv("RHIZO_GM_BIAS_UA", "51.09")
-    with pytest.raises(MeasurementError, match="RHIZO_LO_BIAS_UA"):
-        compression.bias_from_environment()
-    monkeypatch.setenv("RHIZO_LO_BIAS_UA", "35.66")
-    monkeypatch.setenv("RHIZO_BUFFER_BIAS_UA", "17.81")
-    assert compression.bias_from_environment()["gm"] == pytest.approx(51.09e-6)
