@@ -69,8 +69,11 @@ first transistor circuit and the revised plan, which measured the circuit with b
    * - R8
      - A model that takes the buffer's gain at low frequency reads about 0.6 dB high at 100 MHz.
      - moderate
-     - The model will take each stage's gain at 100 MHz on its real load, with the pole at X.
-     - ``model_agreement``, pending until the model is built.
+     - The model takes the buffer's and the follower's gains from an AC run of the buffer alone at 100 MHz
+       on each load, so the pole at X is in them. Building it showed a second error of the same kind: the
+       IF node impedance with the quad held reads 0.35 dB high, so the model measures it with the LO running
+       and the buffer on the ports (``doc/notes/model-if-impedance.md``).
+     - ``model_agreement`` at every corner.
    * - C1
      - The start-up row compares each current 10 us after the ramp with its value at the end of the same
        transient. A block that never starts shows 0 % error, and every other bench starts from an
@@ -177,11 +180,48 @@ first transistor circuit and the revised plan, which measured the circuit with b
    * - R21
      - The model formed one product of stage gains while the gain rows take the worse of two loads.
      - moderate
-     - The model will form the product for each load and take the same worse one.
-     - ``model_agreement``, pending until the model is built.
+     - The model forms the product for the grounded and the AC-coupled load and takes the worse one, as the
+       mixer bench does.
+     - ``model_agreement``, and the worse-load tests of ``tests/test_model.py`` with unequal gains in both
+       orders.
    * - R22
      - One quad finger of twelve on the wrong LO phase costs only about 0.35 dB, which no gain row would catch.
      - moderate
      - The layout fault wires one quad unit (the two fingers that share a gate contact) to the other LO phase,
        and names LVS of ``mixer_core``.
      - The ``quad_lo_phase`` fault in ``signoff/mixer_core.toml``.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project and
+then runs the named check, which must fail. The figures below come from ``signoff sim`` runs of a patched
+copy at one corner, made while the fault was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 20 28
+
+   * - Fault
+     - Slip
+     - Caught by
+     - What moves
+   * - ``threshold_startup_open``
+     - The threshold reference's start-up injector drives a floating net, so the reference never leaves
+       its zero-current state.
+     - ``startup``
+     - The bias current error reads 100 %.
+   * - ``swapped_weighting``
+     - The gm bias takes one rising finger and thirteen falling ones instead of thirteen and one. The sum
+       at tt is almost the same (67.8 uA against 71.0 uA), so the gain at tt hardly changes (8.06 dB
+       against 8.24 dB on the transistors).
+     - ``gain_spread``, 1.86 dB against 0.45 dB at ff_hot_low_supply
+       (``signoff sim signoff/rhizo_mixer.toml spread --corner ff_hot_low_supply --samples 0``).
+     - The model's gain over temperature turns over. At tt it falls from 8.80 dB at -40 C to 7.43 dB at
+       85 C, where the design rises from 8.06 to 8.30 dB, and ``model_spread_db`` grows from 0.28 to
+       1.37 dB (``signoff sim signoff/rhizo_mixer.toml model --corner tt``). ``model_agreement`` still holds
+       (0.07 dB), because the model reads the finger counts from the netlist that it is given.
+   * - ``quad_lo_phase``
+     - One quad unit (two fingers that share a gate contact) is wired to the other LO phase.
+     - LVS of ``mixer_core``
+     - One finger of twelve costs only about 0.35 dB of gain, so no gain row would catch it.

@@ -527,11 +527,16 @@ def main():
     try:
         session = Session.from_environment()
         figures = run(session, corner_temperature())
+        unfinished = [name for name, value in figures.items() if not math.isfinite(value)]
+        if unfinished:
+            raise measure.MeasurementError(f"no finite value for {', '.join(unfinished)}")
     except measure.MeasurementError as error:
         print(f"rhizo.model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
+    lines = [f"{name} = {value:.6f}" for name, value in figures.items()]
+    # kept beside the run's other outputs for the datasheet's plots
+    (session.folder / "model_figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     print("note: the model's gains are formed from block simulations at this corner, and "
           "transistor_gain_db is the mixer bench's deck run here")
     print(f"note: {noise_model.NOTE}")
