@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings layout clean
+.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves layout clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,3 +51,10 @@ crossings: deps layout
 	$(SIGNOFF) sim sweeps/crossings.toml core if_buffer loops mixer spread startup --corner $(CROSSINGS) --out build/crossings
 	$(SIGNOFF) sim sweeps/crossings.toml bias_match --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings_bias
 	$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom
+
+# Datasheet curves on the whole circuit, read by doc/plots/datasheet_plots.py. The LO level is
+# run again at ff_hot_low_supply, the corner with the least gain.
+CURVES := lo_level if_frequency compression
+curves: deps layout
+	for bench in $(CURVES); do $(SIGNOFF) sim sweeps/datasheet.toml $$bench --corner tt --samples 0 --out build/curves_$$bench || exit 1; done
+	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner ff_hot_low_supply --samples 0 --out build/curves_lo_level_ff_hot_low_supply

@@ -144,6 +144,52 @@ def worst_gain(gains):
     return min(_finite_values(gains))
 
 
+# Compression
+
+def _level_sweep(levels, values):
+    """Finite values at two or more rising levels, as two lists."""
+    levels = _finite_values(levels)
+    values = _finite_values(values)
+    if len(levels) != len(values):
+        raise MeasurementError(f"{len(levels)} levels for {len(values)} values")
+    if len(levels) < 2:
+        raise MeasurementError(f"a sweep needs two levels, got {levels}")
+    if any(high <= low for low, high in zip(levels, levels[1:])):
+        raise MeasurementError(f"levels must rise, got {levels}")
+    return levels, values
+
+
+def compression_point(levels, gains, drop=1.0):
+    """Level at which the gain has first fallen drop dB below the gain at the lowest level.
+
+    The point is interpolated linearly between the two levels around it and never
+    extrapolated, so a sweep that stops short of it fails.
+    """
+    levels, gains = _level_sweep(levels, gains)
+    if drop <= 0:
+        raise MeasurementError(f"a drop of {drop} dB")
+
+    target = gains[0] - drop
+    for index in range(1, len(levels)):
+        if gains[index] <= target:
+            low, high = levels[index - 1], levels[index]
+            above, below = gains[index - 1], gains[index]
+            return low + (high - low) * (above - target) / (above - below)
+    raise MeasurementError(
+        f"gain falls at most {gains[0] - min(gains):.3f} dB up to {levels[-1]}, not {drop} dB")
+
+
+def interpolate_db(levels, magnitudes, level):
+    """A positive magnitude at level, interpolated linearly in dB between the levels around it."""
+    levels, magnitudes = _level_sweep(levels, magnitudes)
+    if any(magnitude <= 0 for magnitude in magnitudes):
+        raise MeasurementError(f"magnitudes must be positive, got {magnitudes}")
+    if not levels[0] <= level <= levels[-1]:
+        raise MeasurementError(f"level {level} outside {levels[0]} to {levels[-1]}")
+    decibels = 20 * np.log10(magnitudes)
+    return float(10 ** (np.interp(level, levels, decibels) / 20))
+
+
 # Bias weighting
 
 def weighting_figures(gains, nominal, cold, hot, room):

@@ -259,6 +259,92 @@ def noise_figures(folder):
     return {"nf_dsb_db": figure, "noise_conversion_gain_db": gain_db}
 
 
+# Datasheet curves
+
+LO_LEVELS_DBM = (-6, -4.5, -3, -1.5, 0, 1.5, 3)
+IF_FREQUENCIES_MHZ = (50, 75, 100, 125, 150, 175, 200)
+RF_LEVELS_DBM = (-30, -24, -18, -15, *range(-12, 7))
+CURVE_IF_FREQUENCY = 100e6
+CURVE_RF_FREQUENCY = 2.5e9
+CURVE_LO_FREQUENCY = 2.4e9
+# Every tone of the IF sweep is a multiple of 25 MHz, so 40 ns holds whole periods of each.
+IF_SWEEP_WINDOW = (10e-9, 40e-9)
+
+
+def level_label(level):
+    """-4.5 as m4p5 and 1.5 as 1p5, for figure names."""
+    text = f"{abs(level):g}".replace(".", "p")
+    return f"m{text}" if level < 0 else text
+
+
+def sweep_gains(folder, prefix, points, tones, window=(WINDOW_START, WINDOW_DURATION)):
+    """Gain and gate amplitude at each point on each load, keyed by (load, point).
+
+    The runs are named prefix_POINT_LOAD.txt, with POINT as the deck's loop wrote it, and
+    tones(point) gives their IF and RF frequencies.
+    """
+    gains, gates = {}, {}
+    start, duration = window
+    for load in LOADS:
+        for point in points:
+            data = measure.read_wrdata(folder / f"{prefix}_{point:g}_{load}.txt", ("ifout", "rfdiff"))
+            if_frequency, rf_frequency = tones(point)
+            gains[load, point] = measure.conversion_gain_db(data, if_frequency, rf_frequency, start, duration)
+            gates[load, point] = abs(measure.tone_amplitude(data["time"], data["rfdiff"], rf_frequency,
+                                                            start, duration))
+    return gains, gates
+
+
+def sweep_figures(gains, points, name):
+    """Each point's gain on each load and the worse of the two."""
+    figures = {}
+    for point in points:
+        label = name(point)
+        figures[f"gain_{label}_db"] = measure.worst_gain(gains[load, point] for load in LOADS)
+        for load in LOADS:
+            figures[f"gain_{load}_{label}_db"] = gains[load, point]
+    return figures
+
+
+def lo_level_figures(folder):
+    gains, _ = sweep_gains(folder, "lo", LO_LEVELS_DBM, lambda level: (CURVE_IF_FREQUENCY, CURVE_RF_FREQUENCY))
+    return sweep_figures(gains, LO_LEVELS_DBM, lambda level: f"lo_{level_label(level)}")
+
+
+def if_frequency_figures(folder):
+    gains, _ = sweep_gains(folder, "if", IF_FREQUENCIES_MHZ,
+                           lambda mhz: (mhz * 1e6, CURVE_LO_FREQUENCY + mhz * 1e6), IF_SWEEP_WINDOW)
+    return sweep_figures(gains, IF_FREQUENCIES_MHZ, lambda mhz: f"if_{mhz}mhz")
+
+
+def compression_figures(folder):
+    """Gain at each RF level, and the input 1 dB compression point at the source and at the gates.
+
+    The lower of the two loads' points is p1db_dbm, and p1db_gate_mvpp is that load's.
+    """
+    gains, gates = sweep_gains(folder, "rf", RF_LEVELS_DBM, lambda level: (CURVE_IF_FREQUENCY, CURVE_RF_FREQUENCY))
+
+    points = {}
+    figures = {}
+    for load in LOADS:
+        curve = [gains[load, level] for level in RF_LEVELS_DBM]
+        p1db = measure.compression_point(RF_LEVELS_DBM, curve)
+        gate = measure.interpolate_db(RF_LEVELS_DBM, [gates[load, level] for level in RF_LEVELS_DBM], p1db)
+        points[load] = p1db, 2 * gate * 1e3
+        figures[f"small_signal_gain_{load}_db"] = curve[0]
+        figures[f"p1db_{load}_dbm"] = p1db
+        figures[f"p1db_gate_{load}_mvpp"] = points[load][1]
+
+    worse = min(LOADS, key=lambda load: points[load][0])
+    return {
+        "p1db_dbm": points[worse][0],
+        "p1db_gate_mvpp": points[worse][1],
+        "small_signal_gain_db": measure.worst_gain(gains[load, RF_LEVELS_DBM[0]] for load in LOADS),
+        **figures,
+        **sweep_figures(gains, RF_LEVELS_DBM, lambda level: f"rf_{level_label(level)}"),
+    }
+
+
 BENCHES = {
     "mixer": mixer_figures,
     "spread": spread_figures,
@@ -267,6 +353,9 @@ BENCHES = {
     "weighting": weighting_figures,
     "chain": chain_figures,
     "if_buffer": buffer_figures,
+    "lo_level": lo_level_figures,
+    "if_frequency": if_frequency_figures,
+    "compression": compression_figures,
 }
 
 NOTES = {

@@ -164,6 +164,70 @@ def test_worst_bad_input(function, values):
         function(values)
 
 
+# Compression
+
+def cubic_gains(levels, p1db, small_signal=10.0):
+    """Gain of a third-order amplifier whose input 1 dB point is p1db, in the units of levels."""
+    squared = np.power(10.0, (np.asarray(levels) - p1db) / 10)
+    return small_signal + 20 * np.log10(1 - (1 - 10 ** (-1 / 20)) * squared)
+
+
+@pytest.mark.parametrize("p1db", [-7.3, 0.0, 2.6])
+def test_compression_point_third_order(p1db):
+    levels = np.arange(-30, p1db + 1, 0.5)
+    assert measure.compression_point(levels, cubic_gains(levels, p1db)) == pytest.approx(p1db, abs=0.02)
+
+
+def test_compression_point_interpolates():
+    levels = [-30, -20, -10, 0, 10]
+    assert measure.compression_point(levels, [10, 10, 9.8, 9.4, 8.2]) == pytest.approx(10 / 3)
+    assert measure.compression_point(levels, [10, 10, 9.8, 9.4, 8.2], drop=0.5) == pytest.approx(-2.5)
+
+
+def test_compression_point_after_expansion():
+    # the reference stays the lowest level's gain, not the peak
+    assert measure.compression_point([-30, -10, 0, 10], [10, 10.5, 9.5, 8.5]) == pytest.approx(5.0)
+
+
+def test_compression_point_first_crossing():
+    assert measure.compression_point([-30, -20, -10, 0], [10, 8.5, 9.5, 7]) == pytest.approx(-30 + 10 / 1.5)
+
+
+@pytest.mark.parametrize("levels, gains, message", [
+    ([-30, -20, -10, 0], [10, 9.8, 9.5, 9.1], "at most 0.900 dB up to 0"),
+    ([-30, -20, -10], [10, 9.8], "3 levels for 2"),
+    ([-30], [10], "two levels"),
+    ([-30, -10, -20], [10, 9.5, 8], "must rise"),
+    ([-30, -30, -20], [10, 9.5, 8], "must rise"),
+    ([-30, -20, -10], [10, math.nan, 8], "non-finite"),
+    ([], [], "no values"),
+])
+def test_compression_point_bad_input(levels, gains, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.compression_point(levels, gains)
+
+
+def test_compression_point_bad_drop():
+    with pytest.raises(MeasurementError, match="drop"):
+        measure.compression_point([-30, -20], [10, 5], drop=0)
+
+
+def test_interpolate_db():
+    assert measure.interpolate_db([0, 10], [1.0, 10.0], 5) == pytest.approx(10 ** 0.5)
+    assert measure.interpolate_db([0, 10, 20], [1.0, 10.0, 10.0], 20) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("magnitudes, level, message", [
+    ([1.0, 10.0], 11, "outside"),
+    ([1.0, 10.0], -1, "outside"),
+    ([0.0, 10.0], 5, "positive"),
+    ([1.0], 0, "1 values"),
+])
+def test_interpolate_db_bad_input(magnitudes, level, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.interpolate_db([0, 10], magnitudes, level)
+
+
 # Operating points
 
 def test_parse_show_sample(cases):

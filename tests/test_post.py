@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -404,3 +405,140 @@ def test_buffer_missing_column(tmp_path, run_post, write_wrdata):
     time = np.linspace(0, 40e-9, 8001)
     write_wrdata(tmp_path / "buffer_large.txt", time, {"ing": np.sin(time), "outg": np.sin(time)})
     assert run_post("if_buffer", tmp_path) == (1, {})
+
+
+# Datasheet curves
+
+def write_sweep_runs(folder, write_wrdata, time, prefix, gains, tones, rf_amplitudes=None):
+    """gains maps (load, point) to dB; tones(point) gives the IF and RF frequencies."""
+    for (load, point), gain in gains.items():
+        if_frequency, rf_frequency = tones(point)
+        rf_amplitude = rf_amplitudes[point] if rf_amplitudes else 0.0093
+        if_amplitude = rf_amplitude * 10 ** (gain / 20)
+        write_wrdata(folder / f"{prefix}_{point:g}_{load}.txt", time, {
+            "ifout": 0.9 + if_amplitude * np.sin(TWO_PI * if_frequency * time)
+                     + 0.05 * np.cos(TWO_PI * 2.4e9 * time),
+            "rfdiff": rf_amplitude * np.cos(TWO_PI * rf_frequency * time)
+                      + 0.01 * np.cos(TWO_PI * 2.4e9 * time),
+        })
+
+
+def fixed_tones(point):
+    return 100e6, 2.5e9
+
+
+def even_time(stop=20e-9):
+    """8 ps steps, fewer rows than uneven_time for sweeps of many runs."""
+    return np.linspace(0, stop, round(stop / 8e-12) + 1)
+
+
+def test_level_label():
+    assert [post.level_label(level) for level in (-30, -4.5, 0, 1.5, 3)] == ["m30", "m4p5", "0", "1p5", "3"]
+
+
+# the two loads' lines cross at 2 dBm, so each load is the worse one somewhere
+@pytest.mark.parametrize("order", [("grounded", "ac"), ("ac", "grounded")])
+def test_lo_level(tmp_path, run_post, write_wrdata, uneven_time, order):
+    steep, shallow = order
+    gains = {}
+    for level in post.LO_LEVELS_DBM:
+        gains[steep, level] = 7.0 + 0.4 * level
+        gains[shallow, level] = 7.2 + 0.3 * level
+    write_sweep_runs(tmp_path, write_wrdata, uneven_time(), "lo", gains, fixed_tones)
+    status, figures = run_post("lo_level", tmp_path)
+    assert status == 0
+    assert len(figures) == 3 * len(post.LO_LEVELS_DBM)
+    assert figures[f"gain_{steep}_lo_m6_db"] == pytest.approx(4.6, abs=0.01)
+    assert figures[f"gain_{shallow}_lo_m4p5_db"] == pytest.approx(5.85, abs=0.01)
+    assert figures["gain_lo_m6_db"] == pytest.approx(4.6, abs=0.01)
+    assert figures["gain_lo_1p5_db"] == pytest.approx(7.6, abs=0.01)
+    assert figures["gain_lo_3_db"] == pytest.approx(8.1, abs=0.01)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def test_lo_level_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
+    gains = {(load, level): 7.0 for load in post.LOADS for level in post.LO_LEVELS_DBM}
+    write_sweep_runs(tmp_path, write_wrdata, uneven_time(), "lo", gains, fixed_tones)
+    path = tmp_path / "lo_-1.5_ac.txt"
+    if fault == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    assert run_post("lo_level", tmp_path) == (1, {})
+
+
+def if_tones(mhz):
+    return mhz * 1e6, 2.4e9 + mhz * 1e6
+
+
+@pytest.mark.parametrize("order", [("grounded", "ac"), ("ac", "grounded")])
+def test_if_frequency(tmp_path, run_post, write_wrdata, order):
+    low, high = order
+    gains = {}
+    for mhz in post.IF_FREQUENCIES_MHZ:
+        gains[low, mhz] = 9.0 - mhz / 100
+        gains[high, mhz] = 9.0 - mhz / 100 + (0.2 if mhz != 125 else -0.3)
+    write_sweep_runs(tmp_path, write_wrdata, even_time(50e-9), "if", gains, if_tones)
+    status, figures = run_post("if_frequency", tmp_path)
+    assert status == 0
+    assert len(figures) == 3 * len(post.IF_FREQUENCIES_MHZ)
+    assert figures[f"gain_{low}_if_50mhz_db"] == pytest.approx(8.5, abs=0.01)
+    assert figures[f"gain_{high}_if_175mhz_db"] == pytest.approx(7.45, abs=0.01)
+    assert figures["gain_if_75mhz_db"] == pytest.approx(8.25, abs=0.01)
+    assert figures["gain_if_125mhz_db"] == pytest.approx(7.45, abs=0.01)
+    assert figures["gain_if_200mhz_db"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_if_frequency_short_run(tmp_path, run_post, write_wrdata):
+    gains = {(load, mhz): 8.0 for load in post.LOADS for mhz in post.IF_FREQUENCIES_MHZ}
+    write_sweep_runs(tmp_path, write_wrdata, even_time(30e-9), "if", gains, if_tones)
+    assert run_post("if_frequency", tmp_path) == (1, {})
+
+
+# An amplifier whose gain falls as 10 log10(1 + (A/A0)^2) reaches 1 dB of compression
+# 5.868 dB below the level of A0.
+SOFT_KNEE_DB = 10 * math.log10(10 ** 0.1 - 1)
+GATE_RATIO = 0.9
+
+
+def write_compression_runs(folder, write_wrdata, time, knees, small_signal=(8.6, 8.2)):
+    gains = {}
+    for load, knee, small in zip(post.LOADS, knees, small_signal):
+        for level in post.RF_LEVELS_DBM:
+            gains[load, level] = small - 10 * math.log10(1 + 10 ** ((level - knee) / 10))
+    amplitudes = {level: GATE_RATIO * 0.316 * 10 ** (level / 20) for level in post.RF_LEVELS_DBM}
+    write_sweep_runs(folder, write_wrdata, time, "rf", gains, fixed_tones, amplitudes)
+
+
+# the load that compresses first is not the one with the lower gain
+@pytest.mark.parametrize("knees, small_signal, worse", [
+    ((5.0, 7.5), (8.6, 8.2), "grounded"),
+    ((7.5, 5.0), (8.2, 8.6), "ac"),
+])
+def test_compression(tmp_path, run_post, write_wrdata, knees, small_signal, worse):
+    write_compression_runs(tmp_path, write_wrdata, even_time(), knees, small_signal)
+    status, figures = run_post("compression", tmp_path)
+    assert status == 0
+    p1db = min(knees) + SOFT_KNEE_DB
+    assert figures["p1db_dbm"] == pytest.approx(p1db, abs=0.1)
+    assert figures[f"p1db_{worse}_dbm"] == pytest.approx(p1db, abs=0.1)
+    assert figures["p1db_grounded_dbm"] == pytest.approx(knees[0] + SOFT_KNEE_DB, abs=0.1)
+    assert figures["p1db_ac_dbm"] == pytest.approx(knees[1] + SOFT_KNEE_DB, abs=0.1)
+    gate_mvpp = 2e3 * GATE_RATIO * 0.316 * 10 ** (p1db / 20)
+    assert figures["p1db_gate_mvpp"] == pytest.approx(gate_mvpp, rel=0.015)
+    assert figures["small_signal_gain_db"] == pytest.approx(8.2, abs=0.01)
+    assert figures["small_signal_gain_grounded_db"] == pytest.approx(small_signal[0], abs=0.01)
+    assert figures["gain_rf_6_db"] == pytest.approx(
+        min(small - 10 * math.log10(1 + 10 ** ((6 - knee) / 10)) for knee, small in zip(knees, small_signal)),
+        abs=0.01)
+
+
+def test_compression_not_reached(tmp_path, run_post, write_wrdata):
+    write_compression_runs(tmp_path, write_wrdata, even_time(), (5.0, 20.0))
+    assert run_post("compression", tmp_path) == (1, {})
+
+
+def test_compression_missing_run(tmp_path, run_post, write_wrdata):
+    write_compression_runs(tmp_path, write_wrdata, even_time(), (5.0, 7.5))
+    (tmp_path / "rf_-30_grounded.txt").unlink()
+    assert run_post("compression", tmp_path) == (1, {})

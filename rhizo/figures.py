@@ -1,0 +1,53 @@
+"""Figures that a bench's post step printed, read back from a signoff sim run folder."""
+
+import math
+import re
+from pathlib import Path
+
+from rhizo.measure import MeasurementError
+
+FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+
+
+def parse_figures(text, source="post.log"):
+    """Lines of `name = number` into a dict; any other line is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match:
+            raise MeasurementError(f"{source}:{number}: not a figure line: {line.strip()!r}")
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise MeasurementError(f"{source}:{number}: non-numeric value {text_value!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{source}:{number}: non-finite value {text_value!r}")
+        if name in figures:
+            raise MeasurementError(f"{source}:{number}: repeated figure {name!r}")
+        figures[name] = value
+    if not figures:
+        raise MeasurementError(f"{source}: no figures")
+    return figures
+
+
+def post_log(folder, bench, corner):
+    """Where `signoff sim ... --out FOLDER` leaves a bench's post output at one corner."""
+    return Path(folder) / "spec" / bench / corner / "post.log"
+
+
+def read_figures(folder, bench, corner, names=()):
+    """A run's figures, which must include each of names."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no run folder")
+    path = post_log(folder, bench, corner)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    figures = parse_figures(path.read_text(), str(path))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return figures
