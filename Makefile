@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves layout clean
+.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves datasheet layout clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -58,3 +58,10 @@ CURVES := lo_level if_frequency compression
 curves: deps layout
 	for bench in $(CURVES); do $(SIGNOFF) sim sweeps/datasheet.toml $$bench --corner tt --samples 0 --out build/curves_$$bench || exit 1; done
 	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner ff_hot_low_supply --samples 0 --out build/curves_lo_level_ff_hot_low_supply
+
+# The curves, then the model and the spread bench at tt, ss and ff at three supplies, then
+# every plot of doc/datasheet.md but the layout's
+SWEEP_CORNERS := tt_1v62,tt_1v80,tt_1v98,ss_1v62,ss_1v80,ss_1v98,ff_1v62,ff_1v80,ff_1v98
+datasheet: curves
+	$(SIGNOFF) sim sweeps/datasheet.toml model spread --corner $(SWEEP_CORNERS) --samples 0 -j 4 --out build/datasheet_model
+	$(PYTHON) doc/plots/datasheet_plots.py

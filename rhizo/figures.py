@@ -33,17 +33,18 @@ def parse_figures(text, source="post.log"):
     return figures
 
 
-def post_log(folder, bench, corner):
-    """Where `signoff sim ... --out FOLDER` leaves a bench's post output at one corner."""
-    return Path(folder) / "spec" / bench / corner / "post.log"
+def post_log(folder, bench, corner, log="post.log"):
+    """Where `signoff sim ... --out FOLDER` leaves a bench's post output at one corner. A
+    command bench names its own file."""
+    return Path(folder) / "spec" / bench / corner / log
 
 
-def read_figures(folder, bench, corner, names=()):
+def read_figures(folder, bench, corner, names=(), log="post.log"):
     """A run's figures, which must include each of names."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: no run folder")
-    path = post_log(folder, bench, corner)
+    path = post_log(folder, bench, corner, log)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     figures = parse_figures(path.read_text(), str(path))

@@ -166,9 +166,9 @@ def spread_figures(folder):
                 f"{folder}: {load} temperatures {temperatures} do not reach "
                 f"{SPREAD_LOWEST_TEMPERATURE} and {SPREAD_HIGHEST_TEMPERATURE} C")
 
-        spreads[load], worst, worst_temperature = measure.gain_spread({t: gains[t] for t in temperatures})
-        print(f"{load}: lowest gain {worst:.3f} dB at {worst_temperature} C", file=sys.stderr)
+        spreads[load], _, worst_temperature = measure.gain_spread({t: gains[t] for t in temperatures})
         figures[f"spread_{load}_db"] = spreads[load]
+        figures[f"lowest_gain_{load}_at_c"] = worst_temperature
         for temperature in temperatures:
             figures[f"gain_{load}_at_{temperature_label(temperature)}_db"] = gains[temperature]
     return {"spread_db": max(spreads.values()), **figures}

@@ -1,3 +1,4 @@
+import math
 import importlib.util
 from pathlib import Path
 
@@ -80,3 +81,56 @@ def test_plot_script_reads_a_curve(tmp_path):
     (tmp_path / "curves_lo_level" / "spec" / "lo_level" / "tt" / "post.log").write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(MeasurementError, match="gain_lo_m6_db"):
         plots.sweep(plots.read_run(tmp_path, "lo_level", "tt"), "lo", post.LO_LEVELS_DBM, None)
+
+
+# Model sweep plots
+
+def temperature_figures(prefix, gains):
+    return {f"{prefix}_at_{post.temperature_label(temperature)}_db": gain
+            for temperature, gain in zip((-40, -15, 10, 35, 60, 85), gains)}
+
+
+@pytest.mark.parametrize("grounded, ac", [
+    ([8.6, 8.7, 8.8, 8.9, 9.0, 9.1], [8.2, 8.3, 8.4, 8.5, 8.6, 9.3]),
+    ([8.2, 8.3, 8.4, 8.5, 8.6, 9.3], [8.6, 8.7, 8.8, 8.9, 9.0, 9.1]),
+])
+def test_transistor_curve_takes_the_worse_load(grounded, ac):
+    plots = load_plot_script()
+    run = plots.Run("spread", "tt_1v80", Path("build"),
+                    {**temperature_figures("gain_grounded", grounded), **temperature_figures("gain_ac", ac)}, "")
+    assert plots.transistor_curve(run) == [8.2, 8.3, 8.4, 8.5, 8.6, 9.1]
+
+
+def test_temperature_curve_needs_every_temperature():
+    plots = load_plot_script()
+    gains = temperature_figures("model_gain", [8.0, 8.1, 8.2, 8.3, 8.3, 8.2])
+    del gains["model_gain_at_m15_db"]
+    run = plots.Run("model", "tt_1v80", Path("build"), gains, "")
+    with pytest.raises(MeasurementError, match="model_gain_at_m15_db"):
+        plots.temperature_curve(run, "model_gain")
+
+
+def test_model_compression_of_linear_stages():
+    plots = load_plot_script()
+    run_figures = {"input_p1db_ac_dbm": -5.0, "input_p1db_grounded_dbm": -4.0, "gate_ratio": 0.9,
+                   "core_fit_top_mv": 400.0, "buffer_ac_fit_top_mv": 1000.0}
+    for name, gain in (("core", 2.0), ("buffer_ac", 1.5)):
+        run_figures.update({f"{name}_a1": gain, f"{name}_a3": 0.0, f"{name}_a5": 0.0})
+    label, levels, gains = plots.model_compression(plots.Run("model", "tt_1v80", Path("build"), run_figures, ""))
+    assert "AC-coupled" in label
+    assert gains == pytest.approx([20 * math.log10(3.0)] * len(gains))
+    # 0 dBm is 632 mVpp open-circuit, so 0.9 of it reaches the gates
+    assert levels[-1] == pytest.approx(20 * math.log10(2 * 0.4 / 0.9 / 0.632), abs=1e-6)
+
+
+def test_model_compression_stops_at_the_fitted_ranges():
+    plots = load_plot_script()
+    run_figures = {"input_p1db_ac_dbm": -4.0, "input_p1db_grounded_dbm": -5.0, "gate_ratio": 0.9,
+                   "core_fit_top_mv": 400.0, "buffer_grounded_fit_top_mv": 500.0}
+    for name, gain in (("core", 2.0), ("buffer_grounded", 1.5)):
+        run_figures.update({f"{name}_a1": gain, f"{name}_a3": 0.0, f"{name}_a5": 0.0})
+    label, levels, _ = plots.model_compression(plots.Run("model", "tt_1v80", Path("build"), run_figures, ""))
+    assert "grounded" in label
+    # the buffer's range ends at 0.5 V, which the core reaches from 0.25 V
+    assert levels[-1] <= 20 * math.log10(2 * 0.25 / 0.9 / 0.632) + 1e-9
+    assert levels[0] == pytest.approx(-30)

@@ -1,14 +1,17 @@
-# Generates doc/plots/gain_vs_lo_level.png, doc/plots/gain_vs_if_frequency.png and doc/plots/compression.png from the runs of `make curves`
+# Generates doc/plots/gain_vs_lo_level.png, gain_vs_if_frequency.png, compression.png, gain_vs_temperature.png and bias_currents.png from the runs of `make datasheet`
 import io
+import math
 import sys
 from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from rhizo import figures, post  # noqa: E402
+from rhizo import compression, figures, model, post  # noqa: E402
 from rhizo.measure import MeasurementError  # noqa: E402
 
 BUILD = ROOT / "build"
@@ -28,6 +31,15 @@ POINT_LABELS = {
 
 Run = namedtuple("Run", "bench corner folder figures caption")
 
+# the model sweep of `make datasheet`, tt, ss and ff each at three supplies
+SWEEP_FOLDER = "datasheet_model"
+PROCESSES = ("tt", "ss", "ff")
+SUPPLIES = ("1v62", "1v80", "1v98")
+SUPPLY_COLOURS = {"1v62": "tab:red", "1v80": "tab:blue", "1v98": "tab:green"}
+PROCESS_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+WIDE_INCHES = (9.6, 4.0)
+SMALLEST_RF_DBM = -30
+
 
 def read_run(build, bench, corner):
     """A `make curves` run's figures, with a caption naming the command that made them."""
@@ -35,6 +47,19 @@ def read_run(build, bench, corner):
     command = f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0"
     caption = f"Transistor level with the extracted core: {command}"
     return Run(bench, corner, folder, figures.read_figures(folder, bench, corner), caption)
+
+
+def read_sweep_run(build, bench, corner):
+    """A run of the model sweep: the model's own figure file, or the spread bench's post step."""
+    folder = Path(build) / SWEEP_FOLDER
+    log = "model_figures.txt" if bench == "model" else "post.log"
+    source = "the model" if bench == "model" else "transistor level with the extracted core"
+    caption = f"{source}: signoff sim {CONFIG} {bench} --corner {corner} --samples 0"
+    return Run(bench, corner, folder, figures.read_figures(folder, bench, corner, log=log), caption)
+
+
+def supply_volts(supply):
+    return float(supply.replace("v", "."))
 
 
 def sweep(run, kind, points, load=None):
@@ -47,16 +72,23 @@ def sweep(run, kind, points, load=None):
     return [run.figures[name] for name in names]
 
 
-def figure(name):
-    """A blank 640 by 400 px figure, Agg only, so no display is needed."""
+def figure(name, panels=1):
+    """A blank 640 by 400 px figure (960 px wide with panels), Agg only, so no display is needed."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    plot, axes = pyplot.subplots(figsize=SIZE_INCHES, dpi=DPI)
-    plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2)
-    axes.grid(True, color="0.85")
-    axes.set_title(name, fontsize=10)
+    if panels == 1:
+        plot, axes = pyplot.subplots(figsize=SIZE_INCHES, dpi=DPI)
+        plot.subplots_adjust(left=0.1, right=0.97, top=0.93, bottom=0.2)
+        axes.grid(True, color="0.85")
+        axes.set_title(name, fontsize=10)
+        return plot, axes
+    plot, axes = pyplot.subplots(1, panels, figsize=WIDE_INCHES, dpi=DPI, sharey=True)
+    plot.subplots_adjust(left=0.07, right=0.98, top=0.86, bottom=0.2, wspace=0.08)
+    plot.suptitle(name, fontsize=10)
+    for panel in axes:
+        panel.grid(True, color="0.85")
     return plot, axes
 
 
@@ -143,16 +175,107 @@ def plot_compression(run, path, extra_series=()):
     save(plot, path, [run])
 
 
+def temperature_curve(run, prefix):
+    """Gains at the model's temperatures, from figures named PREFIX_at_T_db."""
+    names = [f"{prefix}_at_{post.temperature_label(temperature)}_db" for temperature in model.TEMPERATURES]
+    missing = [name for name in names if name not in run.figures]
+    if missing:
+        raise MeasurementError(f"{run.folder}: no {', '.join(missing)}")
+    return [run.figures[name] for name in names]
+
+
+def transistor_curve(run):
+    """The spread bench's gain at each temperature, on the worse load."""
+    loads = [temperature_curve(run, f"gain_{load}") for load in post.LOADS]
+    return [min(gains) for gains in zip(*loads)]
+
+
+def plot_gain_vs_temperature(model_runs, spread_runs, path):
+    """A panel for each process: the model with and without the falling share at each supply,
+    and the transistor points."""
+    plot, axes = figure("Conversion gain against temperature, worse load: model with the falling share (solid), "
+                        "rising share alone (dashed), transistors (points)", panels=len(PROCESSES))
+    for panel, process in zip(axes, PROCESSES):
+        for supply in SUPPLIES:
+            corner = f"{process}_{supply}"
+            colour = SUPPLY_COLOURS[supply]
+            run = model_runs[corner]
+            panel.plot(model.TEMPERATURES, temperature_curve(run, "model_gain"), "-", color=colour,
+                       label=f"{supply_volts(supply):.2f} V, model spread {run.figures['model_spread_db']:.2f} dB")
+            panel.plot(model.TEMPERATURES, temperature_curve(run, "model_gain_rising_only"), "--", color=colour)
+            panel.plot(model.TEMPERATURES, transistor_curve(spread_runs[corner]), "o", color=colour, markersize=4)
+        panel.set_title(process, fontsize=9)
+        panel.set_xlabel("Temperature (C)")
+        panel.legend(fontsize=7, loc="best")
+    axes[0].set_ylabel("Conversion gain (dB)")
+    folder = next(iter(model_runs.values())).folder
+    save(plot, path, [Run("model", "tt_1v62 to ff_1v98", folder, None,
+                          f"model and transistors: signoff sim {CONFIG} model spread --corner "
+                          f"{{tt,ss,ff}}_{{1v62,1v80,1v98}} --samples 0 (extracted core for the points)")])
+
+
+def plot_bias_currents(bias_by_process, weightings, folder, path):
+    """The rising and the falling current into gm_bias, and their sum, against temperature,
+    each over its value at 27 C."""
+    plot, axes = figure("Bias currents into gm_bias over their values at 27 C, model bias runs at 1.8 V")
+    for process, bias in bias_by_process.items():
+        temperatures = sorted(bias)
+        colour = PROCESS_COLOURS[process]
+        weighting = weightings[process]
+        rise = [bias[temperature]["rise"] for temperature in temperatures]
+        fall = [bias[temperature]["fall"] for temperature in temperatures]
+        total = [r + f for r, f in zip(rise, fall)]
+        room = temperatures.index(model.ROOM)
+        for values, style, name in ((rise, "-", f"rising, {weighting.rising:g} fingers"),
+                                    (fall, "--", f"falling, {weighting.falling:g} finger"),
+                                    (total, ":", "sum")):
+            axes.plot(temperatures, [value / values[room] for value in values], style, color=colour,
+                      label=f"{process}: {name}, {values[room] * 1e6:.1f} uA at 27 C")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Current over its value at 27 C")
+    axes.legend(fontsize=6, loc="upper left", ncol=2)
+    save(plot, path, [Run("model", "", folder, None,
+                          f"model bias sweep (bias.txt): signoff sim {CONFIG} model --corner tt_1v80,ss_1v80,ff_1v80")])
+
+
+def model_compression(run):
+    """The model's gain against available RF level, from its fitted core and worse-load buffer."""
+    load = "ac" if run.figures["input_p1db_ac_dbm"] <= run.figures["input_p1db_grounded_dbm"] else "grounded"
+    stages = []
+    for name in ("core", f"buffer_{load}"):
+        coefficients = tuple(run.figures[f"{name}_a{order}"] for order in (1, 3, 5))
+        stages.append(compression.OddPolynomial(coefficients, run.figures[f"{name}_fit_top_mv"] * 1e-3))
+    chain = compression.compose(*stages)
+    # from -30 dBm at the source to the end of the fitted ranges
+    smallest = 2 * compression.leg_amplitude(SMALLEST_RF_DBM) * run.figures["gate_ratio"]
+    gates = np.linspace(smallest, stages[0].limit, 200)
+    gates = gates[chain.inside(gates)]
+    levels = [compression.source_dbm(gate, run.figures["gate_ratio"]) for gate in gates]
+    gains = [20 * math.log10(float(chain(gate)) / gate) for gate in gates]
+    return f"model (tt_1v80), {LOAD_NAMES[load]}", levels, gains
+
+
 def main(build=BUILD, plots=PLOTS):
     try:
         lo_runs = [read_run(build, "lo_level", corner) for corner in ("tt", "ff_hot_low_supply")]
         if_run = read_run(build, "if_frequency", "tt")
         compression_run = read_run(build, "compression", "tt")
+        corners = [f"{process}_{supply}" for process in PROCESSES for supply in SUPPLIES]
+        model_runs = {corner: read_sweep_run(build, "model", corner) for corner in corners}
+        spread_runs = {corner: read_sweep_run(build, "spread", corner) for corner in corners}
+        bias_folder = Path(build) / SWEEP_FOLDER / "spec" / "model"
+        bias = {process: model.read_bias(bias_folder / f"{process}_1v80" / "bias.txt") for process in PROCESSES}
+        weightings = {process: model.Weighting(model_runs[f"{process}_1v80"].figures["weighting_rising_fingers"],
+                                               model_runs[f"{process}_1v80"].figures["weighting_falling_fingers"])
+                      for process in PROCESSES}
+
         plot_lo_level(lo_runs, plots / "gain_vs_lo_level.png")
         plot_if_frequency(if_run, plots / "gain_vs_if_frequency.png")
-        plot_compression(compression_run, plots / "compression.png")
+        plot_compression(compression_run, plots / "compression.png", [model_compression(model_runs["tt_1v80"])])
+        plot_gain_vs_temperature(model_runs, spread_runs, plots / "gain_vs_temperature.png")
+        plot_bias_currents(bias, weightings, Path(build) / SWEEP_FOLDER, plots / "bias_currents.png")
     except MeasurementError as error:
-        print(f"datasheet_plots: {error}; run `make curves` first", file=sys.stderr)
+        print(f"datasheet_plots: {error}; run `make datasheet` first", file=sys.stderr)
         return 1
     return 0
 
