@@ -1,36 +1,25 @@
 """Figures that a bench's post step printed, read back from a signoff sim run folder."""
 
-import math
 import re
 from pathlib import Path
 
-from rhizo.measure import MeasurementError
+from rhizo.measure import MeasurementError, named_values
 
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 
 def parse_figures(text, source="post.log"):
     """Lines of `name = number` into a dict; any other line is an error."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if not match:
-            raise MeasurementError(f"{source}:{number}: not a figure line: {line.strip()!r}")
-        name, text_value = match.groups()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise MeasurementError(f"{source}:{number}: non-numeric value {text_value!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{source}:{number}: non-finite value {text_value!r}")
-        if name in figures:
-            raise MeasurementError(f"{source}:{number}: repeated figure {name!r}")
-        figures[name] = value
-    if not figures:
-        raise MeasurementError(f"{source}: no figures")
-    return figures
+    def entries():
+        for number, line in enumerate(text.splitlines(), start=1):
+            if not line.strip():
+                continue
+            match = FIGURE_LINE.fullmatch(line.strip())
+            if not match:
+                raise MeasurementError(f"{source}:{number}: not a figure line: {line.strip()!r}")
+            yield number, *match.groups()
+
+    return named_values(entries(), source, noun="figure", plural="figures")
 
 
 def post_log(folder, bench, corner, log="post.log"):

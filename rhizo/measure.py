@@ -364,28 +364,38 @@ def bias_core_devices(devices, prefix):
 
 # Level files
 
+def named_values(entries, source, noun="name", plural="levels"):
+    """{name: value} from (line number, name, text) entries; every text must be a finite
+    number and no name may repeat."""
+    values = {}
+    for number, name, text in entries:
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{source}:{number}: non-numeric value {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{source}:{number}: non-finite value {text!r}")
+        if name in values:
+            raise MeasurementError(f"{source}:{number}: repeated {noun} {name!r}")
+        values[name] = value
+    if not values:
+        raise MeasurementError(f"{source}: no {plural}")
+    return values
+
+
 def read_levels(path):
     """Lines of `name value` into a dict."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    levels = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
-        name, text = fields
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: non-numeric value {text!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: non-finite value {text!r}")
-        if name in levels:
-            raise MeasurementError(f"{path}:{number}: repeated name {name!r}")
-        levels[name] = value
-    if not levels:
-        raise MeasurementError(f"{path}: no levels")
-    return levels
+
+    def entries():
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasurementError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+            yield number, *fields
+
+    return named_values(entries(), path)
