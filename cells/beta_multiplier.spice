@@ -19,8 +19,8 @@ xmp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=
 xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=4 mult=4
 
 * outputs, 5 uA a finger at tt: gm 65 uA, buffer 25 uA, LO 50 uA
-* gm takes 13 fingers against the falling current's 1: near 71 uA in all, the spread
-* changes little with the split, and this one keeps the most gain at ff, 1.62 V, 85 C
+* gm takes 13 fingers against the falling current's 1, near 71 uA in all; the worst
+* spread is about the same with no falling finger (weighting derived in the datasheet)
 xmo_gm i_gm vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=13 mult=13
 xmo_buf i_buffer vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=5 mult=5
 xmo_lo i_lo vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=10 mult=10

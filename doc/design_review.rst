@@ -154,9 +154,11 @@ first transistor circuit and the revised plan, which measured the circuit with b
      - The IF pole near 200 MHz cost about 1 dB at 100 MHz, and the gain fell below 3 dB at a -6 dBm LO.
      - moderate
      - The gain margin was won at the quad and R_L, and the core's loss at the weakest corner was found to come
-       from the quad's output conductance rather than the pole. The curves of gain against IF frequency and LO
-       level belong to the datasheet, which is not written yet.
-     - Pending with the datasheet.
+       from the quad's output conductance rather than the pole. The IF node's pole now sits at 249 MHz at tt
+       (the model's ``if_pole_mhz``). At a -6 dBm LO the gain is 5.59 dB at tt but 2.13 dB at
+       ff_hot_low_supply, so the datasheet states that the gain rows hold at a 0 dBm LO, and that the LO must
+       stay above about -4.9 dBm at that corner for 3 dB.
+     - The curves of gain against IF frequency and LO level in ``doc/datasheet.md`` (``make datasheet``).
    * - R18
      - The plan's 2 % budget counted only the beta multiplier's pair. The loop doubles its PMOS mirror's error,
        and the output mirrors and the gm_bias replica add their own.

@@ -130,7 +130,7 @@ budget by term is in `doc/notes/bias-matching.md`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine image (on PATH, under
 /opt/signoff) and is not part of this repository, together with ngspice, Magic, Netgen, and Python 3 with
-numpy, scipy, pytest and the klayout module. `signoff` runs every bench at every corner and holds each figure
+numpy, scipy, pytest, matplotlib (for the datasheet plots) and the klayout module. `signoff` runs every bench at every corner and holds each figure
 to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list. Its lock check compares the copied limits in `signoff/` with the locked ones,
 which it finds in `../shared/lock` beside the clone. Without that folder the check reads N/A and compares nothing.
@@ -139,6 +139,7 @@ which it finds in `../shared/lock` beside the clone. Without that folder the che
 make layout   # draw mixer_core into build/gds
 make mixer    # the whole mixer at tt, printing its gain
 make test     # the measurement code's tests
+make datasheet  # the datasheet's curves and model sweep, then its plots (about 25 minutes on 8 cores)
 ```
 
 `make signoff` draws the core and runs the whole sign-off of the mixer. CI (`.ci/run`) runs the tests, draws
@@ -156,6 +157,7 @@ core's own gain row, kind analog).
 | startup | error_pct over every bias current | 5 corners, two ramps |
 | loops | phase_margin_deg, positive_gain | 5 corners, three loops |
 | noise | nf_dsb_db (an estimate from .noise) | tt |
+| model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
 | core_alone (mixer_core.toml) | gain_db of the extracted core on ideal bias | 4 locked corners |
 
 supply_ma is the supply current with the grounded load, which draws about 0.9 mA of DC through the follower,
@@ -169,6 +171,13 @@ gm bias current and its sensitivity to that current), `bias_match` (every bias c
 `if_buffer`, `bias_op` and `bias_temp`. The Makefile has a target for most of them (`make weighting`,
 `make chain`, `make if-buffer`, `make bias`), and `make crossings` runs the benches at the crossings of
 `sweeps/crossings.toml`.
+
+## Logic
+
+The mixer has no logic. Its bias and its temperature compensation are continuous-time circuits with no
+register, trim, calibration or control state, so the specification's checks for logic (a self-checking bench
+around the model, the reset test in Icarus, and the kit's OpenROAD flow with its slack at the slow and fast
+corners) have nothing to run on, and no fault is planted in logic.
 
 ## Design notes
 
@@ -188,6 +197,7 @@ Each design failure met so far has a short note in `doc/notes`, with its cause a
 | bias-mult-parameter.md | `mult` scales only the mismatch, `m` multiplies |
 | bias-currents.md | the bias currents and their temperature slopes |
 | crossings.md | the runs at the crossings outside the locked corners |
+| model-if-impedance.md | the model's first IF impedance, taken with the quad held, and why it is now taken with the LO running |
 
 The design reviews are in `doc/design_review.rst`, with the test or run that covers each case. The plan's
 budgets have moved: the gm pair runs at about 0.43 mA a side instead of 1.25 mA, the quad is at L 0.25 um, R_L
