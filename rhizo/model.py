@@ -7,8 +7,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from rhizo import compression, measure, netlist, noise_model, post
 from rhizo.spice import ROOT, Session
 
@@ -30,8 +28,8 @@ IF_CURRENT = 10e-6
 SETTLE = 3e-9
 WINDOW = 10e-9
 
-# The bias outputs are held at their receivers' input levels at tt. The receivers' own
-# output resistance is high enough that 0.1 V off moves the gm current by under 0.2 %.
+# The bias outputs are held at their receivers' input levels at tt. The references' output
+# resistance is high enough that 0.1 V more on i_gm moves the gm current by 0.13 % at tt.
 BIAS_OUTPUT_LEVELS = {"i_gm": 0.70, "i_buffer": 0.70, "i_lo": 1.30}
 RISING_CELL = "beta_multiplier"
 FALLING_CELL = "threshold_reference"
