@@ -218,7 +218,8 @@ copy at one corner, made while the fault was written.
        at tt is almost the same (67.8 uA against 71.0 uA), so the gain at tt hardly changes (8.06 dB
        against 8.24 dB on the transistors).
      - ``gain_spread``, 1.86 dB against 0.45 dB at ff_hot_low_supply
-       (``signoff sim signoff/rhizo_mixer.toml spread --corner ff_hot_low_supply --samples 0``).
+       (``signoff sim signoff/rhizo_mixer.toml spread --corner ff_hot_low_supply --samples 0``). In the CI
+       run on commit 6e5b723 the row read 1.45 to 1.86 dB at the five corners.
      - The model's gain over temperature turns over. At tt it falls from 8.80 dB at -40 C to 7.43 dB at
        85 C, where the design rises from 8.06 to 8.30 dB, and ``model_spread_db`` grows from 0.28 to
        1.37 dB (``signoff sim signoff/rhizo_mixer.toml model --corner tt``). ``model_agreement`` still holds

@@ -41,14 +41,15 @@ gates.
 The RF and LO are AC-coupled inside the IP, and the IP sets the quad's LO common mode. The gm bias is 13
 fingers of rising current and 1 of falling current (66.2 uA and 4.8 uA at tt). gm_bias triples it into a
 replica at half a gm side, so each side of the gm pair carries about 0.43 mA. The weighting and the currents'
-temperature slopes are derived in `doc/notes/gm-bias-weighting.md`.
+temperature slopes are derived in the datasheet, `doc/datasheet.md`, which also carries every row at every
+corner, the model's figures and the curves of gain against temperature, supply, LO level, IF frequency and RF
+level.
 
 ## Results
 
-Every figure in this table is from one whole CI run (`.ci/run` on a clean clone of commit d0fe073, with an
-empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. A
-second whole run on commit 67184a9, after a change to how the post step reads the netlist, gave the same value
-in every row at every corner and sample. In
+Every figure in this table is from one whole CI run (`.ci/run` on a clean clone of commit 6e5b723, with an
+empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. Every
+row that the runs on commits d0fe073 and 67184a9 had shows the same figures here, to the digits of this table. In
 every whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
 `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
 loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The gain
@@ -66,7 +67,7 @@ The spread is the worse of the two loads too. A mismatch entry gives the least a
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run (ss_cold only) | 40 of 40 | not run | not run | not run | met |
 | Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | met |
 | Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run (tt only) | not run | not run | not run | met |
-| Model gain against the transistors | within 0.5 dB | no model yet | no model yet | no model yet | no model yet | no model yet | pending |
+| Model gain against the transistors | within 0.5 dB | 0.072 dB | 0.102 dB | 0.048 dB | 0.044 dB | 0.100 dB | met |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | met |
 | Phase margin, gm_bias replica loop | at least 45 deg | 95.0 deg | 94.4 deg | 95.6 deg | 95.7 deg | 94.3 deg | met |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | met |
@@ -88,19 +89,28 @@ sweeps -40, -15, 10, 35, 60 and 85 C inside each corner's deck on both loads.
 
 Over the 40 headroom samples at ss_cold the worst gm or quad device keeps 257 to 278 mV above Vdsat, if_out sits
 at 0.726 to 0.731 V, and the bias devices keep 217 to 222 mV. The gm current is within 4 % of twice the
-replica's current at every corner (`id_ratio` of the mixer bench, 0.96 at ss_cold). Four crossings outside
+replica's current at every corner (`id_ratio` of the mixer bench, 0.96 at ss_cold), and within 5 % in every
+mismatch sample (0.952 at worst, at ss_cold). Four crossings outside
 these corners, and the block benches at them, were run by hand and are recorded in `doc/notes/crossings.md`.
 The lowest gain there is 5.88 dB (ff devices, high-resistance passives, 1.62 V, 85 C, in a mismatch sample).
 
-The whole CI run took 13 minutes 40 seconds on 8 cores and 101 CPU minutes (user and system), most of it in
-the spread and mixer benches over the mismatch samples on the extracted core. On a machine with 2 cores the
-same run would take about 50 minutes, past the 30 minutes that CI aims at.
+The whole CI run took 17 minutes 33 seconds on 8 cores and 115 CPU minutes (user and system), most of it in
+the spread and mixer benches over the mismatch samples on the extracted core, and in the model (about 3 CPU
+minutes a corner). On a machine with 2 cores the same run would take about an hour, past the 30 minutes that
+CI aims at.
 
 The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
-full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF OPEN for
-`signoff/rhizo_mixer.toml`, whose only open row is the model's agreement. `signoff/pending` lists that row and
-the parts of the specification not built yet: the model, its planted fault and the datasheet (which also
-carries the curves of gain against LO level and IF frequency).
+full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF PASS for
+`signoff/rhizo_mixer.toml` (every row, and both planted faults caught: the open start-up branch by the
+start-up row at 100 %, and the swapped weighting by the gain spread, 1.45 to 1.86 dB at the five corners).
+`signoff/pending` is empty. The stretch noise figure, an estimate from .noise, is printed as missed and gates
+nothing.
+
+The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alone at the corner and forms the
+gain as the product of the switching factor, the gm pair's Gm, the IF node impedance and the buffer's and
+follower's gains, on both loads. It runs the mixer bench's deck in the same folder and prints the difference,
+which is 0.044 to 0.102 dB at the five corners, and 0.057 to 0.090 dB at the nine process and supply corners of
+the datasheet's sweep.
 
 ![mixer_core layout](doc/plots/mixer_core.png)
 
@@ -130,8 +140,8 @@ budget by term is in `doc/notes/bias-matching.md`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine image (on PATH, under
 /opt/signoff) and is not part of this repository, together with ngspice, Magic, Netgen, and Python 3 with
-numpy, scipy, pytest, matplotlib (for the datasheet plots) and the klayout module. `signoff` runs every bench at every corner and holds each figure
-to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
+numpy, scipy, pytest, matplotlib (for the datasheet plots) and the klayout module. `signoff` runs every bench
+at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list. Its lock check compares the copied limits in `signoff/` with the locked ones,
 which it finds in `../shared/lock` beside the clone. Without that folder the check reads N/A and compares nothing.
 
@@ -170,7 +180,9 @@ The block benches in `benches/blocks` are run by hand and used by no row: `core`
 gm bias current and its sensitivity to that current), `bias_match` (every bias current, for mismatch runs),
 `if_buffer`, `bias_op` and `bias_temp`. The Makefile has a target for most of them (`make weighting`,
 `make chain`, `make if-buffer`, `make bias`), and `make crossings` runs the benches at the crossings of
-`sweeps/crossings.toml`.
+`sweeps/crossings.toml`. `make datasheet` runs the datasheet's benches of `sweeps/datasheet.toml` (gain against
+LO level, IF frequency and RF level on the whole circuit, and the model and the spread bench at three processes
+and three supplies) and draws its plots with `doc/plots/datasheet_plots.py`.
 
 ## Logic
 

@@ -1,0 +1,289 @@
+# rhizo-mixer datasheet
+
+rhizo-mixer is a double-balanced active down-conversion mixer for the receiver of a low-power 2.4 GHz radio,
+on SKY130 at 1.8 V. A resistively degenerated NMOS gm pair drives an NMOS switching quad into a parallel RC
+load, and a differential-to-single-ended buffer with a source follower delivers the IF at if_out. The RF and
+LO are AC-coupled inside the IP, which also sets the quad's LO common mode. The conversion gain holds within
+1.2 dB from -40 to 85 C without trim, because the gm pair is biased from a weighted sum of a rising current
+(a beta multiplier) and a falling one (a threshold reference). The IP has no logic and no control pins.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | 0 V, and the substrate |
+| rf_p, rf_n | input | RF, differential, AC-coupled through 2 pF a side to the gm gates, which sit at about 0.78 V (tt) |
+| lo_p, lo_n | input | LO, differential, AC-coupled through 2 pF a side to the quad gates, biased through 5 kohm from the LO common mode (1.30 V at tt) |
+| if_out | output | IF, single-ended, from a source follower; 0.98 V DC at tt into the grounded 1 kohm load |
+
+The DC levels are the operating point of the mixer bench at tt (`signoff sim signoff/rhizo_mixer.toml mixer
+--corner tt`, extracted core).
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Process | tt, ss and ff devices; res_high_po and cap_mim_m3_1 at their high corner with ss and low corner with ff |
+| RF | 2.5 GHz from a 50 ohm differential source (25 ohm a leg) |
+| LO | 2.4 GHz, 0 dBm, from a 50 ohm differential source |
+| IF | 100 MHz |
+| IF load | 1 kohm parallel 2 pF, returned to ground or AC-coupled through 10 nF |
+
+Source levels follow one convention throughout: 0 dBm is 632 mVpp differential open-circuit, so -10 dBm is
+200 mVpp and -30 dBm is 20 mVpp. The conversion gain is the single-ended IF at if_out over the differential RF
+at the gm gates, inside the coupling capacitors. At tt the gates see 0.915 of the open-circuit source voltage
+at 2.5 GHz (the model's `gate_ratio` in the CI run below), so the gain from the source's open-circuit voltage
+is 0.77 dB lower. Every gain in this datasheet
+is the worse of the two loads, as the specification's rows take it, unless a load is named.
+
+## Characteristics
+
+Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit 6e5b723 with an empty
+HOME, which ran `signoff run signoff/rhizo_mixer.toml` (verdict SIGNOFF PASS). The source column says what was
+simulated. "Extracted core" means the whole circuit with mixer_core from its extraction and the bias blocks,
+gm_bias, lo_bias and the IF buffer from their schematics, which signoff prints as "on the schematic" because
+not every cell is drawn. A mismatch entry gives the least and the greatest of its 10 samples.
+
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain | at least 3 dB | 8.24 dB | 8.92 dB | 6.75 dB | 5.90 dB | 9.60 dB | extracted core |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.15 to 8.36 dB | 8.82 to 9.04 dB | 6.62 to 6.87 dB | 5.77 to 6.01 dB | not run | extracted core |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | extracted core |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.27 to 0.35 dB | 0.23 to 0.29 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run | extracted core |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.30 dB | -0.60 dB | -0.17 dB | -0.18 dB | -0.61 dB | extracted core |
+| Headroom yield, 40 mismatch samples | at least 38 of 40 | not run | 40 of 40 | not run | not run | not run | extracted core |
+| Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | extracted core |
+| Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run | not run | not run | not run | extracted core |
+| Model gain against the transistors | within 0.5 dB | 0.072 dB | 0.102 dB | 0.048 dB | 0.044 dB | 0.100 dB | model, against the extracted core |
+| Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | schematic |
+| Phase margin, gm_bias replica loop | at least 45 deg | 95.0 deg | 94.4 deg | 95.6 deg | 95.7 deg | 94.3 deg | schematic |
+| Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | schematic |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.9 dB | not run | not run | not run | not run | extracted core |
+| Gain spread (stretch) | at most 0.6 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | extracted core |
+
+Every binding row is met. The noise figure misses its stretch figure. The locked corners are tt (1.8 V, 27 C),
+ss_cold (slow devices, high-resistance and high-capacitance passives, 1.62 V, -40 C), ff_hot (fast devices,
+low-resistance and low-capacitance passives, 1.98 V, 85 C) and ff_hot_low_supply (as ff_hot at 1.62 V). The
+project adds ss_cold_high_supply (as ss_cold at 1.98 V). Rows with one corner follow the specification, which
+gives the supply current and the noise at tt and the headroom at ss_cold. The supply current with the
+AC-coupled load, which carries no DC, is the IP's own, 3.11 mA at tt.
+
+The model's own figures in the same run:
+
+| Model figure | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply |
+|---|---|---|---|---|---|
+| Gain | 8.31 dB | 9.02 dB | 6.80 dB | 5.95 dB | 9.70 dB |
+| Gain spread, -40 to 85 C | 0.28 dB | 0.24 dB | 0.27 dB | 0.44 dB | 0.19 dB |
+| Gain spread, rising share alone | 0.40 dB | 0.35 dB | 0.16 dB | 0.33 dB | 0.22 dB |
+| Input P1dB | -4.98 dBm | -7.73 dBm | -2.98 dBm | -3.00 dBm | -7.77 dBm |
+| Noise figure, DSB, estimate from .noise | 18.9 dB | 19.2 dB | 18.9 dB | 19.2 dB | 19.0 dB |
+| gm bias current | 71.0 uA | 51.3 uA | 97.9 uA | 96.4 uA | 52.4 uA |
+| Switching factor against 2/pi | 0.860 | 0.874 | 0.839 | 0.837 | 0.874 |
+
+## Gain against temperature and supply
+
+![Gain against temperature](plots/gain_vs_temperature.png)
+
+The plot shows the gain from -40 to 85 C at each process and supply, on the worse load. The lines are the
+model, with the falling share (solid) and with the rising share alone scaled to the same current at 27 C
+(dashed). The points are the spread bench on the transistors, with the extracted core. Both come from
+`make datasheet` on commit 4d6aff5, which runs `signoff sim sweeps/datasheet.toml model spread --corner
+{tt,ss,ff}_{1v62,1v80,1v98} --samples 0`. The passives follow the process (high with ss, low with ff). Each run
+also runs the mixer bench's own deck at 27 C and compares the model with it.
+
+| Corner | Model gain at 27 C | Transistors at 27 C | Error | Model spread | Rising share alone | Transistor spread |
+|---|---|---|---|---|---|---|
+| tt, 1.62 V | 7.93 dB | 7.86 dB | 0.073 dB | 0.32 dB | 0.44 dB | 0.35 dB |
+| tt, 1.80 V | 8.31 dB | 8.24 dB | 0.072 dB | 0.28 dB | 0.40 dB | 0.31 dB |
+| tt, 1.98 V | 8.63 dB | 8.55 dB | 0.072 dB | 0.24 dB | 0.36 dB | 0.26 dB |
+| ss, 1.62 V | 9.27 dB | 9.18 dB | 0.090 dB | 0.24 dB | 0.35 dB | 0.26 dB |
+| ss, 1.80 V | 9.57 dB | 9.48 dB | 0.090 dB | 0.18 dB | 0.28 dB | 0.19 dB |
+| ss, 1.98 V | 9.82 dB | 9.73 dB | 0.090 dB | 0.19 dB | 0.22 dB | 0.21 dB |
+| ff, 1.62 V | 6.15 dB | 6.10 dB | 0.058 dB | 0.44 dB | 0.33 dB | 0.45 dB |
+| ff, 1.80 V | 6.57 dB | 6.52 dB | 0.058 dB | 0.34 dB | 0.23 dB | 0.36 dB |
+| ff, 1.98 V | 6.91 dB | 6.85 dB | 0.057 dB | 0.27 dB | 0.16 dB | 0.29 dB |
+
+The gain rises by 0.55 to 0.76 dB from 1.62 to 1.98 V, most of it in the buffer (4.48 to 4.90 dB at tt on
+the AC-coupled load). The falling share flattens the curves at tt and ss and steepens them at ff,
+where the gain at a fixed bias current falls fastest when hot. At ss the curves are bowed with their peak near
+27 C, so the spread is set by the cold end, which the falling share lifts. The worst spread is 0.44 dB with the
+falling share (ff, 1.62 V) and 0.44 dB without it (tt, 1.62 V), so the share moves the worst case from one
+corner to another rather than lowering it. The next section derives the weighting.
+
+## Bias currents and the weighting
+
+![Bias currents](plots/bias_currents.png)
+
+Both currents come from the model's bias runs in the same `make datasheet` sweep, with the outputs held at
+their receivers' input levels. Between -40 and 85 C, relative to their values at 27 C, they move as follows
+(slope is the change over the range divided by 125 K).
+
+| Process, 1.8 V | Rising, 13 fingers, at 27 C | Rising slope | Falling, 1 finger, at 27 C | Falling slope | Sum at 27 C | Sum slope |
+|---|---|---|---|---|---|---|
+| tt | 66.2 uA | +2458 ppm/K | 4.83 uA | -1259 ppm/K | 71.0 uA | +2205 ppm/K |
+| ss, high R | 56.5 uA | +2446 ppm/K | 4.46 uA | -1257 ppm/K | 61.0 uA | +2176 ppm/K |
+| ff, low R | 80.8 uA | +2484 ppm/K | 5.40 uA | -1252 ppm/K | 86.2 uA | +2250 ppm/K |
+
+### Rising current
+
+The beta multiplier holds a 1:1 PMOS mirror over a 1:32 NMOS pair, and the difference of the two gate-source
+voltages stands across R. In weak inversion that difference is U_T ln 32, independent of the devices, so
+
+I_rise = U_T ln(32) / R, and d ln I_rise / dT = 1/T - alpha_R.
+
+The kit's res_high_po body has tc1 = 514 ppm/K and tc2 = 1.22 ppm/K2 about 30 C, which average to about
++500 ppm/K over -40 to 85 C, and its contact head (under 1 % of R here) has none. At 300 K this gives
+3330 - 500 = +2830 ppm/K. In strong inversion the current goes as 1/(mu R^2), and with mu falling as T^-1.5
+the slope would be about 5000 - 1000 = +4000 ppm/K. The pair runs at 150 mV across R, in moderate inversion, and
+the kit's models give +2446 to +2484 ppm/K, below the weak-inversion figure. We have not split that difference
+into its terms. The slope hardly moves with the process corner, as the formula suggests, because the process
+changes mu and R but not U_T.
+
+### Falling current
+
+The threshold reference holds M1's gate-source voltage across its resistor, so
+
+I_fall = V_GS1 / R, and d ln I_fall / dT = (dV_GS1/dT) / V_GS1 - alpha_R.
+
+With the falling slope of -1259 ppm/K at tt and alpha_R = +500 ppm/K, V_GS1 must fall by 760 ppm/K of itself.
+At 9.7 uA in 74 kohm, V_GS1 is about 0.72 V, so it falls by about 0.55 mV/K. At M1's current density
+(w = 4 um, l = 1 um) the threshold's fall is partly offset by the mobility's, which raises the overdrive that
+the current needs. A wider M1 steepens the falling current (w = 8 um gave -1420 ppm/K,
+`doc/notes/bias-currents.md`) but costs phase margin in the reference's loop.
+
+### Weighting
+
+The gm bias current is I_gm = 13 I_rise,finger + 1 I_fall,finger, where each finger is one 5 uA output of its
+reference. Its slope is the current-weighted mean of the two slopes:
+
+alpha_gm = (I_rise alpha_rise + I_fall alpha_fall) / (I_rise + I_fall) = (66.2 x 2458 - 4.83 x 1259) / 71.0
+= +2205 ppm/K at tt.
+
+The bias slope that the gain needs at each corner follows from two figures of the `weighting` block bench,
+which holds the gm bias at a fixed current from the bench: the gain's own slope S_T at a fixed current, and
+its sensitivity S_I to the current (dB per unit of ln I). The gain stays flat to first order when
+alpha_gm = -S_T / S_I. From `doc/notes/gm-bias-weighting.md` (the weighting bench at 75 uA on the extracted
+core):
+
+| Corner | S_T | S_I | Required alpha_gm | Falling share that would give it |
+|---|---|---|---|---|
+| tt | -0.0077 dB/K | 3.90 dB | +1980 ppm/K | 12.9 % |
+| ss_cold | -0.0096 dB/K | 3.62 dB | +2640 ppm/K | -4.8 % |
+| ff_hot | -0.0104 dB/K | 4.09 dB | +2540 ppm/K | -2.2 % |
+| ff_hot_low_supply | -0.0114 dB/K | 4.04 dB | +2830 ppm/K | -9.9 % |
+
+The share x of falling current that gives a required slope solves (1 - x) alpha_rise + x alpha_fall =
+alpha_gm, with alpha_rise = +2460 and alpha_fall = -1260 ppm/K. Only tt asks for a positive share. The other
+corners ask for a small negative one, which a sinking output of the threshold reference could give but which
+would steepen tt. One weighting must serve every corner. The first-order residual over the 125 K range is
+S_I (alpha_gm - alpha_required) x 125 K at each corner, and its worst case is smallest, 0.22 dB, near a 1.5 %
+share. The references' outputs come in whole 5 uA fingers, so the choice lies between no falling finger
+(worst residual 0.24 dB, at tt) and one in fourteen (6.8 % at tt, worst residual 0.31 dB, at
+ff_hot_low_supply; +0.11, -0.20, -0.17 and -0.31 dB at the four corners). The design keeps one falling finger,
+as the specification's paired rising and falling currents ask. On the whole circuit the two choices end with
+the same worst case: the model's worst spread over the nine process and supply corners is 0.44 dB either way
+(the table above), where the falling share helps at tt (0.28 against 0.40 dB at 1.8 V) and costs at ff (0.44
+against 0.33 dB at 1.62 V). A smaller falling finger of about 1 uA would reach the 1.5 % share.
+
+## Gain against LO level and IF frequency
+
+![Gain against LO level](plots/gain_vs_lo_level.png)
+
+![Gain against IF frequency](plots/gain_vs_if_frequency.png)
+
+Both come from `make datasheet` on commit 4d6aff5, on the transistors with the extracted core:
+`signoff sim sweeps/datasheet.toml lo_level --corner tt` (and `--corner ff_hot_low_supply`) and
+`signoff sim sweeps/datasheet.toml if_frequency --corner tt`, with `--samples 0`.
+
+| LO level | -6 dBm | -4.5 dBm | -3 dBm | -1.5 dBm | 0 dBm | +1.5 dBm | +3 dBm |
+|---|---|---|---|---|---|---|---|
+| Gain at tt | 5.59 dB | 6.55 dB | 7.31 dB | 7.87 dB | 8.24 dB | 8.48 dB | 8.64 dB |
+| Gain at ff_hot_low_supply | 2.13 dB | 3.36 dB | 4.43 dB | 5.28 dB | 5.90 dB | 6.32 dB | 6.58 dB |
+
+The specification's gain rows hold at a 0 dBm LO. At ff_hot_low_supply the gain falls below 3 dB for an LO
+weaker than about -4.9 dBm, so there the LO must not fall more than about 4.9 dB below its nominal
+0 dBm.
+
+| IF | 50 MHz | 75 MHz | 100 MHz | 125 MHz | 150 MHz | 175 MHz | 200 MHz |
+|---|---|---|---|---|---|---|---|
+| Gain at tt | 9.03 dB | 8.64 dB | 8.24 dB | 7.83 dB | 7.36 dB | 6.80 dB | 6.20 dB |
+
+The gain falls by 2 dB from 100 to 200 MHz. The IF node's pole is at 249 MHz at tt (204 MHz at ss, 315 MHz
+at ff, from the model's IF impedance measured with the LO running), and the buffer's pole at X and the
+follower's output pole add to it.
+
+## Compression
+
+![Compression](plots/compression.png)
+
+| Figure at tt | Transistors, extracted core | Model |
+|---|---|---|
+| Input P1dB, at the source | -4.75 dBm | -4.98 dBm |
+| Input P1dB, at the gm gates | 334 mVpp | 326 mVpp |
+| Gain at 200 mVpp less small-signal gain | -0.30 dB (mixer bench) | -0.36 dB |
+
+The transistor curve is `signoff sim sweeps/datasheet.toml compression --corner tt --samples 0`, and the model's
+is from its run at tt, 1.8 V in the same sweep. The model fits an odd polynomial (first, third and fifth order
+in amplitude) to the core's large-signal runs (with the buffer as its load) and to the buffer's own, each up to
+2 dB of compression, and composes the two. Both put the 1 dB point on the AC-coupled load. At the sweep's other
+corners the model's input P1dB is -3.9 to -4.0 dBm at ff and -6.4 to -6.5 dBm at ss. The transistor runs read the gain
+over a 10 to 20 ns window. A 100 ns run at tt on the grounded load, made while the bench was written, read
+0.016 dB more gain at -30 dBm and 0.012 dB less at -4 dBm over 60 to 100 ns, so the transistor P1dB may be about
+0.1 dB optimistic.
+
+## Noise
+
+The double-sideband noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
+and its devices are silent in transient. Both estimates hold the quad in one switching state, and set the
+circuit's own noise against the source's, which reaches the IF through a conversion gain of the running mixer
+(measured by the noise bench, the model's own in the model). The noise bench (the whole circuit, `signoff sim
+signoff/rhizo_mixer.toml noise --corner tt`) gives 18.9 dB at tt in the CI run above. The model takes
+the core's and the buffer's `.noise` separately and gives 18.9 dB at tt, 1.8 V, and 18.5 to 19.5 dB over the
+nine corners of the sweep, with the buffer contributing 19 % of the circuit's own noise at tt. Both miss the
+specification's stretch figure of 15 dB. The gm pair's current was lowered to 0.43 mA a side because the quad
+switches poorly at a 0 dBm LO with more current (`doc/notes/switching-loss.md`), and the pair's input-referred
+noise rose with it.
+
+## Model
+
+The model is one command bench, `python3 -m rhizo.model`, run at every corner by the sign-off. At the corner it
+simulates each block alone and forms
+
+gain = 2/pi x k_sw x Gm x |Z_IF| x |A_buffer A_follower|
+
+for the grounded and the AC-coupled load, and takes the worse, as the mixer bench does.
+
+| Stage | How the model measures it | tt, 1.8 V |
+|---|---|---|
+| Bias currents | beta multiplier and threshold reference alone, outputs held, swept from -40 to 85 C | 66.2 and 4.83 uA |
+| Weighting | the output fingers read from the netlist | 13 and 1 |
+| Gm | gm_bias and the core with the quad held, AC at 2.5 GHz into IF ports held at their DC | 3.63 mS |
+| Switching factor k_sw | the core with the LO running at 0 dBm, IF ports held, IF current against 2/pi Gm | 0.860 |
+| Z_IF | the core with the LO running and the buffer on its IF ports, driven by a 100 MHz current | 924 ohm, pole at 249 MHz |
+| Buffer and follower | if_buffer alone at 100 MHz on each load | +4.71 and -1.66 dB (AC-coupled) |
+
+The bench runs the mixer bench's own deck beside these blocks in the same run folder, and prints the
+difference as `gain_error_db`, which the specification holds within 0.5 dB at every corner. It also prints the
+gain at six temperatures with the design's weighting and with the rising share alone, the input P1dB and the
+noise estimate. `doc/notes/model-if-impedance.md` explains why the IF impedance is taken with the LO running.
+
+## Layout
+
+![mixer_core layout](plots/mixer_core.png)
+
+The gm pair, the quad and the RC load are drawn by `layout/core.py` and placed in one cell, `mixer_core`,
+112.0 by 53.0 um, with the pair and the quad in common centroid. Every whole-circuit figure above uses its
+extraction (capacitance only). The bias blocks, gm_bias, lo_bias and the IF buffer are simulated from their
+schematics with estimated wire loads on the gm gates.
+
+## What this datasheet does not cover
+
+- Wire resistance in the core, because the extraction is capacitance only.
+- Mismatch of the extracted core's own devices beyond what the mismatch rows simulate (10 samples at the four
+  locked corners).
+- IF frequencies outside 50 to 200 MHz, and LO levels outside -6 to +3 dBm. The LO and IF curves ran at tt,
+  and the LO curve at ff_hot_low_supply too.
+- Periodic noise. Both noise figures are estimates from `.noise` with the quad held.
