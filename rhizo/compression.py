@@ -292,10 +292,7 @@ def run_core(session, bias, levels_dbm=CORE_LEVELS_DBM):
 
 
 def read_core_run(folder, count):
-    levels = measure.read_levels(folder / "core_levels.txt")
-    for name in ("if_cm", "gate_ratio"):
-        if name not in levels:
-            raise MeasurementError(f"{folder / 'core_levels.txt'}: no {name}")
+    levels = measure.read_levels(folder / "core_levels.txt", ("if_cm", "gate_ratio"))
     points = [core_point(folder / f"core_{index}.txt") for index in range(count)]
     inputs, outputs = (np.array(values) for values in zip(*points))
     return CoreRun(Points(inputs, outputs), levels["gate_ratio"], levels["if_cm"])

@@ -383,8 +383,8 @@ def named_values(entries, source, noun="name", plural="levels"):
     return values
 
 
-def read_levels(path):
-    """Lines of `name value` into a dict."""
+def read_levels(path, names=()):
+    """Lines of `name value` into a dict, which must hold each of names."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -398,4 +398,8 @@ def read_levels(path):
                 raise MeasurementError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             yield number, *fields
 
-    return named_values(entries(), path)
+    levels = named_values(entries(), path)
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return levels

@@ -378,8 +378,6 @@ def running_stages(path, transconductance):
 
 def simulate_stages(session, points):
     """One stage-table row for each point."""
-    for stale in ("static.txt", "buffer.txt"):
-        (session.folder / stale).unlink(missing_ok=True)
     session.run("model_static", static_deck(session, points), ["static.txt"])
     static = measure.read_levels(session.folder / "static.txt")
 

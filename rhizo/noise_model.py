@@ -50,14 +50,6 @@ def dsb_noise_estimate(core_total, core_source, buffer_own, buffer_gain, gate_ra
     }
 
 
-def levels(path, names):
-    found = measure.read_levels(path)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    return found
-
-
 def run_core(session, bias):
     """Held core: own and source noise across if_p, if_n, gate ratio, IF common mode, temperature."""
     lines = session.head("rhizo-mixer core with its quad held in one state, .noise for the DSB estimate")
@@ -99,7 +91,7 @@ def run_core(session, bias):
         ".endc",
     ]
     session.run("noise_core", lines, ["core_noise.txt"])
-    return levels(session.folder / "core_noise.txt",
+    return measure.read_levels(session.folder / "core_noise.txt",
                   ("if_cm", "temperature", "gate_ratio", "onoise_total", "onoise_source"))
 
 
@@ -129,7 +121,7 @@ def run_buffer(session, bias, input_cm):
         ".endc",
     ]
     session.run("noise_buffer", lines, ["buffer_noise.txt"])
-    return levels(session.folder / "buffer_noise.txt", ("gain", "onoise_own"))
+    return measure.read_levels(session.folder / "buffer_noise.txt", ("gain", "onoise_own"))
 
 
 def noise_figures(session, bias, conversion_gain):

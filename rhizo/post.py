@@ -35,15 +35,6 @@ def temperature_label(temperature):
     return f"m{-temperature}" if temperature < 0 else str(temperature)
 
 
-def read_levels(path, names):
-    """A level file that must hold each of names."""
-    levels = measure.read_levels(path)
-    missing = [name for name in names if name not in levels]
-    if missing:
-        raise measure.MeasurementError(f"{path}: no {', '.join(missing)}")
-    return levels
-
-
 def gains_by_name(folder, glob, pattern, what):
     """Gain of each run in folder named as glob, keyed by the integer groups of pattern
     (one group gives a plain integer key)."""
@@ -129,7 +120,7 @@ def core_listing(folder, devices):
 def operating_figures(folder):
     """gm current against the replica's, and the buffer's worst saturation margin."""
     devices = measure.read_show(folder / "op_devices.txt")
-    levels = read_levels(folder / "op_levels.txt", ("id_replica",))
+    levels = measure.read_levels(folder / "op_levels.txt", ("id_replica",))
 
     gm_devices, _ = core_listing(folder, devices)
     gm_current = sum(abs(device["id"]) for device in gm_devices) / 2
@@ -178,7 +169,7 @@ def spread_figures(folder):
 
 def headroom_figures(folder):
     devices = measure.read_show(folder / "devices.txt")
-    if_out = read_levels(folder / "levels.txt", ("if_out",))["if_out"]
+    if_out = measure.read_levels(folder / "levels.txt", ("if_out",))["if_out"]
 
     gm_devices, quad_devices = core_listing(folder, devices)
     core_margin, core_device = measure.worst_margin(gm_devices + quad_devices, "")
@@ -255,7 +246,7 @@ def weighting_figures(folder):
 # Noise
 
 def noise_figures(folder):
-    levels = read_levels(folder / "noise_levels.txt",
+    levels = measure.read_levels(folder / "noise_levels.txt",
                          ("gate_ratio", "onoise_total", "onoise_source", "temperature"))
     running = measure.read_wrdata(folder / "conversion.txt", ("ifout", "rfdiff"))
     gain_db = measure.conversion_gain_db(running, start=WINDOW_START, duration=WINDOW_DURATION)

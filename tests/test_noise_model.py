@@ -65,6 +65,6 @@ def test_levels_file_without_a_name(tmp_path):
     path = tmp_path / "core_noise.txt"
     path.write_text("onoise_total 1.7e-08\ngate_ratio 0.91\n")
     with pytest.raises(MeasurementError, match="no onoise_source"):
-        noise_model.levels(path, ("onoise_total", "onoise_source", "gate_ratio"))
+        measure.read_levels(path, ("onoise_total", "onoise_source", "gate_ratio"))
     with pytest.raises(MeasurementError, match="no such file"):
-        noise_model.levels(tmp_path / "missing.txt", ("gain",))
+        measure.read_levels(tmp_path / "missing.txt", ("gain",))
