@@ -1,8 +1,6 @@
 """Loop gain of the bias feedback loops, broken with a Tian probe."""
 
 import math
-import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rhizo import measure
-from rhizo.spice import SPICEINIT, environment_path
+from rhizo.spice import Session
 
 NEVER_REACHES_ONE_DEG = 180.0
 MOS_PINS = ("d", "g", "s", "b")
@@ -126,7 +124,7 @@ def port_feed(loop, copy, port, node):
 
 
 def probe_deck(header, netlist_text, loop):
-    """The deck: one copy with voltage injection, one with current injection."""
+    """The deck, less its .end: one copy with voltage injection, one with current injection."""
     lines = [f"Loop gain of {loop.name}", f".include {header}"]
     subcircuit, ports, model = probed_subcircuit(netlist_text, loop, f"{loop.cell}_probed")
     lines += subcircuit
@@ -176,7 +174,6 @@ def probe_deck(header, netlist_text, loop):
         "set wr_singlescale",
         f"wrdata {loop.name}_ac.txt drive_re drive_im receive_re receive_im into_receive_re into_receive_im",
         ".endc",
-        ".end",
     ]
     return "\n".join(lines) + "\n"
 
@@ -277,34 +274,20 @@ def loop_figures(folder, loop, prefix=""):
 
 # Runs
 
-def simulate(folder, header, netlist_text, loop):
-    deck = folder / f"{loop.name}.sp"
-    deck.write_text(probe_deck(header, netlist_text, loop))
-    for stale in (f"{loop.name}_op.txt", f"{loop.name}_ac.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    log = folder / f"{loop.name}.log"
-    with log.open("w") as output:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if status != 0:
-        raise measure.MeasurementError(f"{loop.name}: ngspice exited with {status}, see {log}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if errors:
-        raise measure.MeasurementError(f"{loop.name}: {errors[0].strip()} (see {log})")
+def simulate(session, netlist_text, loop):
+    outputs = [f"{loop.name}_op.txt", f"{loop.name}_ac.txt"]
+    session.run(loop.name, probe_deck(session.header, netlist_text, loop).splitlines(), outputs)
 
 
 def main():
     try:
-        folder = environment_path("SIGNOFF_DIR")
-        header = environment_path("SIGNOFF_HEADER")
-        netlist_text = environment_path("SIGNOFF_NETLIST").read_text()
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        session = Session.from_environment()
+        netlist_text = session.netlist.read_text()
 
         results = []
         for loop in LOOPS:
-            simulate(folder, header, netlist_text, loop)
-            results.append((loop, loop_figures(folder, loop)))
+            simulate(session, netlist_text, loop)
+            results.append((loop, loop_figures(session.folder, loop)))
     except measure.MeasurementError as error:
         print(f"rhizo.loops: {error}", file=sys.stderr)
         return 1
