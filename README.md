@@ -52,7 +52,9 @@ empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run s
 row that the runs on commits d0fe073 and 67184a9 had shows the same figures here, to the digits of this table. In
 every whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
 `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
-loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The gain
+loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The loop rows
+simulate the bias blocks alone from their schematics, and the model row compares the model (block
+simulations at the corner, with the extracted core) with the mixer deck run beside it. The gain
 is the single-ended IF over the differential RF at the gm gates, with a 0 dBm LO (632 mVpp differential
 open-circuit) and a -30 dBm RF, and is the worse of a grounded and an AC-coupled 1 kohm parallel 2 pF load.
 The spread is the worse of the two loads too. A mismatch entry gives the least and greatest of its 10 samples.
