@@ -99,7 +99,9 @@ The lowest gain there is 5.88 dB (ff devices, high-resistance passives, 1.62 V, 
 The whole CI run took 17 minutes 33 seconds on 8 cores and 115 CPU minutes (user and system), most of it in
 the spread and mixer benches over the mismatch samples on the extracted core, and in the model (about 3 CPU
 minutes a corner). On a machine with 2 cores the same run would take about an hour, past the 30 minutes that
-CI aims at.
+CI aims at. A second whole run on commit 68eea9c, after the level-file reading and the loops' deck runner were
+merged into shared functions, passed with the same figures in every row to four significant digits; it took
+20 minutes 23 seconds and 133 CPU minutes.
 
 The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
 full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF PASS for
