@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ff_hot ff_hot_low_supply ss_cold_high_supply
 
 .PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves datasheet layout clean
 
@@ -33,10 +33,9 @@ if-buffer: deps
 bias: deps
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) bias_temp --corner $$corner --out build/bias_temp_$$corner || exit 1; done
 
-# Every bias current over 40 mismatch samples. The gm device's current is read by its
-# instance name, which only the schematic keeps, so the core runs from its schematic here.
-bias-match: deps
-	$(SIGNOFF) sim $(CONFIG) bias_match --corner tt --samples 40 --schematic --out build/bias_match
+# Every bias current over 40 mismatch samples, on the extracted core
+bias-match: deps layout
+	$(SIGNOFF) sim $(CONFIG) bias_match --corner tt,ss_cold --samples 40 --out build/bias_match
 
 # mixer_core's GDS into build/gds; needs the klayout module
 layout:
@@ -49,7 +48,7 @@ clean:
 CROSSINGS := ss_lowres_cold,ss_highres_hot,ff_highres_hot,tt_lowres_lowsupply_hot
 crossings: deps layout
 	$(SIGNOFF) sim sweeps/crossings.toml core if_buffer loops mixer spread startup --corner $(CROSSINGS) --out build/crossings
-	$(SIGNOFF) sim sweeps/crossings.toml bias_match --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings_bias
+	$(SIGNOFF) sim sweeps/crossings.toml bias_match --corner $(CROSSINGS) --samples 0 --out build/crossings_bias
 	$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom
 
 # Datasheet curves on the whole circuit, read by doc/plots/datasheet_plots.py. The LO level is

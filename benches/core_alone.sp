@@ -1,20 +1,23 @@
 mixer_core alone: conversion gain from the gm gates to the IF nodes on ideal bias
 
+* gm_bias and lo_bias currents of the whole circuit at the corner, set in mixer_core.toml
+.param gm_bias=71u lo_bias=51u buffer_input=0.37p
+
 vsup vdd 0 {vdd}
 xdut gate_p gate_n lo_p lo_n if_p if_n vdd 0 mixer_core
-* if_buffer input, as the core block bench takes it
-cbp if_p 0 0.15p
-cbn if_n 0 0.15p
+* if_buffer's input, from the IF pole with and without the buffer
+cbp if_p 0 {buffer_input}
+cbn if_n 0 {buffer_input}
 
-* gate common mode from gm_bias's replica stack on an ideal 72 uA (0.43 mA a side)
-ibg vdd gate_cm 72u
+* gate common mode from a sixth of a gm side, which takes the weighted current itself
+ibg vdd gate_cm {gm_bias}
 xmq gate_cm lo_cm mid 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmg mid gate_cm source 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.35 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xrs source 0 0 sky130_fd_pr__res_high_po w=5.73 l=6.63
 cgcm gate_cm 0 10p
 
-* LO common mode from lo_bias's quad replica on an ideal 50 uA
-ibl vdd lo_cm 50u
+* LO common mode from lo_bias's quad replica
+ibl vdd lo_cm {lo_bias}
 xml lo_cm lo_cm level 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrl level 0 0 sky130_fd_pr__res_high_po w=1.41 l=38
 clcm lo_cm 0 10p

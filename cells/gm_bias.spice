@@ -23,7 +23,7 @@ xrs source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 m=3 mult=3
 * bias node filter, 2 pF keeps the replica's noise off the gates
 xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 m=2 mult=2
 
-* gate feed, 10 kohm against 2 pF gives a 8 MHz corner
+* gate feed, about 9.5 kohm against 2 pF, a corner near 8 MHz
 xrg1 bias gate_p vss sky130_fd_pr__res_high_po w=1.41 l=40
 xrg2 bias gate_n vss sky130_fd_pr__res_high_po w=1.41 l=40
 

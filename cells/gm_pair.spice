@@ -7,7 +7,7 @@
 xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
-* degeneration, six 448 ohm units each side for gm*R_S of 0.6
+* degeneration, six 448 ohm units each side, gm*R_S about 0.44 (0.54 with gmbs)
 xrs1 source_p vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
 xrs2 source_n vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
 

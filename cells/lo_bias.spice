@@ -4,13 +4,13 @@
 
 * quad device at the quad's length and near its density (50 uA in 8 um, 430 uA in 60 um)
 xmq ibias ibias level vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* level for the R_S drop plus 0.35 V of gm Vds, 8 kohm at 50 uA
+* level for the R_S drop plus 0.35 V of gm Vds, about 9.0 kohm at 50 uA
 xrl level vss vss sky130_fd_pr__res_high_po w=1.41 l=38
 * common-mode filter, 1 kohm and 2 pF in two units, carries no DC
 xrcm ibias lo_cm vss sky130_fd_pr__res_high_po w=1.41 l=4
 xcf lo_cm vss sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 m=2 mult=2
 
-* LO feed, 5 kohm against 2 pF in two units
+* LO feed, about 5.8 kohm against 2 pF in two units
 xrf1 lo_cm lo_p vss sky130_fd_pr__res_high_po w=1.41 l=24
 xrf2 lo_cm lo_n vss sky130_fd_pr__res_high_po w=1.41 l=24
 xcc1 lo_in_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63 m=2 mult=2

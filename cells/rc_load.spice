@@ -7,7 +7,7 @@ xrl1 vdd if_p vdd sky130_fd_pr__res_high_po w=5.73 l=17.6
 xrl2 vdd if_n vdd sky130_fd_pr__res_high_po w=5.73 l=17.6
 
 * 0.2 pF against LO and RF feedthrough; with the quad and buffer loading the IF pole
-* is near 220 MHz at tt
+* is near 250 MHz at tt
 xcl1 if_p vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcl2 if_n vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

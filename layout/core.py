@@ -529,14 +529,24 @@ def mixer_core(layout):
     return top, (gm, quad, load)
 
 
-def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top, _ = mixer_core(layout)
+CELLS = {"mixer_core": mixer_core}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    names = arguments or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        print(f"usage: layout/core.py [{' '.join(CELLS)}]; no cell {', '.join(unknown)}", file=sys.stderr)
+        return 2
     os.makedirs(OUT, exist_ok=True)
-    layout.write(os.path.join(OUT, "mixer_core.gds"))
-    box = top.cell.dbbox()
-    print(f"mixer_core {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    for name in names:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top, _ = CELLS[name](layout)
+        layout.write(os.path.join(OUT, f"{top.cell.name}.gds"))
+        box = top.cell.dbbox()
+        print(f"{top.cell.name} {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
     return 0
 
 

@@ -188,6 +188,48 @@ def headroom_figures(folder):
     }
 
 
+# Bias matching
+
+BIAS_LEVELS = ("rise", "fall", "replica", "buffer", "lo")
+# below these a reference or the gm pair has not started
+RUNNING_RISE = 20e-6
+RUNNING_FALL = 2e-6
+RUNNING_GM = 150e-6
+
+
+def gm_side_currents(folder, devices):
+    """Drain current of each gm side, summed over the fingers that its gate net drives."""
+    transistors = netlist.core_transistors(folder, CORE_CELL, CORE_PATH)
+    sides = {}
+    for gate in sorted(GM_GATES):
+        found = netlist.gated_by(transistors, {gate})
+        if not found:
+            raise measure.MeasurementError(f"no device gated by {gate}")
+        sides[gate] = sum(abs(entry["id"]) for entry in netlist.match_show(found, devices))
+    return sides
+
+
+def bias_match_figures(folder):
+    """Every bias current in uA, and whether every core runs. A sample whose references
+    did not start is printed with running = 0, never dropped."""
+    levels = measure.read_levels(folder / "bias_levels.txt", BIAS_LEVELS)
+    sides = gm_side_currents(folder, measure.read_show(folder / "bias_devices.txt"))
+    currents = {name: abs(levels[name]) for name in BIAS_LEVELS}
+    running = (currents["rise"] > RUNNING_RISE and currents["fall"] > RUNNING_FALL
+               and min(sides.values()) > RUNNING_GM)
+    return {
+        "running": int(running),
+        "rise_ua": currents["rise"] * 1e6,
+        "fall_ua": currents["fall"] * 1e6,
+        "sum_ua": (currents["rise"] + currents["fall"]) * 1e6,
+        "replica_ua": currents["replica"] * 1e6,
+        "gm_ua": sides["gate_p"] * 1e6,
+        "gm_n_ua": sides["gate_n"] * 1e6,
+        "buffer_ua": currents["buffer"] * 1e6,
+        "lo_ua": currents["lo"] * 1e6,
+    }
+
+
 # Chain
 
 def chain_figures(folder):
@@ -234,13 +276,21 @@ WEIGHTING_TEMPERATURES = (-40, 27, 85)
 
 
 def weighting_figures(folder):
-    gains = gains_by_name(folder, "weight_*.txt", r"weight_(-?\d+)_(\d+)u\.txt",
-                          "temperature and current")
+    """Slope, sensitivity and the bias slope that cancels them on each load. The unsuffixed
+    figures are the load with the lower gain at the nominal current and room temperature."""
     cold, room, hot = WEIGHTING_TEMPERATURES
-    figures = measure.weighting_figures(gains, WEIGHTING_NOMINAL_UA, cold, hot, room)
-    for (temperature, current), gain in sorted(gains.items()):
-        figures[f"gain_at_{temperature_label(temperature)}_{current}ua_db"] = gain
-    return figures
+    figures, gains = {}, {}
+    for load in LOADS:
+        gains[load] = gains_by_name(folder, f"weight_{load}_*.txt", rf"weight_{load}_(-?\d+)_(\d+)u\.txt",
+                                    "temperature and current")
+        for name, value in measure.weighting_figures(gains[load], WEIGHTING_NOMINAL_UA, cold, hot, room).items():
+            figures[f"{name}_{load}"] = value
+        for (temperature, current), gain in sorted(gains[load].items()):
+            figures[f"gain_{load}_at_{temperature_label(temperature)}_{current}ua_db"] = gain
+    worse = min(LOADS, key=lambda load: gains[load][room, WEIGHTING_NOMINAL_UA])
+    headline = {name[:-len(worse) - 1]: value for name, value in figures.items()
+                if name.endswith(f"_{worse}") and not name.startswith("gain_")}
+    return {**headline, **figures}
 
 
 # Noise
@@ -346,6 +396,7 @@ BENCHES = {
     "mixer": mixer_figures,
     "spread": spread_figures,
     "headroom": headroom_figures,
+    "bias_match": bias_match_figures,
     "noise": noise_figures,
     "weighting": weighting_figures,
     "chain": chain_figures,

@@ -249,6 +249,77 @@ def test_headroom_quad_gate_moved(tmp_path, cases, run_post):
     assert run_post("headroom", tmp_path) == (1, {})
 
 
+# Bias matching
+
+BIAS_LEVELS = "rise 6.6e-05\nfall 4.8e-06\nreplica 0.000212\nbuffer 2.5e-05\nlo -5.1e-05\n"
+
+
+def write_bias_run(folder, cases, levels=BIAS_LEVELS):
+    shutil.copy(cases / "show_extracted.txt", folder / "bias_devices.txt")
+    shutil.copy(cases / "core_extracted.spice", folder / "cells.spice")
+    if levels is not None:
+        (folder / "bias_levels.txt").write_text(levels)
+
+
+def test_bias_match_extracted(tmp_path, cases, run_post):
+    """Each gm side is the sum of the fingers on its gate net; the dummies carry nothing."""
+    write_bias_run(tmp_path, cases)
+    status, figures = run_post("bias_match", tmp_path)
+    assert status == 0
+    assert figures["gm_ua"] == pytest.approx(72.0)
+    assert figures["gm_n_ua"] == pytest.approx(72.0)
+    assert figures["sum_ua"] == pytest.approx(70.8)
+    assert figures["lo_ua"] == pytest.approx(51.0)
+
+
+@pytest.mark.parametrize("side, other", [("x3.", "x9."), ("x9.", "x3.")])
+def test_bias_match_sides_apart(tmp_path, cases, run_post, side, other):
+    write_bias_run(tmp_path, cases)
+    devices = tmp_path / "bias_devices.txt"
+    lines = devices.read_text().splitlines()
+    # the second group lists x3, x4, x9 and x15 in that order
+    index = next(number for number, line in enumerate(lines) if "xcore.x3." in line)
+    order = lines[index].split()[1:]
+    column = next(position for position, name in enumerate(order) if f"xcore.{side}" in name)
+    current = lines[index + 2].split()
+    current[1 + column] = "4.6e-05"
+    lines[index + 2] = "         " + "  ".join(current)
+    devices.write_text("\n".join(lines) + "\n")
+    status, figures = run_post("bias_match", tmp_path)
+    expected = {"x3.": ("gm_ua", "gm_n_ua"), "x9.": ("gm_n_ua", "gm_ua")}[side]
+    assert status == 0
+    assert figures[expected[0]] == pytest.approx(82.0)
+    assert figures[expected[1]] == pytest.approx(72.0)
+
+
+@pytest.mark.parametrize("levels, running", [
+    (BIAS_LEVELS, 0),
+    (BIAS_LEVELS.replace("rise 6.6e-05", "rise 1e-09"), 0),
+    (BIAS_LEVELS.replace("fall 4.8e-06", "fall 1e-09"), 0),
+])
+def test_bias_match_not_running(tmp_path, cases, run_post, levels, running):
+    """A sample whose core has not started still prints every figure, with running = 0. The
+    excerpt's gm sides carry 72 uA, under the 150 uA of a running pair."""
+    write_bias_run(tmp_path, cases, levels)
+    status, figures = run_post("bias_match", tmp_path)
+    assert status == 0
+    assert figures["running"] == running
+    assert "rise_ua" in figures and "gm_ua" in figures
+
+
+def test_bias_match_running(tmp_path, cases, run_post, monkeypatch):
+    monkeypatch.setattr(post, "RUNNING_GM", 50e-6)
+    write_bias_run(tmp_path, cases)
+    status, figures = run_post("bias_match", tmp_path)
+    assert (status, figures["running"]) == (0, 1)
+
+
+@pytest.mark.parametrize("levels", [None, "rise 6.6e-05\n", BIAS_LEVELS + "lo 1e-05\n", "rise six\n"])
+def test_bias_match_bad_run(tmp_path, cases, run_post, levels):
+    write_bias_run(tmp_path, cases, levels)
+    assert run_post("bias_match", tmp_path) == (1, {})
+
+
 # Start-up
 
 def test_startup_dispatch(tmp_path, monkeypatch):
@@ -320,25 +391,46 @@ def test_noise_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
 
 # Weighting
 
-def write_weighting_runs(folder, write_wrdata, time, gains):
-    for (temperature, current), gain in gains.items():
-        write_gain_run(write_wrdata, folder / f"weight_{temperature}_{current}u.txt", time, gain)
+WEIGHTING_GAINS = {(-40, 75): 6.0, (85, 75): 4.75, (27, 50): 4.9, (27, 75): 5.2, (27, 100): 5.3}
 
 
-def test_weighting(tmp_path, run_post, write_wrdata, uneven_time):
-    gains = {(-40, 75): 6.0, (85, 75): 4.75, (27, 50): 4.9, (27, 75): 5.2, (27, 100): 5.3}
-    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
+def write_weighting_runs(folder, write_wrdata, time, gains, offsets=None):
+    """The same table on both loads, the AC-coupled one shifted by offsets[(temperature, current)]."""
+    offsets = offsets or {}
+    for load in post.LOADS:
+        for key, gain in gains.items():
+            shift = offsets.get(key, 0.0) if load == "ac" else 0.0
+            temperature, current = key
+            write_gain_run(write_wrdata, folder / f"weight_{load}_{temperature}_{current}u.txt", time,
+                           gain + shift)
+
+
+@pytest.mark.parametrize("offset, worse", [(-0.5, "ac"), (0.5, "grounded")])
+def test_weighting(tmp_path, run_post, write_wrdata, uneven_time, offset, worse):
+    """The AC-coupled load's gain falls 0.5 dB more, or less, from cold to hot, and is the lower
+    or the higher at room temperature; the headline figures follow the load with the lower gain."""
+    offsets = {(85, 75): offset, (27, 75): offset}
+    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), WEIGHTING_GAINS, offsets)
     status, figures = run_post("weighting", tmp_path)
     assert status == 0
-    assert figures["slope_db_per_k"] == pytest.approx(-0.01, abs=2e-4)
-    assert figures["gain_at_m40_75ua_db"] == pytest.approx(6.0, abs=0.01)
+    assert figures["slope_db_per_k_grounded"] == pytest.approx(-0.01, abs=2e-4)
+    ac_slope = (4.75 + offsets[85, 75] - 6.0) / 125
+    assert figures["slope_db_per_k_ac"] == pytest.approx(ac_slope, abs=2e-4)
+    assert figures["slope_db_per_k"] == pytest.approx(figures[f"slope_db_per_k_{worse}"])
+    assert figures["gain_grounded_at_m40_75ua_db"] == pytest.approx(6.0, abs=0.01)
 
 
-@pytest.mark.parametrize("name", ["weight_cold_125u.txt", "weight_27_125.txt"])
+@pytest.mark.parametrize("name", ["weight_grounded_cold_125u.txt", "weight_ac_27_125.txt"])
 def test_weighting_bad_name(tmp_path, run_post, write_wrdata, uneven_time, name):
-    gains = {(-40, 75): 6.0, (85, 75): 4.75, (27, 50): 4.9, (27, 75): 5.2, (27, 100): 5.3}
-    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), gains)
+    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), WEIGHTING_GAINS)
     write_gain_run(write_wrdata, tmp_path / name, uneven_time(), 5.0)
+    assert run_post("weighting", tmp_path) == (1, {})
+
+
+def test_weighting_one_load_missing(tmp_path, run_post, write_wrdata, uneven_time):
+    write_weighting_runs(tmp_path, write_wrdata, uneven_time(), WEIGHTING_GAINS)
+    for path in tmp_path.glob("weight_ac_*.txt"):
+        path.unlink()
     assert run_post("weighting", tmp_path) == (1, {})
 
 

@@ -25,30 +25,19 @@ xdut vdd vss rf_p rf_n lo_p lo_n if_out rhizo_mixer
 .control
 op
 
-* currents in uA; gm is one side of the gm pair, read by instance name, so the bench
-* runs with --schematic (extraction renumbers the core's devices)
-let rise_ua = 1e6 * @m.xdut.xbm.xmo_gm.msky130_fd_pr__pfet_01v8[id]
-let fall_ua = 1e6 * @m.xdut.xtr.xmo_gm.msky130_fd_pr__pfet_01v8[id]
-let sum_ua = rise_ua + fall_ua
-let replica_ua = 1e6 * @m.xdut.xgb.xmg.msky130_fd_pr__nfet_01v8[id]
-let gm_ua = 1e6 * @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
-let buffer_ua = 1e6 * @m.xdut.xbm.xmo_buf.msky130_fd_pr__pfet_01v8[id]
-let lo_ua = 1e6 * @m.xdut.xbm.xmo_lo.msky130_fd_pr__pfet_01v8[id]
-
-* A failed operating point falls back to a transient one, which can leave a core at zero
-* current. Print nothing then, so that the sample shows as missing instead of as an outlier.
-let running = (rise_ua gt 20) & (fall_ua gt 2) & (gm_ua gt 150)
-if running
-  echo "rise_ua = $&rise_ua"
-  echo "fall_ua = $&fall_ua"
-  echo "sum_ua = $&sum_ua"
-  echo "replica_ua = $&replica_ua"
-  echo "gm_ua = $&gm_ua"
-  echo "buffer_ua = $&buffer_ua"
-  echo "lo_ua = $&lo_ua"
-else
-  echo "bias_match: a bias core is not running (rise $&rise_ua uA, fall $&fall_ua uA, gm $&gm_ua uA)"
-end
+* references, replica and outputs by instance name; the gm pair is found by its gate nets
+* in the post step, because extraction renumbers the core's devices
+let rise = @m.xdut.xbm.xmo_gm.msky130_fd_pr__pfet_01v8[id]
+let fall = @m.xdut.xtr.xmo_gm.msky130_fd_pr__pfet_01v8[id]
+let replica = @m.xdut.xgb.xmg.msky130_fd_pr__nfet_01v8[id]
+let buffer = @m.xdut.xbm.xmo_buf.msky130_fd_pr__pfet_01v8[id]
+let lo = @m.xdut.xbm.xmo_lo.msky130_fd_pr__pfet_01v8[id]
+echo "rise $&rise" > bias_levels.txt
+echo "fall $&fall" >> bias_levels.txt
+echo "replica $&replica" >> bias_levels.txt
+echo "buffer $&buffer" >> bias_levels.txt
+echo "lo $&lo" >> bias_levels.txt
+show m : id vds vdsat > bias_devices.txt
 .endc
 
 .end

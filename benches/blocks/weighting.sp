@@ -23,22 +23,33 @@ vlop lo_sp 0 sin(0 0.158 2.4g)
 vlon lo_sn 0 sin(0 -0.158 2.4g)
 rlop lo_sp lo_p 25
 rlon lo_sn lo_n 25
-rload if_out 0 1k
+
+* IF load 1 kohm || 2 pF, returned to ground or through 10 nF
 cload if_out 0 2p
+rground if_out 0 1k
+rcouple if_out load_return 1e12
+ccouple load_return 0 10n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(if_out) v(gate_p) v(gate_n)
-foreach temperature -40 27 85
-  option temp=$temperature
-  foreach current 50u 75u 100u 125u 150u
-    alter igm dc = $current
-    tran 2p 20n 0 5p
-    let ifout = v(if_out)
-    let rfdiff = v(gate_p) - v(gate_n)
-    wrdata weight_{$temperature}_{$current}.txt ifout rfdiff
-    destroy all
+foreach load grounded ac
+  strcmp coupled $load ac
+  if $coupled = 0
+    alter rground 1e12
+    alter rcouple 1k
+  end
+  foreach temperature -40 27 85
+    option temp=$temperature
+    foreach current 50u 75u 100u 125u 150u
+      alter igm dc = $current
+      tran 2p 20n 0 5p
+      let ifout = v(if_out)
+      let rfdiff = v(gate_p) - v(gate_n)
+      wrdata weight_{$load}_{$temperature}_{$current}.txt ifout rfdiff
+      destroy all
+    end
   end
 end
 .endc

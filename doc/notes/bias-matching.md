@@ -164,3 +164,25 @@ than about 0.25 us.
 The gain samples at ff_hot_low_supply now spread by 0.44 dB while the gm pair's current moves by 3.5 %, and the
 lowest sample (2.97 dB) has a gm current 1 % above nominal. The rest of that spread comes from mismatch outside
 the bias blocks (core, LO bias replica or buffer), which this work did not reach.
+
+## On the extracted core
+
+The `bias_match` bench used to read the gm device by its schematic instance name, so it ran the core from its
+schematic and printed nothing for a sample whose references had not started. It now finds the gm fingers in
+the run's netlist by the nets on their gates, sums each side, and prints `running` with every current in every
+sample. `make bias-match` (`signoff sim signoff/rhizo_mixer.toml bias_match --corner tt,ss_cold --samples 40`,
+extracted core) gives:
+
+| Current | Mean at tt | Sigma at tt | Mean at ss_cold | Sigma at ss_cold |
+|---|---|---|---|---|
+| sum into gm_bias | 71.0 uA | 0.89 % | 51.3 uA | 1.21 % |
+| gm_bias replica | 212 uA | 0.93 % | 150 uA | 1.27 % |
+| gm pair, gate_p side | 416 uA | 1.74 % | 288 uA | 2.28 % |
+| gm pair, gate_n side | 415 uA | 1.72 % | 288 uA | 2.25 % |
+
+Every sample ran. The references, the replica and the outputs give the same figures as on the schematic, but
+each gm side spreads more: 1.74 % at tt against 1.40 % for the schematic's single 75 um device. The extracted
+side is twelve fingers of 6.25 um and six R_S units, each with its own mismatch draw. By area alone the
+fingers average to the same sigma as the one device, so the kit's mismatch for a 6.25 um finger must be larger
+than its area predicts. We did not split that further. The mean gm current is also 2 % lower than on the
+schematic (416 against 425 uA), which the mixer bench's `id_ratio` already showed.

@@ -22,18 +22,25 @@ Below 100 uA the sensitivity is much larger, 2.7 to 3.0 dB per unit of ln(I) fro
 
 ## Fix
 
-The gain table from the weighting bench was interpolated in ln(I) at each corner and temperature, and every
-integer pair of output fingers (rising 5 to 30, falling -10 to +10, where a negative count would use the
-threshold reference's sinking output) was scored by its worst spread. The best lay near 70 uA at tt with a
-small positive falling share. We took 12 rising fingers and 2 falling fingers, about 61 uA and 10 uA at tt.
-The interpolation predicted 0.13, 0.27 and 0.88 dB, and the spread bench gave 0.12 dB (tt), 0.28 dB
-(ss_cold) and 0.90 dB (ff_hot). The lowest gain is 4.29 dB, at ff_hot with the AC-coupled load.
+The gm bias now runs near 71 uA at tt, where the gain is sensitive to the current, on 13 rising fingers and
+1 falling finger (66.2 uA and 4.8 uA at tt). The last section gives the figures for this weighting on the
+circuit as it stands.
+
+We found it by interpolating the gain table from the weighting bench in ln(I) at each corner and temperature,
+and scoring every integer pair of output fingers (rising 5 to 30, falling -10 to +10, where a negative count
+would use the threshold reference's sinking output) by its worst spread. The best lay near 70 uA at tt with a
+small positive falling share. On the first beta multiplier that search chose 12 rising and 2 falling fingers
+(about 61 uA and 10 uA at tt). The interpolation predicted 0.13, 0.27 and 0.88 dB, and the spread bench gave
+0.12 dB (tt), 0.28 dB (ss_cold) and 0.90 dB (ff_hot), with the lowest gain 4.29 dB at ff_hot on the AC-coupled
+load. The two sections below moved the weighting to 13:1.
 
 The price is noise: the gm pair now runs at 0.43 mA a side at tt, and the noise estimate rose from 19.8 to
 20.4 dB against the 15 dB stretch row.
 
 Runs: `signoff sim signoff/rhizo_mixer.toml weighting --corner C` for tt, ss_cold and ff_hot, then
-`signoff run signoff/rhizo_mixer.toml` for the spread figures.
+`signoff run signoff/rhizo_mixer.toml` for the spread figures. Those runs read the grounded load alone. The
+bench now runs both loads and prints each load's slope, sensitivity and cancelling bias slope, with the
+unsuffixed figures taken from the load with the lower gain at 75 uA and 27 C.
 
 | Corner | Slope at 125 uA (dB/K) | Sensitivity near 125 uA (dB per ln I) | Bias slope that would cancel it (ppm/K) |
 |---|---|---|---|
