@@ -185,4 +185,4 @@ each gm side spreads more: 1.74 % at tt against 1.40 % for the schematic's singl
 side is twelve fingers of 6.25 um and six R_S units, each with its own mismatch draw. By area alone the
 fingers average to the same sigma as the one device, so the kit's mismatch for a 6.25 um finger must be larger
 than its area predicts. We did not split that further. The mean gm current is also 2 % lower than on the
-schematic (416 against 425 uA), which the mixer bench's `id_ratio` already showed.
+schematic (416 against 425 uA).
