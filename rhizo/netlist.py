@@ -6,6 +6,8 @@ from rhizo.measure import MeasurementError
 
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 MOS_TERMINALS = ("d", "g", "s", "b")
+# kit poly resistors, drawn (res_high_po) or extracted (res_high_po_5p73)
+RESISTOR_PREFIX = "sky130_fd_pr__res_"
 # ngspice names the model instance inside the kit's MOS subcircuit after the model
 SHOW_SUFFIX = ".m{model}"
 
@@ -51,12 +53,13 @@ def read_subcircuits(text):
     return subcircuits
 
 
-def transistors(subcircuits, name, path, nets=None):
-    """MOS devices under subcircuit name, flattened, each as {path, model, d, g, s, b}.
+def kit_devices(subcircuits, name, path, nets=None):
+    """Kit devices under subcircuit name, flattened, each as {path, model, nets}.
 
-    path is the instance path of name, such as xdut.xcore. A net that is a port of name is
-    given its outer name from nets (the port's own name where nets is None), and inner nets
-    carry their instance path."""
+    A kit device is an instance whose model is not a subcircuit of the netlist. path is the
+    instance path of name, such as xdut.xcore. A net that is a port of name is given its
+    outer name from nets (the port's own name where nets is None), and inner nets carry
+    their instance path."""
     if name not in subcircuits:
         raise MeasurementError(f"no .subckt {name}")
     ports, instances = subcircuits[name]
@@ -72,19 +75,32 @@ def transistors(subcircuits, name, path, nets=None):
             raise MeasurementError(f"instance {fields[0]} in {name} has no subcircuit")
         *terminals, model = connections
         instance = f"{path}.{fields[0]}"
-        if model in MOS_MODELS:
-            if len(terminals) != len(MOS_TERMINALS):
-                raise MeasurementError(f"{instance}: {len(terminals)} terminals on a MOS")
-            device = {"path": instance, "model": model}
-            device.update(zip(MOS_TERMINALS, (outer(net) for net in terminals)))
-            found.append(device)
-        elif model in subcircuits:
+        if model in subcircuits:
             inner_ports = subcircuits[model][0]
             if len(terminals) != len(inner_ports):
                 raise MeasurementError(f"{instance}: {len(terminals)} nets for {len(inner_ports)} ports of {model}")
-            found += transistors(subcircuits, model, instance,
+            found += kit_devices(subcircuits, model, instance,
                                  dict(zip(inner_ports, (outer(net) for net in terminals))))
+        else:
+            found.append({"path": instance, "model": model, "nets": tuple(outer(net) for net in terminals)})
     return found
+
+
+def transistors(subcircuits, name, path, nets=None):
+    """MOS devices under subcircuit name, flattened, each as {path, model, d, g, s, b}, with
+    nets named as in kit_devices."""
+    found = []
+    for device in kit_devices(subcircuits, name, path, nets):
+        if device["model"] in MOS_MODELS:
+            if len(device["nets"]) != len(MOS_TERMINALS):
+                raise MeasurementError(f"{device['path']}: {len(device['nets'])} terminals on a MOS")
+            found.append({"path": device["path"], "model": device["model"],
+                          **dict(zip(MOS_TERMINALS, device["nets"]))})
+    return found
+
+
+def is_resistor(device):
+    return device["model"].startswith(RESISTOR_PREFIX)
 
 
 def gated_by(devices, nets):
