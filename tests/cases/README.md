@@ -14,3 +14,4 @@ and kept as they came out of ngspice, and the rest were written by hand in the s
 | show_extracted.txt | written by hand in the layout of ngspice's `show` output, for the devices of core_extracted.spice |
 | model_bias.txt | seven rows (-40, -15, 10, 27, 35, 60 and 85 C) cut from the bias sweep that a `model` run at tt wrote |
 | model_stage_table.csv | composed in the layout of the model's stage table from round numbers, so that each gain follows from the stage equations in closed form |
+| noise_cells.spice | 15 device lines and 2 wire capacitors cut from the extracted mixer_core, and gm_bias, as a `noise` run at tt listed them in its cells.spice |
