@@ -226,24 +226,6 @@ def weighting_figures(gains, nominal, cold, hot, room):
 BOLTZMANN = 1.380649e-23
 
 
-def dsb_noise_figure_db(onoise_total, onoise_source, gate_ratio, conversion_gain, temperature_c,
-                        source_resistance=50.0):
-    """Double-sideband noise figure from a held-state .noise run and the running mixer's gain.
-
-    The circuit's own output noise (total less the source's share) is taken to reach the IF
-    in the same power as with the quad held. The source's noise in each sideband reaches it
-    through the gate ratio and the conversion gain.
-    """
-    values = (onoise_total, onoise_source, gate_ratio, conversion_gain, source_resistance)
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasurementError(f"noise inputs must be positive and finite, got {values}")
-    if onoise_source >= onoise_total:
-        raise MeasurementError(f"source noise {onoise_source} is not below the total {onoise_total}")
-    circuit = onoise_total ** 2 - onoise_source ** 2
-    return dsb_noise_figure_from_circuit_db(circuit, gate_ratio, conversion_gain, temperature_c,
-                                            source_resistance)
-
-
 def dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c, source_resistance=50.0):
     """The source's noise density at the IF in V^2/Hz, both sidebands."""
     values = (gate_ratio, conversion_gain, source_resistance, temperature_c + 273.15)
@@ -252,16 +234,6 @@ def dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c, source_re
                                f"and finite, got {values}")
     source_density = 4 * BOLTZMANN * (temperature_c + 273.15) * source_resistance
     return 2 * source_density * (gate_ratio * conversion_gain) ** 2
-
-
-def dsb_noise_figure_from_circuit_db(circuit, gate_ratio, conversion_gain, temperature_c,
-                                     source_resistance=50.0):
-    """Double-sideband noise figure from the circuit's own output noise density (V^2/Hz at
-    the IF) against the source's, which reaches the IF in both sidebands."""
-    if not (math.isfinite(circuit) and circuit >= 0):
-        raise MeasurementError(f"circuit noise must be finite and not negative, got {circuit}")
-    source_at_if = dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c, source_resistance)
-    return 10 * math.log10(1 + circuit / source_at_if)
 
 
 # Operating points

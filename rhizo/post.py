@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from rhizo import measure, netlist
+from rhizo import measure, netlist, noise
 
 WINDOW_START = 10e-9
 WINDOW_DURATION = 10e-9
@@ -245,15 +245,34 @@ def weighting_figures(folder):
 
 # Noise
 
-def noise_figures(folder):
-    levels = measure.read_levels(folder / "noise_levels.txt",
-                         ("gate_ratio", "onoise_total", "onoise_source", "temperature"))
-    running = measure.read_wrdata(folder / "conversion.txt", ("ifout", "rfdiff"))
-    gain_db = measure.conversion_gain_db(running, start=WINDOW_START, duration=WINDOW_DURATION)
+NOISE_RF_FREQUENCY = 2.5e9
+NOISE_IF_FREQUENCY = 100e6
+NOISE_LO_FREQUENCY = 2.4e9
+# the deck's own DFT of the LO at the quad gates against this one's
+LO_AMPLITUDE_TOLERANCE = 0.01
 
-    figure = measure.dsb_noise_figure_db(levels["onoise_total"], levels["onoise_source"],
-                                         levels["gate_ratio"], 10 ** (gain_db / 20), levels["temperature"])
-    return {"nf_dsb_db": figure, "noise_conversion_gain_db": gain_db}
+
+def noise_figures(folder):
+    levels = measure.read_levels(folder / "noise_levels.txt", ("lo_gate_amplitude", "phase_steps"))
+    running = measure.read_wrdata(folder / "conversion.txt", ("ifout", "rfdiff", "lodiff"))
+    gain_db = measure.conversion_gain_db(running, start=WINDOW_START, duration=WINDOW_DURATION)
+    lo_amplitude = abs(measure.tone_amplitude(running["time"], running["lodiff"], NOISE_LO_FREQUENCY,
+                                              WINDOW_START, WINDOW_DURATION))
+    if abs(levels["lo_gate_amplitude"] / lo_amplitude - 1) > LO_AMPLITUDE_TOLERANCE:
+        raise measure.MeasurementError(f"the deck held the quad for an LO of {levels['lo_gate_amplitude']} V, "
+                                       f"but the running LO is {lo_amplitude:.6g} V at the gates")
+
+    blocks = noise.device_blocks(netlist.read_netlist(folder / "cells.spice"))
+    phases = noise.read_phases(folder, levels, blocks, NOISE_RF_FREQUENCY, NOISE_IF_FREQUENCY)
+    temperature = noise.common_temperature(levels, len(phases) - 1)
+    figures = noise.converged_estimate(phases, 10 ** (gain_db / 20), temperature)
+    figures.update({
+        "noise_conversion_gain_db": gain_db,
+        "noise_lo_gate_mv": lo_amplitude * 1e3,
+        "noise_phase_steps": len(phases) - 1,
+        "noise_temperature_c": temperature,
+    })
+    return figures
 
 
 # Datasheet curves
@@ -356,8 +375,9 @@ BENCHES = {
 }
 
 NOTES = {
-    "noise": "nf_dsb_db is an estimate from .noise with the quad held in one state,"
-             " scaled by the running mixer's conversion gain",
+    "noise": "nf_dsb_db is an estimate from .noise with the quad held at phases of the running LO,"
+             " the gm stage and gate feed taken at the RF, set against the source through the running"
+             " mixer's conversion gain",
 }
 
 

@@ -316,36 +316,19 @@ def test_read_levels_garbled(tmp_path, text, message):
         measure.read_levels(path)
 
 
-# Noise figure
+# Source noise
 
-def test_noise_figure_known_answer():
-    # circuit noise equal to the two sidebands' source noise gives 3.01 dB
-    source_density = 4 * measure.BOLTZMANN * 300.0 * 50.0
-    gate_ratio, gain = 0.9, 2.0
-    source_at_if = 2 * source_density * (gate_ratio * gain) ** 2
-    source = 1e-9
-    total = math.sqrt(source_at_if + source ** 2)
-    figure = measure.dsb_noise_figure_db(total, source, gate_ratio, gain, 300.0 - 273.15)
-    assert figure == pytest.approx(10 * math.log10(2), abs=1e-6)
+@pytest.mark.parametrize("gate_ratio, gain", [(0.9, 2.0), (2.0, 0.9)])
+def test_source_noise_in_both_sidebands(gate_ratio, gain):
+    # 4kTR of 50 ohm at 300 K in each of two sidebands, through the gate ratio and the gain
+    expected = 2 * 4 * measure.BOLTZMANN * 300.0 * 50.0 * (gate_ratio * gain) ** 2
+    assert measure.dsb_source_noise_at_if(gate_ratio, gain, 300.0 - 273.15) == pytest.approx(expected, rel=1e-12)
 
 
-def test_noise_figure_falls_with_gain():
-    low = measure.dsb_noise_figure_db(1e-7, 1e-8, 0.9, 1.0, 27)
-    high = measure.dsb_noise_figure_db(1e-7, 1e-8, 0.9, 2.0, 27)
-    assert low > high
-    # four times the source's share at the IF lowers the circuit's part by 6 dB
-    assert 10 ** (low / 10) - 1 == pytest.approx(4 * (10 ** (high / 10) - 1), rel=1e-9)
-
-
-@pytest.mark.parametrize("arguments", [
-    (1e-8, 1e-7, 0.9, 2.0, 27),
-    (1e-7, 1e-8, 0.0, 2.0, 27),
-    (float("nan"), 1e-8, 0.9, 2.0, 27),
-    (1e-7, -1e-8, 0.9, 2.0, 27),
-])
-def test_noise_figure_bad_input(arguments):
+@pytest.mark.parametrize("arguments", [(0.0, 2.0, 27), (0.9, -2.0, 27), (0.9, float("nan"), 27), (0.9, 2.0, -300)])
+def test_source_noise_bad_input(arguments):
     with pytest.raises(measure.MeasurementError):
-        measure.dsb_noise_figure_db(*arguments)
+        measure.dsb_source_noise_at_if(*arguments)
 
 
 # Bias weighting

@@ -280,39 +280,109 @@ def test_command_line(tmp_path, write_wrdata, uneven_time):
 
 # Noise
 
-def write_noise_run(folder, write_wrdata, time, gain_db, levels):
+NOISE_STEPS = 4
+NOISE_GAIN_DB = 6.0
+NOISE_GATE_RATIO = 0.9
+NOISE_PORT = complex(40, -250)
+LO_AMPLITUDE = 0.29
+# element names as ngspice gives them, and the devices of tests/cases/noise_cells.spice
+NOISE_NAMES = {
+    "gm": "onoise.m.xcore.x5.msky130_fd_pr__nfet_01v8",
+    "rs": "onoise_r.xcore.x12.x0.rbody",
+    "gate_feed": "onoise_r.xgb.xrg1.rbody",
+    "quad": "onoise.m.xcore.x0.msky130_fd_pr__nfet_01v8",
+    "rl": "onoise_r.xcore.x33.x0.rbody",
+    "buffer": "onoise.m.xib.xm1.msky130_fd_pr__nfet_01v8",
+    "bias": "onoise.m.xbm.xmn1.msky130_fd_pr__nfet_01v8",
+    "other": "onoise_rload",
+    "source": "onoise_rsrcp",
+}
+
+
+def write_noise_run(folder, write_wrdata, write_noise_raw, time, rf_ratios, quad_peak, quad_crossing,
+                    lo_amplitude=LO_AMPLITUDE):
+    """A noise run of a quad that steers as cos(theta), so the signal converts with 1/2 and
+    the RF blocks' noise reaches the IF at rf_ratios times the source's in both sidebands."""
+    shutil.copy(ROOT / "tests" / "cases" / "noise_cells.spice", folder / "cells.spice")
     write_wrdata(folder / "conversion.txt", time, {
-        "ifout": 0.9 + 0.02 * 10 ** (gain_db / 20) * np.sin(TWO_PI * 1e8 * time),
+        "ifout": 0.9 + 0.02 * 10 ** (NOISE_GAIN_DB / 20) * np.sin(TWO_PI * 1e8 * time),
         "rfdiff": 0.02 * np.cos(TWO_PI * 2.5e9 * time),
+        "lodiff": lo_amplitude * np.cos(TWO_PI * 2.4e9 * time),
     })
-    (folder / "noise_levels.txt").write_text("".join(f"{name} {value}\n" for name, value in levels.items()))
+    levels = [f"lo_gate_amplitude {LO_AMPLITUDE}", f"phase_steps {NOISE_STEPS}"]
+    for index in range(NOISE_STEPS + 1):
+        angle = np.pi * index / NOISE_STEPS
+        steering = np.cos(angle)
+        open_voltage = 1e-3 * steering * NOISE_PORT
+        levels += [f"theta_{index} {angle:.6g}", f"temperature_{index} 27", f"gate_ratio_{index} {NOISE_GATE_RATIO}",
+                   f"open_re_{index} {open_voltage.real}", f"open_im_{index} {open_voltage.imag}",
+                   f"port_re_{index} {NOISE_PORT.real}", f"port_im_{index} {NOISE_PORT.imag}"]
+        source = abs(steering) * 1e-9
+        write_noise_raw(folder / f"noise_rf_{index}.raw", 2.5e9, {
+            NOISE_NAMES[block]: source * np.sqrt(ratio) for block, ratio in {**rf_ratios, "source": 1.0}.items()})
+        quad = quad_peak if abs(steering) > 0.99 else quad_crossing if abs(steering) < 0.01 else 0.0
+        write_noise_raw(folder / f"noise_if_{index}.raw", 1e8, {
+            NOISE_NAMES["quad"]: quad, NOISE_NAMES["rl"]: 8e-9, NOISE_NAMES["buffer"]: 12e-9,
+            NOISE_NAMES["gm"]: 50e-9, NOISE_NAMES["source"]: 5e-9})
+    (folder / "noise_levels.txt").write_text("\n".join(levels) + "\n")
 
 
-NOISE_LEVELS = {"gate_ratio": 0.9, "onoise_total": 3e-8, "onoise_source": 1e-8, "temperature": 27}
+def expected_noise_figure(rf_ratios, quad_peak, quad_crossing):
+    gain = 10 ** (NOISE_GAIN_DB / 20)
+    source = measure.dsb_source_noise_at_if(NOISE_GATE_RATIO, gain, 27)
+    # trapezoid weights of five phases: 1/8 at the ends, 1/4 between
+    at_if = (quad_peak ** 2 / 4 + quad_crossing ** 2 / 4) + 8e-9 ** 2 + 12e-9 ** 2
+    return 10 * math.log10(1 + sum(rf_ratios.values()) + at_if / source)
 
 
-def test_noise(tmp_path, monkeypatch, capsys, write_wrdata, uneven_time):
-    write_noise_run(tmp_path, write_wrdata, uneven_time(), 6.0, NOISE_LEVELS)
+@pytest.mark.parametrize("rf_ratios, quad_peak, quad_crossing", [
+    ({"gm": 6.0, "rs": 1.5, "gate_feed": 0.2}, 3e-9, 40e-9),
+    ({"gm": 1.5, "rs": 6.0, "gate_feed": 0.2}, 40e-9, 3e-9),
+])
+def test_noise(tmp_path, monkeypatch, capsys, write_wrdata, write_noise_raw, uneven_time,
+               rf_ratios, quad_peak, quad_crossing):
+    write_noise_run(tmp_path, write_wrdata, write_noise_raw, uneven_time(), rf_ratios, quad_peak, quad_crossing)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["noise"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    figures = dict(line.split(" = ") for line in lines if " = " in line)
-    expected = measure.dsb_noise_figure_db(3e-8, 1e-8, 0.9, 10 ** (6.0 / 20), 27)
-    assert float(figures["nf_dsb_db"]) == pytest.approx(expected, abs=0.01)
-    assert float(figures["noise_conversion_gain_db"]) == pytest.approx(6.0, abs=0.01)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+    assert figures["nf_dsb_db"] == pytest.approx(expected_noise_figure(rf_ratios, quad_peak, quad_crossing),
+                                                 abs=0.01)
+    assert figures["noise_harmonic_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["noise_share_gm"] / figures["noise_share_rs"] == pytest.approx(
+        rf_ratios["gm"] / rf_ratios["rs"], rel=1e-3)
+    assert figures["noise_conversion_gain_db"] == pytest.approx(NOISE_GAIN_DB, abs=0.01)
+    assert figures["noise_lo_gate_mv"] == pytest.approx(LO_AMPLITUDE * 1e3, rel=1e-3)
+    assert figures["noise_phase_steps"] == NOISE_STEPS
+    assert figures["noise_temperature_c"] == 27
     assert any(line.startswith("note:") and "estimate from .noise" in line for line in lines)
 
 
-@pytest.mark.parametrize("fault", ["missing_levels", "missing_name", "missing_run"])
-def test_noise_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
-    levels = dict(NOISE_LEVELS)
-    if fault == "missing_name":
-        del levels["onoise_source"]
-    write_noise_run(tmp_path, write_wrdata, uneven_time(), 6.0, levels)
+@pytest.mark.parametrize("fault", ["missing_levels", "missing_name", "missing_run", "missing_raw", "garbled_raw",
+                                   "swapped_bands", "missing_netlist", "odd_steps", "other_lo"])
+def test_noise_bad_run(tmp_path, run_post, write_wrdata, write_noise_raw, uneven_time, fault):
+    write_noise_run(tmp_path, write_wrdata, write_noise_raw, uneven_time(), {"gm": 2.0, "rs": 1.0, "gate_feed": 0.1},
+                    3e-9, 40e-9, lo_amplitude=0.2 if fault == "other_lo" else LO_AMPLITUDE)
+    levels = tmp_path / "noise_levels.txt"
     if fault == "missing_levels":
-        (tmp_path / "noise_levels.txt").unlink()
+        levels.unlink()
+    if fault == "missing_name":
+        levels.write_text(levels.read_text().replace("port_im_3", "port_imag_3"))
+    if fault == "odd_steps":
+        levels.write_text(levels.read_text().replace("phase_steps 4", "phase_steps 3"))
     if fault == "missing_run":
         (tmp_path / "conversion.txt").unlink()
+    if fault == "missing_raw":
+        (tmp_path / "noise_if_2.raw").unlink()
+    if fault == "garbled_raw":
+        raw = tmp_path / "noise_rf_1.raw"
+        raw.write_text(raw.read_text().replace("Values:", ""))
+    if fault == "swapped_bands":
+        (tmp_path / "noise_rf_0.raw").rename(tmp_path / "spare.raw")
+        (tmp_path / "noise_if_0.raw").rename(tmp_path / "noise_rf_0.raw")
+        (tmp_path / "spare.raw").rename(tmp_path / "noise_if_0.raw")
+    if fault == "missing_netlist":
+        (tmp_path / "cells.spice").unlink()
     status, figures = run_post("noise", tmp_path)
     assert status == 1
     assert figures == {}
