@@ -509,8 +509,7 @@ def run(session, temperature):
                 "buffer": corner_row["buffer_bias_ua"] * 1e-6}
     large = compression.large_signal_figures(session, currents)
     figures.update(large.figures)
-    # the noise runs on the grounded load
-    figures.update(noise_model.noise_figures(session, currents, 10 ** (corner_gains["grounded"] / 20)))
+    figures.update(noise_model.noise_figures(session, currents, corner_gains))
 
     for at in TEMPERATURES:
         figures[f"rising_ua_at_{temperature_name(at)}"] = bias[at]["rise"] * 1e6

@@ -2,141 +2,106 @@
 
 import math
 
-from rhizo import measure
+from rhizo import measure, netlist, noise
 from rhizo.compression import checked_bias
 from rhizo.measure import MeasurementError
+from rhizo.spice import ROOT
 
-NOTE = ("nf_dsb_estimate_db is an estimate from .noise of the core with its quad held in one state and of"
-        " the buffer alone, set against the source's noise through the conversion gain it is given")
-NOISE_FREQUENCY = 100e6
+NOTE = ("nf_dsb_estimate_db is an estimate from .noise of the core with its quad held at phases of the"
+        " running LO and of the buffer alone, the gm stage and gate feed taken at the RF, set against the"
+        " source through the model's conversion gain on the grounded load")
+DECKS = ROOT / "benches" / "model"
 RF_FREQUENCY = 2.5e9
-HOLD_V = 0.3
+IF_FREQUENCY = 100e6
+LO_FREQUENCY = 2.4e9
+# open-circuit LO amplitude a leg, 0 dBm as in the mixer bench
+LO_LEG = 0.158
+PHASE_STEPS = 16
 # if_buffer's input as seen from the IF nodes, the figure benches/blocks/core.sp uses
-BUFFER_INPUT_C = "0.37p"
-NANOVOLT = 1e-9
+BUFFER_INPUT_C = 0.37e-12
+# the LO's window, whole periods after the coupling has settled
+WINDOW = (10e-9, 10e-9)
+# the noise runs on the grounded load, as the buffer's own noise run does
+NOISE_LOAD = "grounded"
 
 
-def dsb_noise_estimate(core_total, core_source, buffer_own, buffer_gain, gate_ratio, conversion_gain,
-                       temperature_c):
-    """DSB noise figure estimate from .noise, and its parts.
-
-    ngspice has no periodic noise analysis, so the core's figures come from a run with its
-    quad held in one state. core_total and core_source are its output noise across if_p, if_n
-    and the 50 ohm source's share of it, buffer_own the buffer's own noise at if_out, all in
-    V/rtHz. We carry the core's own noise through buffer_gain (if_out over the differential
-    input), add the buffer's own, and set the sum against the source's noise in both
-    sidebands, which reaches if_out through gate_ratio and conversion_gain (single-ended IF
-    over differential gate voltage of the running mixer).
-    """
-    values = (core_total, core_source, buffer_own, buffer_gain)
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasurementError(f"noise densities and buffer gain must be positive and finite, got {values}")
-    if core_source >= core_total:
-        raise MeasurementError(f"source noise {core_source} is not below the core's total {core_total}")
-
-    core_own = math.sqrt(core_total ** 2 - core_source ** 2)
-    circuit = (core_own * buffer_gain) ** 2 + buffer_own ** 2
-    source = measure.dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c)
-    return {
-        "nf_dsb_estimate_db": measure.dsb_noise_figure_from_circuit_db(circuit, gate_ratio, conversion_gain,
-                                                                        temperature_c),
-        "noise_core_own_nv": core_own / NANOVOLT,
-        "noise_core_source_nv": core_source / NANOVOLT,
-        "noise_buffer_own_nv": buffer_own / NANOVOLT,
-        "noise_buffer_gain_db": 20 * math.log10(buffer_gain),
-        "noise_circuit_at_if_nv": math.sqrt(circuit) / NANOVOLT,
-        "noise_source_at_if_nv": math.sqrt(source) / NANOVOLT,
-        "noise_buffer_share": buffer_own ** 2 / circuit,
-    }
+def deck(session, name, title, parameters):
+    """A wrapper that includes the corner's header and netlist, sets the parameters and
+    includes the deck benches/model/NAME.sp."""
+    lines = session.head(title)
+    lines += [f".param {key}={value:.9g}" for key, value in parameters.items()]
+    lines.append(f".include {DECKS / name}.sp")
+    return lines
 
 
-def run_core(session, bias):
-    """Held core: own and source noise across if_p, if_n, gate ratio, IF common mode, temperature."""
-    lines = session.head("rhizo-mixer core with its quad held in one state, .noise for the DSB estimate")
-    lines += [
-        "vsup vdd 0 {vdd}",
-        f"ibg vdd ibias_gm {bias['gm']:.6g}",
-        f"ibl vdd ibias_lo {bias['lo']:.6g}",
-        "xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias",
-        "xlb vdd 0 ibias_lo lo_cm 0 0 lo_idle_p lo_idle_n lo_bias",
-        "",
-        "* quad held one way, as ngspice has no periodic noise analysis",
-        f"vholdp lo_gate_p lo_cm {HOLD_V}",
-        f"vholdn lo_gate_n lo_cm {-HOLD_V}",
-        "xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core",
-        f"cbp if_p 0 {BUFFER_INPUT_C}",
-        f"cbn if_n 0 {BUFFER_INPUT_C}",
-        "",
-        "* 50 ohm differential source",
-        "vinp src_p 0 dc 0 ac 0.5",
-        "vinn src_n 0 dc 0 ac -0.5",
-        "rsrcp src_p rf_p 25",
-        "rsrcn src_n rf_n 25",
-        "",
-        ".control",
-        "op",
-        "let if_cm = (v(if_p) + v(if_n)) / 2",
-        "let temperature = @rsrcp[temp]",
-        'echo "if_cm $&if_cm" > core_noise.txt',
-        'echo "temperature $&temperature" >> core_noise.txt',
-        f"ac lin 1 {RF_FREQUENCY:g} {RF_FREQUENCY:g}",
-        "let gate_ratio = mag(v(gate_p) - v(gate_n))",
-        'echo "gate_ratio $&gate_ratio" >> core_noise.txt',
-        f"noise v(if_p, if_n) vinp lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
-        "setplot noise1",
-        "let total = onoise_spectrum",
-        "let source = sqrt(onoise_rsrcp^2 + onoise_rsrcn^2)",
-        'echo "onoise_total $&total" >> core_noise.txt',
-        'echo "onoise_source $&source" >> core_noise.txt',
-        ".endc",
-    ]
-    session.run("noise_core", lines, ["core_noise.txt"])
-    return measure.read_levels(session.folder / "core_noise.txt",
-                  ("if_cm", "temperature", "gate_ratio", "onoise_total", "onoise_source"))
+def conversion_gain(gains_db, load=NOISE_LOAD):
+    """The linear gain on the noise runs' load, from the model's gains in dB by load."""
+    if load not in gains_db:
+        raise MeasurementError(f"no gain on the {load} load among {sorted(gains_db)}")
+    gain_db = gains_db[load]
+    if not math.isfinite(gain_db):
+        raise MeasurementError(f"gain on the {load} load is {gain_db} dB")
+    return 10 ** (gain_db / 20)
+
+
+def model_estimate(core_phases, buffer_gain, buffer_own, gains_db, temperature_c):
+    """The estimate from the core's held phases, taken across its IF ports, and the buffer's
+    gain and own noise at if_out, against the model's gain on the noise runs' load."""
+    phases = noise.through_buffer(core_phases, buffer_gain, buffer_own)
+    figures = noise.converged_estimate(phases, conversion_gain(gains_db), temperature_c)
+    estimate = {"nf_dsb_estimate_db": figures.pop("nf_dsb_db"),
+                "nf_dsb_estimate_half_steps_db": figures.pop("nf_dsb_half_steps_db")}
+    return {**estimate, **figures, "noise_buffer_gain_db": 20 * math.log10(buffer_gain)}
+
+
+def run_lo(session, bias):
+    """Differential LO amplitude at the quad gates of a running core."""
+    parameters = {"gm_current": bias["gm"], "lo_current": bias["lo"], "lo_leg": LO_LEG,
+                  "buffer_input_c": BUFFER_INPUT_C}
+    session.run("noise_lo", deck(session, "noise_lo", "rhizo-mixer model: LO at the quad gates", parameters),
+                ["noise_lo.txt"])
+    data = measure.read_wrdata(session.folder / "noise_lo.txt", ("lodiff",))
+    start, duration = WINDOW
+    return abs(measure.tone_amplitude(data["time"], data["lodiff"], LO_FREQUENCY, start, duration))
+
+
+def run_core(session, bias, lo_amplitude):
+    """Held phases of the core, its IF common mode at the LO's peak and the temperature."""
+    parameters = {"gm_current": bias["gm"], "lo_current": bias["lo"], "lo_amplitude": lo_amplitude,
+                  "buffer_input_c": BUFFER_INPUT_C, "phase_steps": PHASE_STEPS}
+    outputs = ["noise_levels.txt", *(f"noise_{band}_{index}.raw" for index in range(PHASE_STEPS + 1)
+                                     for band in ("rf", "if"))]
+    session.run("noise_core", deck(session, "noise_core", "rhizo-mixer model: core held at LO phases", parameters),
+                outputs)
+    levels = measure.read_levels(session.folder / "noise_levels.txt", ("phase_steps", "if_cm_0"))
+    if noise.phase_steps(levels) != PHASE_STEPS:
+        raise MeasurementError(f"the core deck ran {levels['phase_steps']} phase steps, not {PHASE_STEPS}")
+    blocks = noise.device_blocks(netlist.read_netlist(session.netlist))
+    phases = noise.read_phases(session.folder, levels, blocks, RF_FREQUENCY, IF_FREQUENCY)
+    return phases, levels["if_cm_0"], noise.common_temperature(levels, PHASE_STEPS)
 
 
 def run_buffer(session, bias, input_cm):
-    """Buffer alone on its grounded load: own noise at if_out and gain at the IF."""
-    # Ideal sources drive the inputs because the core's noise is already taken at the IF
-    # nodes with R_L in it, and a source resistor here would count R_L twice.
-    lines = session.head("if_buffer alone on its grounded load, .noise for the DSB estimate")
-    lines += [
-        "vsup vdd 0 {vdd}",
-        f"ibb vdd ibias_buffer {bias['buffer']:.6g}",
-        f"vinp in_p 0 dc {input_cm:.6g} ac 0.5",
-        f"vinn in_n 0 dc {input_cm:.6g} ac -0.5",
-        "xib vdd 0 ibias_buffer in_p in_n if_out if_buffer",
-        "rload if_out 0 1k",
-        "cload if_out 0 2p",
-        "",
-        ".control",
-        "op",
-        f"ac lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-        "let gain = mag(v(if_out) / (v(in_p) - v(in_n)))",
-        'echo "gain $&gain" > buffer_noise.txt',
-        f"noise v(if_out) vinp lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
-        "setplot noise1",
-        "let own = onoise_spectrum",
-        'echo "onoise_own $&own" >> buffer_noise.txt',
-        ".endc",
-    ]
-    session.run("noise_buffer", lines, ["buffer_noise.txt"])
+    """Buffer alone on its grounded load: gain at the IF and own noise at if_out."""
+    parameters = {"buffer_current": bias["buffer"], "input_cm": input_cm}
+    session.run("noise_buffer", deck(session, "noise_buffer", "rhizo-mixer model: IF buffer noise", parameters),
+                ["buffer_noise.txt"])
     return measure.read_levels(session.folder / "buffer_noise.txt", ("gain", "onoise_own"))
 
 
-def noise_figures(session, bias, conversion_gain):
+def noise_figures(session, bias, gains_db):
     """DSB noise figure estimate from .noise and its parts. bias holds the gm, lo and buffer
-    currents in amperes; conversion_gain is linear, single-ended IF over differential gate voltage."""
+    currents in amperes; gains_db the model's conversion gain by load, in dB, single-ended
+    IF over differential gate voltage."""
     bias = checked_bias(bias)
-    if not (math.isfinite(conversion_gain) and conversion_gain > 0):
-        raise MeasurementError(f"conversion gain {conversion_gain} must be positive and finite")
-    core = run_core(session, bias)
-    buffer = run_buffer(session, bias, core["if_cm"])
-    figures = dsb_noise_estimate(core["onoise_total"], core["onoise_source"], buffer["onoise_own"],
-                                 buffer["gain"], core["gate_ratio"], conversion_gain, core["temperature"])
+    conversion_gain(gains_db)
+    lo_amplitude = run_lo(session, bias)
+    phases, if_cm, temperature = run_core(session, bias, lo_amplitude)
+    buffer = run_buffer(session, bias, if_cm)
+    figures = model_estimate(phases, buffer["gain"], buffer["onoise_own"], gains_db, temperature)
     figures.update({
-        "noise_gate_ratio": core["gate_ratio"],
-        "noise_conversion_gain_db": 20 * math.log10(conversion_gain),
-        "noise_temperature_c": core["temperature"],
+        "noise_lo_gate_mv": lo_amplitude * 1e3,
+        "noise_conversion_gain_db": gains_db[NOISE_LOAD],
+        "noise_temperature_c": temperature,
     })
     return figures
