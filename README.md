@@ -170,7 +170,7 @@ core's own gain row, kind analog).
 | headroom | pass, with margins and if_out DC | 40 samples at ss_cold |
 | startup | error_pct over every bias current | 5 corners, two ramps |
 | loops | phase_margin_deg, positive_gain | 5 corners, three loops |
-| noise | nf_dsb_db (an estimate from .noise) | tt |
+| noise | nf_dsb_db (an estimate from .noise over held LO phases), with its split by block | tt, and the four locked corners at 27 C for the project's stretch row |
 | model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
 | core_alone (mixer_core.toml) | gain_db of the extracted core on ideal bias | 4 locked corners |
 
@@ -214,6 +214,7 @@ Each design failure met so far has a short note in `doc/notes`, with its cause a
 | bias-currents.md | the bias currents and their temperature slopes |
 | crossings.md | the runs at the crossings outside the locked corners |
 | model-if-impedance.md | the model's first IF impedance, taken with the quad held, and why it is now taken with the LO running |
+| noise-estimate.md | the noise estimate held in one quad state, and the one averaged over held LO phases with the gm stage taken at the RF |
 
 The design reviews are in `doc/design_review.rst`, with the test or run that covers each case. The plan's
 budgets have moved: the gm pair runs at about 0.43 mA a side instead of 1.25 mA, the quad is at L 0.25 um, R_L

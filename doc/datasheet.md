@@ -237,12 +237,13 @@ over a 10 to 20 ns window. A 100 ns run at tt on the grounded load, made while t
 ## Noise
 
 The double-sideband noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
-and its devices are silent in transient. Both estimates hold the quad in one switching state, and set the
-circuit's own noise against the source's, which reaches the IF through a conversion gain of the running mixer
-(measured by the noise bench, the model's own in the model). The noise bench (the whole circuit, `signoff sim
-signoff/rhizo_mixer.toml noise --corner tt`) gives 18.9 dB at tt in the CI run above. The model takes
-the core's and the buffer's `.noise` separately and gives 18.9 dB at tt, 1.8 V, and 18.5 to 19.5 dB over the
-nine corners of the sweep, with the buffer contributing 19 % of the circuit's own noise at tt. Both miss the
+and its devices are silent in transient. The tables above come from the CI run on 6e5b723, whose estimate held
+the quad in one switching state and gave 18.9 dB at tt. Both estimates now hold the quad at 17 phases of the
+running LO, take the gm stage's and the gate feed's noise at 2.5 GHz and carry it to the IF through the quad's
+steering, and average the quad's, R_L's and the buffer's noise at the IF over the phases
+(`doc/notes/noise-estimate.md`). On commit a308f31 the noise bench gives 18.20 dB at tt and 17.72 to 18.69 dB
+at the four locked corners at 27 C, and the model 18.26 dB at tt. The quad while the LO crosses (34 %), the gm
+devices (28 %) and the IF buffer (22 %) make most of the circuit's own noise at tt. Both miss the
 specification's stretch figure of 15 dB. The gm pair's current was lowered to 0.43 mA a side because the quad
 switches poorly at a 0 dBm LO with more current (`doc/notes/switching-loss.md`), and the pair's input-referred
 noise rose with it.
@@ -286,4 +287,4 @@ schematics with estimated wire loads on the gm gates.
   locked corners).
 - IF frequencies outside 50 to 200 MHz, and LO levels outside -6 to +3 dBm. The LO and IF curves ran at tt,
   and the LO curve at ff_hot_low_supply too.
-- Periodic noise. Both noise figures are estimates from `.noise` with the quad held.
+- Periodic noise. Both noise figures are estimates from `.noise` with the quad held at phases of the LO.
