@@ -24,7 +24,8 @@ def dead_zone(half_width):
 
 def synthetic_phases(steps, steering, rf_ratios, if_noise, impedance=lambda angle: PORT_IMPEDANCE):
     """Held phases of a mixer whose gm drains carry the source's noise current and each RF
-    block's at rf_ratios times its power, steered to the IF ports by steering(angle).
+    block's at rf_ratios times its power (a number, or a function of the angle), steered to
+    the IF ports by steering(angle).
     if_noise(angle) gives the IF blocks' densities at the output."""
     phases = []
     for index in range(steps + 1):
@@ -33,7 +34,8 @@ def synthetic_phases(steps, steering, rf_ratios, if_noise, impedance=lambda angl
         current = steering(angle) * abs(port)
         at_rf = {noise.SOURCE: abs(current) * math.sqrt(SOURCE_CURRENT)}
         for block in noise.RF_BLOCKS:
-            at_rf[block] = at_rf[noise.SOURCE] * math.sqrt(rf_ratios.get(block, 0.0))
+            ratio = rf_ratios.get(block, 0.0)
+            at_rf[block] = at_rf[noise.SOURCE] * math.sqrt(ratio(angle) if callable(ratio) else ratio)
         at_if = dict.fromkeys(noise.IF_BLOCKS, 0.0)
         at_if.update(if_noise(angle))
         phases.append(noise.HeldPhase(angle, GATE_RATIO, GATE_RATIO * TRANSCONDUCTANCE * steering(angle) * port,
@@ -56,9 +58,9 @@ def test_white_gm_noise_through_square_switching_reaches_the_if_unchanged():
     gain = 2 / math.pi * TRANSCONDUCTANCE * TRANSIMPEDANCE
     phases = synthetic_phases(101, square, {"gm": 9.0}, quiet)
     figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
-    assert own_power(figures) == pytest.approx(9.0 * SOURCE_CURRENT * TRANSIMPEDANCE ** 2, rel=1e-3)
-    assert figures["noise_harmonic_ratio"] == pytest.approx(math.pi ** 2 / 8, rel=1e-3)
-    assert figures["noise_share_gm"] == pytest.approx(1.0, rel=1e-6)
+    assert own_power(figures) == pytest.approx(9.0 * SOURCE_CURRENT * TRANSIMPEDANCE ** 2, rel=1e-3, abs=0)
+    assert figures["noise_harmonic_ratio"] == pytest.approx(math.pi ** 2 / 8, rel=1e-3, abs=0)
+    assert figures["noise_share_gm"] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_square_switching_sampled_on_its_edge():
@@ -67,8 +69,8 @@ def test_square_switching_sampled_on_its_edge():
     phases = synthetic_phases(steps, square, {"gm": 1.0}, quiet)
     mean_square, fundamental = noise.switching_moments(phases)
     scale = (GATE_RATIO * TRANSCONDUCTANCE) ** 2
-    assert mean_square / scale == pytest.approx(1 - 1 / steps, rel=1e-12)
-    assert fundamental / math.sqrt(scale) == pytest.approx(2 / math.pi, rel=1e-3)
+    assert mean_square / scale == pytest.approx(1 - 1 / steps, rel=1e-12, abs=0)
+    assert fundamental / math.sqrt(scale) == pytest.approx(2 / math.pi, rel=1e-3, abs=0)
 
 
 def test_noiseless_square_switch_gives_the_source_harmonics_alone():
@@ -84,18 +86,18 @@ def test_sine_steering_counts_both_sidebands_alone():
     phases = synthetic_phases(16, math.cos, {"gm": 4.0, "rs": 1.0}, quiet)
     figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
     source = measure.dsb_source_noise_at_if(GATE_RATIO, gain, TEMPERATURE)
-    assert figures["noise_harmonic_ratio"] == pytest.approx(1.0, rel=1e-12)
-    assert own_power(figures) == pytest.approx(5.0 * source, rel=1e-6)
+    assert figures["noise_harmonic_ratio"] == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert own_power(figures) == pytest.approx(5.0 * source, rel=1e-6, abs=0)
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(6.0), abs=1e-6)
-    assert figures["noise_share_gm"] == pytest.approx(0.8, rel=1e-6)
-    assert figures["noise_share_rs"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["noise_share_gm"] == pytest.approx(0.8, rel=1e-6, abs=0)
+    assert figures["noise_share_rs"] == pytest.approx(0.2, rel=1e-6, abs=0)
 
 
 def test_dead_zone():
     # no steering within pi/6 of the crossing: mean square 2/3, fundamental sqrt(3)/pi
     phases = synthetic_phases(997, dead_zone(math.pi / 6), {"gm": 1.0}, quiet)
     mean_square, fundamental = noise.switching_moments(phases)
-    assert mean_square / fundamental ** 2 / 2 == pytest.approx(math.pi ** 2 / 9, rel=5e-3)
+    assert mean_square / fundamental ** 2 / 2 == pytest.approx(math.pi ** 2 / 9, rel=5e-3, abs=0)
 
 
 def test_port_impedance_is_taken_out_of_the_steering():
@@ -105,9 +107,21 @@ def test_port_impedance_is_taken_out_of_the_steering():
 
     flat = synthetic_phases(16, math.cos, {"gm": 4.0}, quiet)
     varying = synthetic_phases(16, math.cos, {"gm": 4.0}, quiet, impedance)
-    assert noise.switching_moments(varying)[0] == pytest.approx(noise.switching_moments(flat)[0], rel=1e-12)
+    assert noise.switching_moments(varying)[0] == pytest.approx(noise.switching_moments(flat)[0], rel=1e-12, abs=0)
     assert noise.dsb_noise_estimate(varying, 3.0, TEMPERATURE)["nf_dsb_db"] == pytest.approx(
         noise.dsb_noise_estimate(flat, 3.0, TEMPERATURE)["nf_dsb_db"], abs=1e-9)
+
+
+def test_rf_noise_is_weighted_by_the_steering_not_the_port_voltage():
+    # gm noise at 2 + 2 cos^2 times the source's: steered as cos, it averages to 2 + 2 (3/8) / (1/2)
+    def impedance(angle):
+        return PORT_IMPEDANCE * (1 - 0.5 * math.sin(angle) ** 4)
+
+    phases = synthetic_phases(16, math.cos, {"gm": lambda angle: 2 + 2 * math.cos(angle) ** 2}, quiet, impedance)
+    gain = TRANSCONDUCTANCE * TRANSIMPEDANCE / 2
+    figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
+    source = measure.dsb_source_noise_at_if(GATE_RATIO, gain, TEMPERATURE)
+    assert figures["noise_share_gm"] * own_power(figures) == pytest.approx(3.5 * source, rel=1e-9, abs=0)
 
 
 # Assembly
@@ -126,12 +140,12 @@ def test_rf_blocks_keep_their_own_shares(gm, rs):
     # sin^4 averages to 3/8 over the period
     if_power = 3 / 8 * 40e-9 ** 2 + 10e-9 ** 2 + 20e-9 ** 2
     circuit = (gm + rs + 0.5) * source + if_power
-    assert own_power(figures) == pytest.approx(circuit, rel=1e-9)
+    assert own_power(figures) == pytest.approx(circuit, rel=1e-9, abs=0)
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + circuit / source), abs=1e-9)
-    assert figures["noise_share_gm"] == pytest.approx(gm * source / circuit, rel=1e-9)
-    assert figures["noise_share_rs"] == pytest.approx(rs * source / circuit, rel=1e-9)
-    assert figures["noise_share_quad"] == pytest.approx(3 / 8 * 40e-9 ** 2 / circuit, rel=1e-9)
-    assert sum(figures[f"noise_share_{block}"] for block in noise.BLOCKS) == pytest.approx(1.0)
+    assert figures["noise_share_gm"] == pytest.approx(gm * source / circuit, rel=1e-9, abs=0)
+    assert figures["noise_share_rs"] == pytest.approx(rs * source / circuit, rel=1e-9, abs=0)
+    assert figures["noise_share_quad"] == pytest.approx(3 / 8 * 40e-9 ** 2 / circuit, rel=1e-9, abs=0)
+    assert sum(figures[f"noise_share_{block}"] for block in noise.BLOCKS) == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("peak, crossing", [(30e-9, 5e-9), (5e-9, 30e-9)])
@@ -143,7 +157,7 @@ def test_if_noise_is_weighted_by_phase(peak, crossing):
     phases = synthetic_phases(4, math.cos, {"gm": 1.0}, quad)
     figures = noise.dsb_noise_estimate(phases, 1.0, TEMPERATURE)
     expected = (0.5 * peak ** 2 + crossing ** 2 + 0.5 * peak ** 2) / 4
-    assert figures["noise_share_quad"] * own_power(figures) == pytest.approx(expected, rel=1e-9)
+    assert figures["noise_share_quad"] * own_power(figures) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_gain_in_decibels_is_not_a_linear_gain():
@@ -168,9 +182,9 @@ def test_buffer_scales_only_the_core_at_the_if(gain, own):
     carried = noise.through_buffer(phases, gain, own)
     for before, after in zip(phases, carried):
         assert after.at_rf == before.at_rf
-        assert after.at_if["quad"] == pytest.approx(gain * before.at_if["quad"])
-        assert after.at_if["rl"] == pytest.approx(gain * before.at_if["rl"])
-        assert after.at_if["buffer"] == pytest.approx(math.hypot(gain * before.at_if["buffer"], own))
+        assert after.at_if["quad"] == pytest.approx(gain * before.at_if["quad"], rel=1e-9, abs=0)
+        assert after.at_if["rl"] == pytest.approx(gain * before.at_if["rl"], rel=1e-9, abs=0)
+        assert after.at_if["buffer"] == pytest.approx(math.hypot(gain * before.at_if["buffer"], own), rel=1e-9, abs=0)
 
 
 # Bad inputs
@@ -227,7 +241,7 @@ def test_spectrum_totals(tmp_path, write_noise_raw):
         "xcore.x12.x0.rbody": 1e-9, "xcore.x33.x0.rbody": 2e-9, "xgb.xrg1.rbody": 0.5e-9,
         "xgb.xmg.msky130_fd_pr__nfet_01v8": 0.1e-9, "xib.xm1.msky130_fd_pr__nfet_01v8": 2.5e-9,
         "xbm.xmn1.msky130_fd_pr__nfet_01v8": 0.2e-9, "rsrcp": 0.8e-9, "rsrcn": 0.6e-9, "rload": 0.3e-9,
-    })
+    }, rel=1e-9, abs=0)
 
 
 def test_blocks_by_nets(tmp_path, cases, write_noise_raw):
@@ -247,7 +261,7 @@ def test_blocks_by_nets(tmp_path, cases, write_noise_raw):
     assert densities == pytest.approx({
         "gm": 3e-9, "quad": 4e-9, "rs": 1e-9, "rl": 2e-9, "gate_feed": 0.5e-9, "buffer": 2.5e-9,
         "bias": math.hypot(0.1e-9, 0.2e-9), "source": 1e-9, "other": 0.3e-9,
-    })
+    }, rel=1e-9, abs=0)
 
 
 def test_device_outside_the_netlist_fails(tmp_path, cases, write_noise_raw):

@@ -35,7 +35,7 @@ def expected_figure(gain_db, buffer_gain, buffer_own, quad_at_crossing=30e-9, lo
 def test_estimate_takes_the_grounded_load_in_decibels(gains_db, grounded):
     figures = noise_model.model_estimate(core_phases(), 1.5, 12e-9, gains_db, TEMPERATURE)
     assert figures["nf_dsb_estimate_db"] == pytest.approx(expected_figure(grounded, 1.5, 12e-9), abs=1e-9)
-    assert figures["noise_buffer_gain_db"] == pytest.approx(20 * math.log10(1.5))
+    assert figures["noise_buffer_gain_db"] == pytest.approx(20 * math.log10(1.5), rel=1e-9, abs=0)
 
 
 def test_gain_given_linear_is_not_taken_for_decibels():
@@ -52,7 +52,7 @@ def test_buffer_gain_scales_only_the_core(buffer_gain, buffer_own):
                                          TEMPERATURE)
     assert figures["nf_dsb_estimate_db"] == pytest.approx(expected_figure(6.0, buffer_gain, buffer_own), abs=1e-9)
     own = (figures["noise_own_at_if_nv"] * 1e-9) ** 2
-    assert figures["noise_share_buffer"] * own == pytest.approx(buffer_own ** 2, rel=1e-9)
+    assert figures["noise_share_buffer"] * own == pytest.approx(buffer_own ** 2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("gains_db, message", [
@@ -83,7 +83,7 @@ def test_noise_figures_hands_the_decibel_gain_on(monkeypatch):
     figures = noise_model.noise_figures(StubSession(), bias, {"grounded": 4.0, "ac": 6.0})
     assert figures["nf_dsb_estimate_db"] == pytest.approx(expected_figure(4.0, 1.5, 12e-9), abs=1e-9)
     assert figures["noise_conversion_gain_db"] == 4.0
-    assert figures["noise_lo_gate_mv"] == pytest.approx(290.0)
+    assert figures["noise_lo_gate_mv"] == pytest.approx(290.0, rel=1e-9, abs=0)
 
 
 def test_missing_or_garbled_levels_fail(tmp_path, cases, write_noise_raw):
@@ -98,7 +98,7 @@ def test_missing_or_garbled_levels_fail(tmp_path, cases, write_noise_raw):
     path = tmp_path / "noise_levels.txt"
     path.write_text("\n".join(lines) + "\n")
     phases = noise.read_phases(tmp_path, measure.read_levels(path), blocks, 2.5e9, 1e8)
-    assert len(phases) == STEPS + 1 and phases[3].at_rf["gm"] == pytest.approx(2e-9)
+    assert len(phases) == STEPS + 1 and phases[3].at_rf["gm"] == pytest.approx(2e-9, rel=1e-9, abs=0)
 
     path.write_text("\n".join(line for line in lines if not line.startswith("gate_ratio_5 ")) + "\n")
     with pytest.raises(MeasurementError, match="gate_ratio_5"):
