@@ -322,7 +322,8 @@ def test_read_levels_garbled(tmp_path, text, message):
 def test_source_noise_in_both_sidebands(gate_ratio, gain):
     # 4kTR of 50 ohm at 300 K in each of two sidebands, through the gate ratio and the gain
     expected = 2 * 4 * measure.BOLTZMANN * 300.0 * 50.0 * (gate_ratio * gain) ** 2
-    assert measure.dsb_source_noise_at_if(gate_ratio, gain, 300.0 - 273.15) == pytest.approx(expected, rel=1e-12)
+    assert measure.dsb_source_noise_at_if(gate_ratio, gain, 300.0 - 273.15) == pytest.approx(expected, rel=1e-12,
+                                                                                           abs=0)
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 2.0, 27), (0.9, -2.0, 27), (0.9, float("nan"), 27), (0.9, 2.0, -300)])
