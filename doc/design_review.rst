@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was designed, and a second review of th
 case below was worked through by hand from the requirements and the plan. The table keeps the failing
 case, how serious it was, what the design does about it, and the bench or run that now covers it. Rows
 R1 to R8 come from the first review and C1 and C2 from the second. Rows R9 to R22 come from the review of the
-first transistor circuit and the revised plan, which measured the circuit with benches of its own.
+first transistor circuit and the revised plan, which measured the circuit with benches of its own. Rows R23
+to R42 come from the review of the built circuit and of the plan that goes beyond the specification: a
+quieter core with an LO amplifier, a power-down mode with the ports characterised, and the whole IP drawn.
+Where a row's fix belongs to one of those steps and is not built yet, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +195,144 @@ first transistor circuit and the revised plan, which measured the circuit with b
      - The layout fault wires one quad unit (the two fingers that share a gate contact) to the other LO phase,
        and names LVS of ``mixer_core``.
      - The ``quad_lo_phase`` fault in ``signoff/mixer_core.toml``.
+   * - R23
+     - The 200 mVpp row puts a floor under the quad's current. The peak signal current a side is Gm times
+       50 mV, and with Gm at 7 mS and the quad at 0.4 mA the ratio reaches 1.15 at -40 C with
+       high-resistance passives, so each quad side cuts off on every RF trough. A lower R_S makes it worse.
+     - serious
+     - Open, with the quieter core: the quad's current will be sized from the row, with the signal current
+       at most 0.8 of the quad's at the cold, high-resistance crossing, and the mixer bench will print the
+       ratio. Today the gm pair carries the quad's whole current.
+     - ``large_signal_gain`` at every corner.
+   * - R24
+     - A mirrored PMOS bleed at the stack's allowed Vsg sits in moderate inversion, and 0.6 mA of it adds a
+       third to a half of the gm stage's noise. A long L only adds area and capacitance at the quad sources.
+     - serious
+     - Open, with the quieter core: a short-L PMOS with 0.5 to 0.7 V across a source resistor, its gate from
+       a small replica loop, and a half-scale copy at gm_bias's replica.
+     - The noise bench and the mixer bench's ``id_ratio``, once the bleed is built.
+   * - R25
+     - More core gain overdrives the IF buffer, whose pair steers fully near 0.21 V while the core already
+       gives 0.18 V.
+     - serious
+     - Open, with the quieter core: the core's gain and the buffer's range are budgeted together.
+     - ``large_signal_gain`` at every corner.
+   * - R26
+     - Bleeding alone does not reach the 15 dB noise figure. A trial with ideal bleed sources at twice the
+       gm current gave 16.4 to 17.1 dB on the held-quad estimate, and 15.8 dB with the LO swing doubled.
+     - serious
+     - The stretch row stays at 15 dB. The estimate was made sound first (R28), and the quieter core adds
+       an LO amplifier and resizes the buffer beside the bleed.
+     - The ``noise`` bench at the four locked corners (``noise_figure_corners``, stretch).
+   * - R27
+     - Extracted finger by finger, the whole IP would have 700 to 1,200 MOS instances against 122 today,
+       and a trial with the schematic split into 8 um fingers made one mixer run 14 times slower.
+     - serious
+     - Open, with the whole IP drawn: parallel fingers merged into one instance a device by a committed
+       script, checked once against the unmerged netlist.
+     - CI's CPU time, recorded in the README.
+   * - R28
+     - The noise estimate held the quad in one state. It counted the gm pair's 1/f noise and the gate
+       feed's noise at 100 MHz, which the running mixer moves away from the IF or the source shunts at
+       2.5 GHz, and missed the quad's own noise while the LO crosses.
+     - serious
+     - The noise bench and the model average ``.noise`` over the quad held at 17 phases of the running LO,
+       and take the gm stage and the gate feed at 2.5 GHz, carried to the IF by the quad's steering
+       (``doc/notes/noise-estimate.md``). At tt the estimate is 18.20 dB against 18.87 dB held, and the
+       quad is now the largest block, a third of the circuit's own noise.
+     - ``noise_figure`` at tt and ``noise_figure_corners`` at the four locked corners at 27 C, both
+       stretch; ``tests/test_noise.py`` with white noise through square and sine steering and a dead zone
+       of known answer.
+   * - R29
+     - At ff_hot_low_supply the gain falls below 3 dB for an LO weaker than -4.9 dBm, because the gm bias
+       runs 1.35 times its tt value there while the LO swing stays 0.29 V peak.
+     - serious
+     - Open, with the quieter core: an LO amplifier, and a row of the project's own for the gain at a
+       -6 dBm LO at every locked corner. The datasheet states the LO range today.
+     - The LO-level curve in ``doc/datasheet.md`` (``make datasheet``), until the row exists.
+   * - R30
+     - No power-down, so a receiver that duty-cycles cannot use the IP.
+     - serious
+     - Open, with the power-down mode.
+     - The power-down rows, once built.
+   * - R31
+     - The core's own row loaded the IF nodes with 0.15 pF where the circuit and the model see 0.37 pF, and
+       held the gm bias at 72 uA at every corner where the circuit runs 96 uA at ff_hot_low_supply.
+     - moderate
+     - ``benches/core_alone.sp`` loads each IF node with 0.37 pF, and ``signoff/mixer_core.toml`` gives each
+       corner the circuit's own gm and LO bias currents there.
+     - ``core_gain`` in ``signoff/mixer_core.toml``.
+   * - R32
+     - The bias-match bench read the gm device by its instance name and printed nothing for a dead
+       sample, so a dead sample dropped out of the sigmas.
+     - moderate
+     - The post step finds the gm fingers by their gate nets in the run's netlist, so the bench runs on the
+       extracted core, and prints ``running`` with every current in every sample.
+     - The ``bias_match`` bench (``make bias-match``) and its tests in ``tests/test_post.py``.
+   * - R33
+     - The ports are not characterised: input impedance, IIP3, IIP2, LO leakage and supply rejection.
+     - moderate
+     - Open, with the power-down mode and the ports.
+     - The port benches, once built.
+   * - R34
+     - Stale comments and figures: gm*R_S given as 0.6 where the device gives 0.44, lo_bias's and gm_bias's
+       resistors by round numbers rather than the kit formula, the IF pole at 220 MHz rather than 250 MHz,
+       the follower's sink at ss_cold, the noise bench's temperature written by hand, and the weighting bench
+       on the grounded load alone.
+     - minor
+     - The comments give the figures as built, the noise bench reads its temperature from the simulator, and
+       the weighting bench runs both loads.
+     - Reading the cells and benches.
+   * - R35
+     - No tap tied to vss near any device of the drawn core. The LO's displacement current crosses the
+       p-well under the gm pair, which capacitance-only extraction does not see.
+     - serious
+     - Open, with the whole IP drawn: tied vss taps beside every row and a ring around the quad.
+     - Reading the layout.
+   * - R36
+     - Dummies stand on islands of their own, so end fingers see other surroundings: 8 of gm_p's 12 fingers
+       sit at a diffusion edge against 6 of gm_n's, and both quad island ends are lo_p devices.
+     - serious
+     - Open, with the whole IP drawn: continuous diffusion with dummy gates at the same pitch at both ends
+       and at every break.
+     - Reading the layout.
+   * - R37
+     - R_S returns to vss through the 0.5 um tap ring, about 19 ohm from the far bar, which lifts the
+       sources by an estimated 8.7 mV that the replica does not see.
+     - moderate
+     - Open, with the whole IP drawn: a wide vss strap from the R_S bars, and the ring kept as a body tie.
+     - The extracted core, once the strap is drawn.
+   * - R38
+     - The LO couples unequally into the quad sources: drain_p sees 4.67 fF to lo_p and 2.97 fF to lo_n.
+     - moderate
+     - Open, with the whole IP drawn: LO buses equally far from both drain buses, or a shield.
+     - The extracted capacitance by net, to be stated in the layout note.
+   * - R39
+     - R_S and R_L have no dummy units, R_L is one unit a side with centroids 7 um apart, the gate buses
+       differ by 1.5 fF, half the cell is empty, and p and n pins sit at opposite ends.
+     - minor
+     - Open, with the whole IP drawn.
+     - Reading the layout.
+   * - R40
+     - The mismatch samples were not settled in the rows' 10 to 20 ns window. At ff, 1.62 V, 85 C and
+       -40 C they settled by about 240 ns, the gain moving by up to 0.13 dB a sample.
+     - serious
+     - SETTLE_FIX
+     - SETTLE_COVER
+   * - R41
+     - At the ff corners the IF output's DC slope against temperature breaks near -15 C, and the gain's
+       slope changes at the same place.
+     - moderate
+     - Open, with the quieter core: found once on a fine grid and removed if a device changes region there.
+     - The spread bench on a fine grid, once.
+   * - R42
+     - The tests caught every mutation of the calculation functions but missed 8 of 17 in all, each in the
+       code that assembles figures: the model taking the grounded load, the noise model handed a gain in
+       dB, the IF pole's parts swapped, the compression figures on one load, the buffer block's figures
+       from the wrong load, the noise figures with total and source swapped.
+     - moderate
+     - ASSEMBLY_FIX
+     - ASSEMBLY_COVER
 
 Planted faults
 --------------
