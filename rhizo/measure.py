@@ -112,6 +112,18 @@ def conversion_gain_db(data, if_frequency=100e6, rf_frequency=2.5e9, start=10e-9
     return 20.0 * math.log10(if_amplitude / rf_amplitude)
 
 
+def load_gain_db(folder, level, load):
+    """Gain of one RF level on one IF load, from the mixer deck's gain_LEVEL_LOAD.txt, over
+    its 10 to 20 ns window."""
+    data = read_wrdata(Path(folder) / f"gain_{level}_{load}.txt", ("ifout", "rfdiff"))
+    return conversion_gain_db(data, start=10e-9, duration=10e-9)
+
+
+def temperature_label(temperature):
+    """-40 as m40, 85 as 85, for figure names."""
+    return f"m{-temperature}" if temperature < 0 else str(temperature)
+
+
 # Worst cases
 
 def _finite_values(values):

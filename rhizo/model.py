@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rhizo import compression, measure, netlist, noise_model, post
+from rhizo import compression, measure, netlist, noise_model
 from rhizo.spice import ROOT, Session
 
 IF_FREQUENCY = 100e6
@@ -426,7 +426,7 @@ def mixer_deck(session):
 def transistor_gain_db(session):
     outputs = [f"gain_{level}_{load}.txt" for level in ("small", "large") for load in LOADS]
     session.run("mixer", mixer_deck(session), outputs)
-    return worst({load: post.load_gain_db(session.folder, "small", load) for load in LOADS})[1]
+    return worst({load: measure.load_gain_db(session.folder, "small", load) for load in LOADS})[1]
 
 
 # Bench
@@ -442,7 +442,7 @@ def corner_temperature():
 
 
 def temperature_name(temperature):
-    return post.temperature_label(int(round(temperature)))
+    return measure.temperature_label(int(round(temperature)))
 
 
 def run(session, temperature):

@@ -30,11 +30,6 @@ MINIMUM_MARGIN = 0.050
 IF_OUT_RANGE = (0.6, 1.2)
 
 
-def temperature_label(temperature):
-    """-40 as m40, 85 as 85, for figure names."""
-    return f"m{-temperature}" if temperature < 0 else str(temperature)
-
-
 def gains_by_name(folder, glob, pattern, what):
     """Gain of each run in folder named as glob, keyed by the integer groups of pattern
     (one group gives a plain integer key)."""
@@ -71,12 +66,6 @@ def run_folder():
 
 
 # Mixer
-
-def load_gain_db(folder, level, load):
-    """Gain of one level on one load, from the mixer deck's waveforms."""
-    data = measure.read_wrdata(Path(folder) / f"gain_{level}_{load}.txt", ("ifout", "rfdiff"))
-    return measure.conversion_gain_db(data, start=WINDOW_START, duration=WINDOW_DURATION)
-
 
 def mixer_figures(folder):
     runs = {(level, load): measure.read_wrdata(folder / f"gain_{level}_{load}.txt",
@@ -161,7 +150,7 @@ def spread_figures(folder):
         figures[f"spread_{load}_db"] = spreads[load]
         figures[f"lowest_gain_{load}_at_c"] = worst_temperature
         for temperature in temperatures:
-            figures[f"gain_{load}_at_{temperature_label(temperature)}_db"] = gains[temperature]
+            figures[f"gain_{load}_at_{measure.temperature_label(temperature)}_db"] = gains[temperature]
     return {"spread_db": max(spreads.values()), **figures}
 
 
@@ -239,7 +228,7 @@ def weighting_figures(folder):
     cold, room, hot = WEIGHTING_TEMPERATURES
     figures = measure.weighting_figures(gains, WEIGHTING_NOMINAL_UA, cold, hot, room)
     for (temperature, current), gain in sorted(gains.items()):
-        figures[f"gain_at_{temperature_label(temperature)}_{current}ua_db"] = gain
+        figures[f"gain_at_{measure.temperature_label(temperature)}_{current}ua_db"] = gain
     return figures
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rhizo import figures, post
+from rhizo import figures, measure, post
 from rhizo.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,7 +86,7 @@ def test_plot_script_reads_a_curve(tmp_path):
 # Model sweep plots
 
 def temperature_figures(prefix, gains):
-    return {f"{prefix}_at_{post.temperature_label(temperature)}_db": gain
+    return {f"{prefix}_at_{measure.temperature_label(temperature)}_db": gain
             for temperature, gain in zip((-40, -15, 10, 35, 60, 85), gains)}
 
 

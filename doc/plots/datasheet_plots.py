@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from rhizo import compression, figures, model, post  # noqa: E402
+from rhizo import compression, figures, measure, model, post  # noqa: E402
 from rhizo.measure import MeasurementError  # noqa: E402
 
 BUILD = ROOT / "build"
@@ -177,7 +177,7 @@ def plot_compression(run, path, extra_series=()):
 
 def temperature_curve(run, prefix):
     """Gains at the model's temperatures, from figures named PREFIX_at_T_db."""
-    names = [f"{prefix}_at_{post.temperature_label(temperature)}_db" for temperature in model.TEMPERATURES]
+    names = [f"{prefix}_at_{measure.temperature_label(temperature)}_db" for temperature in model.TEMPERATURES]
     missing = [name for name in names if name not in run.figures]
     if missing:
         raise MeasurementError(f"{run.folder}: no {', '.join(missing)}")
