@@ -416,11 +416,19 @@ def simulate_stages(session, points):
 # Transistor gain
 
 def mixer_deck(session):
-    """The mixer bench's own deck on this run's netlist."""
+    """The mixer bench's own deck on this run's netlist, its includes taken from the project."""
     lines = (ROOT / "benches" / "mixer.sp").read_text().splitlines()
-    body = [line for line in lines[1:]
-            if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
-    return session.head("Model: the mixer bench, for the transistor gain", top_level=True) + body
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0].lower() == ".end":
+            continue
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2:
+                raise measure.MeasurementError(f"benches/mixer.sp: unexpected include {line!r}")
+            line = f".include {ROOT / fields[1]}"
+        body.append(line)
+    return session.head("Model: the mixer bench, for the transistor gain") + body
 
 
 def transistor_gain_db(session):

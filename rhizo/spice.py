@@ -35,12 +35,9 @@ class Session:
         return cls(environment_path("SIGNOFF_DIR"), environment_path("SIGNOFF_HEADER"),
                    environment_path("SIGNOFF_NETLIST"))
 
-    def head(self, title, top_level=False):
-        """Title and includes. The top level is wiring only, so it is read from the project."""
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
-        if top_level:
-            lines.append(f".include {ROOT / 'cells' / 'rhizo_mixer.spice'}")
-        return lines
+    def head(self, title):
+        """Title and includes."""
+        return [title, f".include {self.header}", f".include {self.netlist}"]
 
     def run(self, name, lines, outputs=()):
         """Run name.sp in the folder. Old outputs are removed first, so a file that the run

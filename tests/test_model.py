@@ -236,8 +236,8 @@ def test_mixer_deck_keeps_the_bench_body(tmp_path):
     session = model.Session(tmp_path, header, cells)
     lines = model.mixer_deck(session)
     includes = [line for line in lines if line.lower().startswith(".include")]
-    assert includes[:2] == [f".include {header}", f".include {cells}"]
-    assert includes[2].endswith("cells/rhizo_mixer.spice")
-    assert len(includes) == 3
+    assert includes == [f".include {header}", f".include {cells}",
+                        f".include {ROOT / 'cells' / 'rhizo_mixer.spice'}", f".include {ROOT / 'benches' / 'stimulus.inc'}"]
+    assert all(Path(line.split()[1]).is_file() for line in includes[2:])
     assert ".end" not in [line.strip().lower() for line in lines]
     assert any(line.startswith("xdut vdd 0 rf_p rf_n lo_p lo_n if_out rhizo_mixer") for line in lines)

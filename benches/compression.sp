@@ -5,23 +5,7 @@ rhizo-mixer conversion gain against RF level
 vsup vdd 0 {vdd}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_out rhizo_mixer
 
-* RF, 25 ohm a leg
-vrfp rf_sp 0 sin(0 5m 2.5g)
-vrfn rf_sn 0 sin(0 -5m 2.5g)
-rrfp rf_sp rf_p 25
-rrfn rf_sn rf_n 25
-
-* LO, 25 ohm a leg
-vlop lo_sp 0 sin(0 0.158 2.4g)
-vlon lo_sn 0 sin(0 -0.158 2.4g)
-rlop lo_sp lo_p 25
-rlon lo_sn lo_n 25
-
-* IF load 1 kohm || 2 pF, returned to ground or through 10 nF
-cload if_out 0 2p
-rground if_out 0 1k
-rcouple if_out load_return 1e12
-ccouple load_return 0 10n
+.include benches/stimulus.inc
 
 .control
 set wr_singlescale

@@ -1,0 +1,22 @@
+* RF and LO sources and the IF load of the whole-circuit benches, on xdut's ports
+
+* -30 dBm RF and 0 dBm LO, given as open-circuit amplitudes a leg (the P dBm convention)
+.param rf_leg=5m lo_leg=0.158 f_rf=2.5g f_lo=2.4g
+
+* RF, 25 ohm a leg
+vrfp rf_sp 0 dc 0 ac 0.5 sin(0 {rf_leg} {f_rf})
+vrfn rf_sn 0 dc 0 ac -0.5 sin(0 {-rf_leg} {f_rf})
+rrfp rf_sp rf_p 25
+rrfn rf_sn rf_n 25
+
+* LO, 25 ohm a leg
+vlop lo_sp 0 sin(0 {lo_leg} {f_lo})
+vlon lo_sn 0 sin(0 {-lo_leg} {f_lo})
+rlop lo_sp lo_p 25
+rlon lo_sn lo_n 25
+
+* IF load 1 kohm || 2 pF, returned to ground or through 10 nF
+cload if_out 0 2p
+rground if_out 0 1k
+rcouple if_out load_return 1e12
+ccouple load_return 0 10n

@@ -174,6 +174,9 @@ core's own gain row, kind analog).
 | model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
 | core_alone (mixer_core.toml) | gain_db of the extracted core on ideal bias | 4 locked corners |
 
+The mixer and spread benches and the datasheet's `lo_level`, `if_frequency` and `compression` benches, all in
+`benches/`, take their RF and LO sources and their IF load from `benches/stimulus.inc`.
+
 supply_ma is the supply current with the grounded load, which draws about 0.9 mA of DC through the follower,
 and supply_ip_ma is the IP's own current with the AC-coupled load. The headroom bench finds the gm and quad
 devices in the run's netlist by the nets on their gates, so it reads the extracted fingers and leaves the
