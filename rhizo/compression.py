@@ -2,12 +2,15 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from rhizo import measure
 from rhizo.measure import MeasurementError
+
+DECKS = Path("benches") / "model"
 
 COMPRESSION_DB = 1.0
 # 0 dBm is 632 mVpp differential open-circuit, so a quarter of that in amplitude a leg.
@@ -16,11 +19,10 @@ LO_DBM = 0
 RF_FREQUENCY = 2.5e9
 LO_FREQUENCY = 2.4e9
 IF_FREQUENCY = 100e6
-# 10 ns holds whole periods of 100 MHz, 2.4 GHz and 2.5 GHz.
+# The decks save from 4 ns and stop at 15 ns. 10 ns holds whole periods of 100 MHz, 2.4 GHz
+# and 2.5 GHz.
 WINDOW_START = 5e-9
 WINDOW_DURATION = 10e-9
-SAVE_FROM = "4n"
-STOP = "15n"
 CORE_LEVELS_DBM = (-30, -16, -10, -6, -3, 0, 3)
 # buffer amplitudes as shares of the largest IF amplitude of the core run
 BUFFER_SHARES = (0.04, 0.12, 0.2, 0.28, 0.36, 0.44, 0.52, 0.6, 0.7, 0.8, 0.95, 1.1)
@@ -239,55 +241,12 @@ def buffer_point(path):
 
 def run_core(session, bias, levels_dbm=CORE_LEVELS_DBM):
     legs = [leg_amplitude(level) for level in levels_dbm]
-    lo_leg = leg_amplitude(LO_DBM)
-    lines = session.head("rhizo-mixer core in large signal, with if_buffer as its load")
-    lines += [
-        "vsup vdd 0 {vdd}",
-        f"ibg vdd ibias_gm {bias['gm']:.6g}",
-        f"ibl vdd ibias_lo {bias['lo']:.6g}",
-        f"ibb vdd ibias_buffer {bias['buffer']:.6g}",
-        "xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias",
-        "xlb vdd 0 ibias_lo lo_cm lo_in_p lo_in_n lo_gate_p lo_gate_n lo_bias",
-        "xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core",
-        "xib vdd 0 ibias_buffer if_p if_n if_out if_buffer",
-        "rload if_out 0 1k",
-        "cload if_out 0 2p",
-        "",
-        "* RF and LO, open-circuit amplitudes a leg behind 25 ohm",
-        f"vrfp rf_sp 0 dc 0 ac 0.5 sin(0 {legs[0]:.6g} {RF_FREQUENCY:g})",
-        f"vrfn rf_sn 0 dc 0 ac -0.5 sin(0 {-legs[0]:.6g} {RF_FREQUENCY:g})",
-        "rrfp rf_sp rf_p 25",
-        "rrfn rf_sn rf_n 25",
-        f"vlop lo_sp 0 sin(0 {lo_leg:.6g} {LO_FREQUENCY:g})",
-        f"vlon lo_sn 0 sin(0 {-lo_leg:.6g} {LO_FREQUENCY:g})",
-        "rlop lo_sp lo_in_p 25",
-        "rlon lo_sn lo_in_n 25",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "let if_cm = (v(if_p) + v(if_n)) / 2",
-        'echo "if_cm $&if_cm" > core_levels.txt',
-        f"ac lin 1 {RF_FREQUENCY:g} {RF_FREQUENCY:g}",
-        "let gate_ratio = mag(v(gate_p) - v(gate_n))",
-        'echo "gate_ratio $&gate_ratio" >> core_levels.txt',
-        "destroy all",
-        "save v(if_p) v(if_n) v(gate_p) v(gate_n)",
-    ]
-    for index, leg in enumerate(legs):
-        lines += [
-            f"alter @vrfp[sin] = [ 0 {leg:.6g} {RF_FREQUENCY:g} ]",
-            f"alter @vrfn[sin] = [ 0 {-leg:.6g} {RF_FREQUENCY:g} ]",
-            f"tran 2p {STOP} {SAVE_FROM} 5p",
-            "let ifd = v(if_p) - v(if_n)",
-            "let gated = v(gate_p) - v(gate_n)",
-            f"wrdata core_{index}.txt ifd gated",
-            "destroy all",
-        ]
-    lines.append(".endc")
+    parameters = {"gm_current": f"{bias['gm']:.6g}", "lo_current": f"{bias['lo']:.6g}",
+                  "buffer_current": f"{bias['buffer']:.6g}", "lo_leg": f"{leg_amplitude(LO_DBM):.6g}"}
     outputs = ["core_levels.txt", *(f"core_{index}.txt" for index in range(len(legs)))]
-    session.run("large_core", lines, outputs)
+    session.run_deck("large_core", DECKS / "large_core.sp",
+                     "rhizo-mixer core in large signal, with if_buffer as its load", outputs,
+                     parameters=parameters, points={"point_rf_leg": [f"{leg:.6g}" for leg in legs]})
     return read_core_run(session.folder, len(legs))
 
 
@@ -300,42 +259,12 @@ def read_core_run(folder, count):
 
 def run_buffer(session, bias, input_cm, amplitudes):
     """if_buffer alone on both loads, driven from ideal sources at the core's IF common mode."""
-    lines = session.head("if_buffer in large signal on the grounded and the AC-coupled load")
-    lines += [
-        "vsup vdd 0 {vdd}",
-        f"ibg vdd ibias_grounded {bias['buffer']:.6g}",
-        f"iba vdd ibias_ac {bias['buffer']:.6g}",
-        f"vinp in_p 0 dc {input_cm:.6g} sin({input_cm:.6g} {amplitudes[0] / 2:.6g} {IF_FREQUENCY:g})",
-        f"vinn in_n 0 dc {input_cm:.6g} sin({input_cm:.6g} {-amplitudes[0] / 2:.6g} {IF_FREQUENCY:g})",
-        "",
-        "* 1 kohm || 2 pF, returned to ground or through 10 nF",
-        "xbg vdd 0 ibias_grounded in_p in_n out_grounded if_buffer",
-        "rlg out_grounded 0 1k",
-        "clg out_grounded 0 2p",
-        "xba vdd 0 ibias_ac in_p in_n out_ac if_buffer",
-        "cla out_ac 0 2p",
-        "rla out_ac return_ac 1k",
-        "cca return_ac 0 10n",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(in_p) v(in_n) v(out_grounded) v(out_ac)",
-    ]
-    for index, amplitude in enumerate(amplitudes):
-        lines += [
-            f"alter @vinp[sin] = [ {input_cm:.6g} {amplitude / 2:.6g} {IF_FREQUENCY:g} ]",
-            f"alter @vinn[sin] = [ {input_cm:.6g} {-amplitude / 2:.6g} {IF_FREQUENCY:g} ]",
-            f"tran 10p {STOP} {SAVE_FROM} 20p",
-            "let ind = v(in_p) - v(in_n)",
-            "let out_grounded = v(out_grounded)",
-            "let out_ac = v(out_ac)",
-            f"wrdata buffer_{index}.txt ind out_grounded out_ac",
-            "destroy all",
-        ]
-    lines.append(".endc")
+    parameters = {"buffer_current": f"{bias['buffer']:.6g}", "input_cm": f"{input_cm:.6g}"}
     outputs = [f"buffer_{index}.txt" for index in range(len(amplitudes))]
-    session.run("large_buffer", lines, outputs)
+    session.run_deck("large_buffer", DECKS / "large_buffer.sp",
+                     "if_buffer in large signal on the grounded and the AC-coupled load", outputs,
+                     parameters=parameters,
+                     points={"point_input_leg": [f"{amplitude / 2:.6g}" for amplitude in amplitudes]})
     return read_buffer_run(session.folder, len(amplitudes))
 
 

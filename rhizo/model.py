@@ -10,6 +10,8 @@ from pathlib import Path
 from rhizo import compression, measure, netlist, noise_model
 from rhizo.spice import ROOT, Session
 
+DECKS = Path("benches") / "model"
+
 IF_FREQUENCY = 100e6
 RF_FREQUENCY = 2.5e9
 LO_FREQUENCY = 2.4e9
@@ -17,20 +19,12 @@ LOADS = ("grounded", "ac")
 TEMPERATURES = (-40, -15, 10, 35, 60, 85)
 ROOM = 27
 
-# open-circuit amplitudes a leg: -30 dBm RF and 0 dBm LO, as in the mixer bench
-RF_LEG = 5e-3
-LO_LEG = 0.158
-# quad gates held one way for the static runs, as in the noise bench
-LO_HOLD = 0.3
-# into each IF port for its impedance, about the IF current of a -30 dBm RF
-IF_CURRENT = 10e-6
-# settling, then a window of whole periods of the IF, RF and LO
+# into each IF port of the running deck for its impedance
+IF_CURRENT = 1e-5
+# the running deck's settling, then a window of whole periods of the IF, RF and LO
 SETTLE = 3e-9
 WINDOW = 10e-9
 
-# The bias outputs are held at their receivers' input levels at tt. The references' output
-# resistance is high enough that 0.1 V more on i_gm moves the gm current by 0.13 % at tt.
-BIAS_OUTPUT_LEVELS = {"i_gm": 0.70, "i_buffer": 0.70, "i_lo": 1.30}
 RISING_CELL = "beta_multiplier"
 FALLING_CELL = "threshold_reference"
 GM_OUTPUT = "i_gm"
@@ -164,29 +158,10 @@ def output_fingers(text, cell, port=GM_OUTPUT):
     return fingers
 
 
-def bias_deck(session):
-    lines = session.head("Model: bias references over temperature, outputs held")
-    lines += ["vsup vdd 0 {vdd}"]
-    for port, level in BIAS_OUTPUT_LEVELS.items():
-        lines.append(f"v{port} {port} 0 {level}")
-    lines += [
-        "vfall fall_out i_gm 0",
-        f"xrise vdd 0 i_gm i_buffer i_lo {RISING_CELL}",
-        f"xfall vdd 0 fall_out {FALLING_CELL}",
-        ".nodeset v(xrise.vn)=0.7 v(xrise.vp)={vdd-1} v(xfall.vr)=0.6 v(xfall.vp)={vdd-1}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "dc temp -40 85 1",
-        # currents out of the references, into the held outputs
-        "let fall = i(vfall)",
-        "let rise = i(vi_gm) - i(vfall)",
-        "let buffer = i(vi_buffer)",
-        "let lo = i(vi_lo)",
-        "wrdata bias.txt rise fall buffer lo",
-        ".endc",
-    ]
-    return lines
+def run_bias(session):
+    session.run_deck("model_bias", DECKS / "bias.sp", "Model: bias references over temperature, outputs held",
+                     ["bias.txt"])
+    return read_bias(session.folder / "bias.txt")
 
 
 def read_bias(path):
@@ -225,142 +200,19 @@ class Point:
     buffer_bias: float
 
 
-def core_lines(copy, lo_inputs):
-    """gm_bias, lo_bias and the core, with their bias currents from sources igm_COPY and ilo_COPY."""
-    return [
-        f"igm_{copy} vdd ibias_gm_{copy} 70u",
-        f"ilo_{copy} vdd ibias_lo_{copy} 50u",
-        f"xgb_{copy} vdd 0 ibias_gm_{copy} lo_cm_{copy} rf_p_{copy} rf_n_{copy} gate_p_{copy} gate_n_{copy} gm_bias",
-        f"xlb_{copy} vdd 0 ibias_lo_{copy} lo_cm_{copy} {lo_inputs} lo_p_{copy} lo_n_{copy} lo_bias",
-        f"xcore_{copy} gate_p_{copy} gate_n_{copy} lo_p_{copy} lo_n_{copy} if_p_{copy} if_n_{copy} vdd 0 mixer_core",
-        f"rrfp_{copy} rf_sp_{copy} rf_p_{copy} 25",
-        f"rrfn_{copy} rf_sn_{copy} rf_n_{copy} 25",
-    ]
-
-
-def static_deck(session, points):
-    """Gm into the IF ports, with the quad held and the ports held by capacitors open at DC."""
-    lines = session.head("Model: Gm with the quad held")
-    lines += ["vsup vdd 0 {vdd}", *core_lines("held", "0 0")]
-    lines += [
-        "vlop_held lo_p_held lo_cm_held {0}".format(LO_HOLD),
-        "vlon_held lo_n_held lo_cm_held {0}".format(-LO_HOLD),
-        "vrfp_held rf_sp_held 0 dc 0 ac 0.5",
-        "vrfn_held rf_sn_held 0 dc 0 ac -0.5",
-        "choldp if_p_held hold_p 1",
-        "choldn if_n_held hold_n 1",
-        "vholdp hold_p 0 0",
-        "vholdn hold_n 0 0",
-        ".control",
-    ]
-    for index, point in enumerate(points):
-        lines += [
-            f"option temp={point.temperature}",
-            f"alter igm_held dc={point.gm_bias:.6e}",
-            f"alter ilo_held dc={point.lo_bias:.6e}",
-            "op",
-            "let cm = v(if_p_held)",
-            f"echo \"p{index}_if_cm $&cm\" >> static.txt",
-            f"ac lin 1 {RF_FREQUENCY:g} {RF_FREQUENCY:g}",
-            "let gm = mag((i(vholdp) - i(vholdn)) / (v(gate_p_held) - v(gate_n_held)))",
-            f"echo \"p{index}_gm $&gm\" >> static.txt",
-            "destroy all",
-        ]
-    lines.append(".endc")
-    return lines
-
-
-def buffer_lines(copy, load):
-    lines = [
-        f"ibuf_{copy} vdd ibias_{copy} 25u",
-        f"xbuf_{copy} vdd 0 ibias_{copy} in_p_{copy} in_n_{copy} out_{copy} if_buffer",
-        f"cload_{copy} out_{copy} 0 2p",
-    ]
-    if load == "grounded":
-        return lines + [f"rload_{copy} out_{copy} 0 1k"]
-    return lines + [f"rload_{copy} out_{copy} return_{copy} 1k", f"ccouple_{copy} return_{copy} 0 10n"]
-
-
-def buffer_deck(session, points, common_modes):
-    """The IF buffer alone on each load, driven with 1 V differential at the IF."""
-    lines = session.head("Model: IF buffer and follower on their loads")
-    lines.append("vsup vdd 0 {vdd}")
-    for load in LOADS:
-        lines += buffer_lines(load, load)
-        lines += [f"vinp_{load} in_p_{load} 0 dc 1.3 ac 0.5", f"vinn_{load} in_n_{load} 0 dc 1.3 ac -0.5"]
-    lines.append(".control")
-    for index, point in enumerate(points):
-        lines.append(f"option temp={point.temperature}")
-        for load in LOADS:
-            lines += [
-                f"alter ibuf_{load} dc={point.buffer_bias:.6e}",
-                f"alter vinp_{load} dc={common_modes[index]:.6f}",
-                f"alter vinn_{load} dc={common_modes[index]:.6f}",
-            ]
-        lines.append(f"ac lin 1 {IF_FREQUENCY:g} {IF_FREQUENCY:g}")
-        for load in LOADS:
-            lines += [
-                f"let buffer = mag(v(xbuf_{load}.x))",
-                f"let chain = mag(v(out_{load}))",
-                f"echo \"p{index}_buffer_{load} $&buffer\" >> buffer.txt",
-                f"echo \"p{index}_chain_{load} $&chain\" >> buffer.txt",
-            ]
-        lines.append("destroy all")
-    lines.append(".endc")
-    return lines
-
-
-def running_deck(session, points, common_modes):
-    """Two copies of the core with the LO running. In one, RF drives the gates and sources
-    hold the IF ports at their DC, for the switching factor. In the other, the buffer loads
-    the IF ports and a differential current at the IF drives them, for their impedance.
-    The LO mixes the IF nodes with its harmonics, so that impedance is lower than the held
-    quad's and depends on what loads the nodes at the harmonics too."""
-    lines = session.head("Model: core with the LO running")
-    lines.append("vsup vdd 0 {vdd}")
-    for copy in ("switch", "port"):
-        lines += core_lines(copy, f"lo_in_p_{copy} lo_in_n_{copy}")
-        lines += [
-            f"vlop_{copy} lo_sp_{copy} 0 sin(0 {LO_LEG} {LO_FREQUENCY:g})",
-            f"vlon_{copy} lo_sn_{copy} 0 sin(0 {-LO_LEG} {LO_FREQUENCY:g})",
-            f"rlop_{copy} lo_sp_{copy} lo_in_p_{copy} 25",
-            f"rlon_{copy} lo_sn_{copy} lo_in_n_{copy} 25",
-        ]
-    lines += [
-        f"vrfp_switch rf_sp_switch 0 sin(0 {RF_LEG} {RF_FREQUENCY:g})",
-        f"vrfn_switch rf_sn_switch 0 sin(0 {-RF_LEG} {RF_FREQUENCY:g})",
-        "vholdp if_p_switch 0 1.3",
-        "vholdn if_n_switch 0 1.3",
-        "vrfp_port rf_sp_port 0 0",
-        "vrfn_port rf_sn_port 0 0",
-        f"iifp_port 0 if_p_port sin(0 {IF_CURRENT} {IF_FREQUENCY:g})",
-        f"iifn_port 0 if_n_port sin(0 {-IF_CURRENT} {IF_FREQUENCY:g})",
-        "xbuf_port vdd 0 ibias_port if_p_port if_n_port out_port if_buffer",
-        "ibuf_port vdd ibias_port 25u",
-        "rload_port out_port 0 1k",
-        "cload_port out_port 0 2p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save i(vholdp) i(vholdn) v(gate_p_switch) v(gate_n_switch) v(if_p_port) v(if_n_port)",
-    ]
-    for index, point in enumerate(points):
-        lines.append(f"option temp={point.temperature}")
-        for copy in ("switch", "port"):
-            lines += [f"alter igm_{copy} dc={point.gm_bias:.6e}", f"alter ilo_{copy} dc={point.lo_bias:.6e}"]
-        lines += [
-            f"alter ibuf_port dc={point.buffer_bias:.6e}",
-            f"alter vholdp dc={common_modes[index]:.6f}",
-            f"alter vholdn dc={common_modes[index]:.6f}",
-            f"tran 2p {(SETTLE + WINDOW) * 1e9:g}n 0 5p",
-            "let idiff = i(vholdp) - i(vholdn)",
-            "let gdiff = v(gate_p_switch) - v(gate_n_switch)",
-            "let ifdiff = v(if_p_port) - v(if_n_port)",
-            f"wrdata running_{index}.txt idiff gdiff ifdiff",
-            "destroy all",
-        ]
-    lines.append(".endc")
-    return lines
+def point_vectors(points, common_modes=None):
+    """The points as the decks' vectors, the currents to 7 digits and the IF common modes to 1 uV."""
+    vectors = {
+        "point_temperature": [f"{point.temperature:g}" for point in points],
+        "point_gm_bias": [f"{point.gm_bias:.6e}" for point in points],
+        "point_lo_bias": [f"{point.lo_bias:.6e}" for point in points],
+        "point_buffer_bias": [f"{point.buffer_bias:.6e}" for point in points],
+    }
+    if common_modes is not None:
+        if len(common_modes) != len(points):
+            raise measure.MeasurementError(f"{len(common_modes)} common modes for {len(points)} points")
+        vectors["point_if_cm"] = [f"{value:.6f}" for value in common_modes]
+    return vectors
 
 
 def running_stages(path, transconductance):
@@ -376,27 +228,41 @@ def running_stages(path, transconductance):
     return factor, impedance
 
 
+def point_level(levels, index, name):
+    key = f"p{index}_{name}"
+    if key not in levels:
+        raise measure.MeasurementError(f"no {key} in the block runs")
+    return levels[key]
+
+
 def simulate_stages(session, points):
     """One stage-table row for each point."""
-    session.run("model_static", static_deck(session, points), ["static.txt"])
+    session.run_deck("model_static", DECKS / "static.sp", "Model: Gm with the quad held", ["static.txt"],
+                     points=point_vectors(points))
     static = measure.read_levels(session.folder / "static.txt")
 
-    def level(levels, index, name):
-        key = f"p{index}_{name}"
-        if key not in levels:
-            raise measure.MeasurementError(f"no {key} in the block runs")
-        return levels[key]
-
-    common_modes = [level(static, index, "if_cm") for index in range(len(points))]
-    session.run("model_buffer", buffer_deck(session, points, common_modes), ["buffer.txt"])
+    common_modes = [point_level(static, index, "if_cm") for index in range(len(points))]
+    vectors = point_vectors(points, common_modes)
+    session.run_deck("model_buffer", DECKS / "buffer.sp", "Model: IF buffer and follower on their loads",
+                     ["buffer.txt"], points=vectors)
     buffer = measure.read_levels(session.folder / "buffer.txt")
     running = [f"running_{index}.txt" for index in range(len(points))]
-    session.run("model_running", running_deck(session, points, common_modes), running)
+    session.run_deck("model_running", DECKS / "running.sp", "Model: core with the LO running", running,
+                     points=vectors)
 
+    stages = [running_stages(session.folder / name, point_level(static, index, "gm"))
+              for index, name in enumerate(running)]
+    return stage_rows(points, static, buffer, stages)
+
+
+def stage_rows(points, static, buffer, stages):
+    """Stage-table rows from the static and buffer levels and each point's switching factor
+    and IF port impedance."""
+    if len(stages) != len(points):
+        raise measure.MeasurementError(f"{len(stages)} running results for {len(points)} points")
     rows = []
-    for index, point in enumerate(points):
-        transconductance = level(static, index, "gm")
-        factor, impedance = running_stages(session.folder / running[index], transconductance)
+    for index, (point, (factor, impedance)) in enumerate(zip(points, stages)):
+        transconductance = point_level(static, index, "gm")
         rows.append({
             "weighting": point.weighting,
             "temperature": point.temperature,
@@ -407,8 +273,8 @@ def simulate_stages(session, points):
             "switching_factor": factor,
             "if_z_re": impedance.real,
             "if_z_im": impedance.imag,
-            **{f"buffer_{load}": level(buffer, index, f"buffer_{load}") for load in LOADS},
-            **{f"chain_{load}": level(buffer, index, f"chain_{load}") for load in LOADS},
+            **{f"buffer_{load}": point_level(buffer, index, f"buffer_{load}") for load in LOADS},
+            **{f"chain_{load}": point_level(buffer, index, f"chain_{load}") for load in LOADS},
         })
     return rows
 
@@ -431,10 +297,11 @@ def mixer_deck(session):
     return session.head("Model: the mixer bench, for the transistor gain") + body
 
 
-def transistor_gain_db(session):
+def transistor_gains_db(session):
+    """Small-signal gain of the mixer deck on each load."""
     outputs = [f"gain_{level}_{load}.txt" for level in ("small", "large") for load in LOADS]
     session.run("mixer", mixer_deck(session), outputs)
-    return worst({load: measure.load_gain_db(session.folder, "small", load) for load in LOADS})[1]
+    return {load: measure.load_gain_db(session.folder, "small", load) for load in LOADS}
 
 
 # Bench
@@ -453,38 +320,58 @@ def temperature_name(temperature):
     return measure.temperature_label(int(round(temperature)))
 
 
-def run(session, temperature):
-    netlist_text = session.netlist.read_text()
-    design = Weighting(output_fingers(netlist_text, RISING_CELL), output_fingers(netlist_text, FALLING_CELL))
+def bias_finger(design, bias, kind, temperature):
+    """Current of one output finger of the rising or the falling reference."""
+    fingers = design.rising if kind == "rise" else design.falling
+    return bias[round(temperature)][kind] / fingers
 
-    session.run("model_bias", bias_deck(session), ["bias.txt"])
-    bias = read_bias(session.folder / "bias.txt")
+
+def corner_points(design, bias, temperature):
+    """Points of the design and of its rising-only twin at the table's temperatures, and of
+    the design at the corner's."""
     for needed in (*TEMPERATURES, ROOM, round(temperature)):
         if needed not in bias:
             raise measure.MeasurementError(f"bias sweep has no point at {needed} C")
-
-    def finger(kind, at):
-        fingers = design.rising if kind == "rise" else design.falling
-        return bias[round(at)][kind] / fingers
-
     weightings = {
         "design": design,
-        "rising_only": rising_only(design, finger("rise", ROOM), finger("fall", ROOM)),
+        "rising_only": rising_only(design, bias_finger(design, bias, "rise", ROOM),
+                                   bias_finger(design, bias, "fall", ROOM)),
     }
     points = []
     for name, weighting in weightings.items():
         temperatures = sorted(set(TEMPERATURES) | ({temperature} if name == "design" else set()))
         for at in temperatures:
-            points.append(Point(name, at, weighting.current(finger("rise", at), finger("fall", at)),
-                                bias[round(at)]["lo"], bias[round(at)]["buffer"]))
-    rows = simulate_stages(session, points)
-    write_stage_table(session.folder / "stage_table.csv", rows)
-    table = read_stage_table(session.folder / "stage_table.csv")
+            current = weighting.current(bias_finger(design, bias, "rise", at), bias_finger(design, bias, "fall", at))
+            points.append(Point(name, at, current, bias[round(at)]["lo"], bias[round(at)]["buffer"]))
+    return points
 
+
+def corner_currents(row):
+    """The gm, LO and buffer currents of a stage-table row, in amperes."""
+    return {"gm": row["gm_bias_ua"] * 1e-6, "lo": row["lo_bias_ua"] * 1e-6, "buffer": row["buffer_bias_ua"] * 1e-6}
+
+
+@dataclass(frozen=True)
+class CornerRuns:
+    """What the runs at one corner give: the design's fingers, the bias sweep, the stage
+    table, the mixer deck's gain on each load, and the large-signal and noise figures."""
+    design: Weighting
+    bias: dict
+    table: dict
+    transistor_gains: dict
+    large: compression.LargeSignal
+    noise: dict
+
+
+def corner_figures(runs, temperature):
+    """The model's figures at the corner's temperature, and the worse load of its gain."""
+    design, bias, table = runs.design, runs.bias, runs.table
+    if ("design", temperature) not in table:
+        raise measure.MeasurementError(f"the stage table has no design row at {temperature} C")
     corner_row = table["design", temperature]
     corner_gains = stage_gains_db(corner_row)
     worse_load, model_gain = worst(corner_gains)
-    transistor = transistor_gain_db(session)
+    transistor = worst(runs.transistor_gains)[1]
     admittance = 1 / complex(corner_row["if_z_re"], corner_row["if_z_im"])
     figures = {
         "weighting_rising_fingers": design.rising,
@@ -506,23 +393,40 @@ def run(session, temperature):
     figures["transistor_gain_db"] = transistor
     figures["gain_error_db"] = abs(model_gain - transistor)
 
-    for name in weightings:
+    for name in ("design", "rising_only"):
         curve = gain_curve({key: row for key, row in table.items() if key[1] in TEMPERATURES}, name)
         suffix = "" if name == "design" else f"_{name}"
         for at, gain in curve.items():
             figures[f"model_gain{suffix}_at_{temperature_name(at)}_db"] = gain
         figures[f"model_spread{suffix}_db"] = max(curve.values()) - min(curve.values())
-    # large signal and noise at the corner, on the design's bias
-    currents = {"gm": corner_row["gm_bias_ua"] * 1e-6, "lo": corner_row["lo_bias_ua"] * 1e-6,
-                "buffer": corner_row["buffer_bias_ua"] * 1e-6}
-    large = compression.large_signal_figures(session, currents)
-    figures.update(large.figures)
-    # the noise runs on the grounded load
-    figures.update(noise_model.noise_figures(session, currents, 10 ** (corner_gains["grounded"] / 20)))
+    figures.update(runs.large.figures)
+    figures.update(runs.noise)
 
     for at in TEMPERATURES:
         figures[f"rising_ua_at_{temperature_name(at)}"] = bias[at]["rise"] * 1e6
         figures[f"falling_ua_at_{temperature_name(at)}"] = bias[at]["fall"] * 1e6
+    return figures, worse_load
+
+
+def run(session, temperature):
+    netlist_text = session.netlist.read_text()
+    design = Weighting(output_fingers(netlist_text, RISING_CELL), output_fingers(netlist_text, FALLING_CELL))
+    bias = run_bias(session)
+    points = corner_points(design, bias, temperature)
+    rows = simulate_stages(session, points)
+    write_stage_table(session.folder / "stage_table.csv", rows)
+    table = read_stage_table(session.folder / "stage_table.csv")
+    transistor_gains = transistor_gains_db(session)
+
+    # large signal and noise at the corner, on the design's bias
+    corner_row = table["design", temperature]
+    corner_gains = stage_gains_db(corner_row)
+    currents = corner_currents(corner_row)
+    large = compression.large_signal_figures(session, currents)
+    # the noise runs on the grounded load
+    noise = noise_model.noise_figures(session, currents, 10 ** (corner_gains["grounded"] / 20))
+
+    figures, worse_load = corner_figures(CornerRuns(design, bias, table, transistor_gains, large, noise), temperature)
     print(f"model: worse load {worse_load}, input P1dB on the {large.worse_load} load", file=sys.stderr)
     return figures
 

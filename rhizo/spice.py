@@ -1,5 +1,6 @@
 """Decks that a command bench writes and runs itself, on the netlist that signoff hands it."""
 
+import math
 import os
 import re
 import subprocess
@@ -21,6 +22,24 @@ def environment_path(name):
     return path
 
 
+def point_lines(points):
+    """compose lines for {name: [text, ...]}. Each value is bracketed, as compose would take
+    '-40 -15' for one difference."""
+    lines = []
+    for name, values in points.items():
+        if not values:
+            raise MeasurementError(f"no points for {name}")
+        for value in values:
+            try:
+                number = float(value)
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{name}: {value!r} is not a number") from None
+            if not math.isfinite(number):
+                raise MeasurementError(f"{name}: {value!r} is not finite")
+        lines.append(f"compose {name} values " + " ".join(f"({value})" for value in values))
+    return lines
+
+
 class Session:
     """The run folder, the corner's header and the cells' netlist of one command bench run."""
 
@@ -38,6 +57,23 @@ class Session:
     def head(self, title):
         """Title and includes."""
         return [title, f".include {self.header}", f".include {self.netlist}"]
+
+    def run_deck(self, name, deck, title, outputs=(), parameters=None, points=None):
+        """Run one of the project's plain decks on this run's header and netlist. parameters
+        follow the deck as .param lines, so they take the place of its own values. points, each
+        a list of numbers, are composed as vectors in a .control block of their own ahead of the
+        deck's, for its loops over points."""
+        path = ROOT / deck
+        if not path.is_file():
+            raise MeasurementError(f"{name}: no deck {path}")
+        lines = self.head(title)
+        if points:
+            data = self.folder / f"{name}_points.inc"
+            data.write_text("\n".join([".control", *point_lines(points), ".endc"]) + "\n")
+            lines.append(f".include {data.name}")
+        lines.append(f".include {path}")
+        lines += [f".param {key}={value}" for key, value in (parameters or {}).items()]
+        return self.run(name, lines, outputs)
 
     def run(self, name, lines, outputs=()):
         """Run name.sp in the folder. Old outputs are removed first, so a file that the run

@@ -114,7 +114,8 @@ The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alo
 gain as the product of the switching factor, the gm pair's Gm, the IF node impedance and the buffer's and
 follower's gains, on both loads. It runs the mixer bench's deck in the same folder and prints the difference,
 which is 0.044 to 0.102 dB at the five corners, and 0.057 to 0.090 dB at the nine process and supply corners of
-the datasheet's sweep.
+the datasheet's sweep. Its block runs are plain decks in `benches/model`, which it runs on the corner's models and
+cells with the bias points of each run in a small data file.
 
 ![mixer_core layout](doc/plots/mixer_core.png)
 
