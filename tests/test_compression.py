@@ -129,6 +129,39 @@ def test_figures_pick_the_worse_load():
     assert figures["core_compression_at_p1db_db"] + figures["buffer_compression_at_p1db_db"] == pytest.approx(-1.0)
 
 
+@pytest.mark.parametrize("worse", compression.LOADS)
+def test_figures_follow_the_worse_load_in_either_order(worse):
+    gate = np.linspace(0.05, 0.75, 8)
+    core = CoreRun(Points(gate, 2 * cubic(gate)), gate_ratio=0.9, if_cm=1.35)
+    buffer_in = np.linspace(0.05, 1.3, 8)
+    other = next(load for load in compression.LOADS if load != worse)
+    buffers = {worse: Points(buffer_in, 1.4 * buffer_in - 0.05 * buffer_in ** 3),
+               other: Points(buffer_in, 1.5 * buffer_in)}
+    result = compression.compression_figures(core, buffers)
+    figures = result.figures
+
+    # on the linear buffer the core alone compresses, y = 2 (x - x^3/3)
+    core_alone = 20 * math.log10(2 * CUBIC_P1DB / 0.9 / 0.632)
+    assert result.worse_load == worse
+    assert figures[f"input_p1db_{other}_dbm"] == pytest.approx(core_alone, abs=1e-4)
+    assert figures[f"input_p1db_{worse}_dbm"] < core_alone - 0.1
+    assert figures["input_p1db_dbm"] == figures[f"input_p1db_{worse}_dbm"]
+    assert figures["input_p1db_gate_mvpp"] == pytest.approx(1e3 * 0.9 * 0.632 * 10 ** (figures["input_p1db_dbm"] / 20))
+    assert figures["core_compression_at_p1db_db"] + figures["buffer_compression_at_p1db_db"] == pytest.approx(-1.0)
+    assert figures["buffer_compression_at_p1db_db"] < -0.1
+
+    # 100 mV at the gates: the core gives 2 (x - x^3/3), and 0.1993 V into the compressing buffer
+    core_delta = 20 * math.log10(1 - 0.1 ** 2 / 3)
+    into_buffer = 2 * cubic(0.1)
+    buffer_delta = 20 * math.log10(1 - 0.05 / 1.4 * into_buffer ** 2)
+    assert figures[f"gain_delta_200mvpp_{other}_db"] == pytest.approx(core_delta, abs=1e-6)
+    assert figures[f"gain_delta_200mvpp_{worse}_db"] == pytest.approx(core_delta + buffer_delta, abs=1e-6)
+    assert figures["gain_delta_200mvpp_db"] == figures[f"gain_delta_200mvpp_{worse}_db"]
+    assert figures[f"small_signal_gain_{worse}_db"] == pytest.approx(20 * math.log10(2.8))
+    assert figures[f"small_signal_gain_{other}_db"] == pytest.approx(20 * math.log10(3.0))
+    assert figures[f"buffer_{worse}_a3"] == pytest.approx(-0.05)
+
+
 # Run files
 
 def tone_file(path, write_wrdata, uneven_time, columns):

@@ -376,28 +376,35 @@ def test_chain_missing_column(tmp_path, run_post, write_wrdata, uneven_time):
 
 # Buffer block
 
-def write_buffer_run(path, write_wrdata, time, gain_grounded_db, gain_coupled_db, sink_dip):
-    drive = 0.1 * np.sin(TWO_PI * 1e8 * time)
+def write_buffer_run(path, write_wrdata, time, gain_grounded_db, gain_coupled_db, sink_dip,
+                     drive_grounded=0.1, drive_coupled=0.1):
+    tone = np.sin(TWO_PI * 1e8 * time)
     write_wrdata(path, time, {
-        "ing": drive,
-        "ina": drive,
-        "outg": 0.8 + 0.1 * 10 ** (gain_grounded_db / 20) * np.sin(TWO_PI * 1e8 * time),
-        "outa": 0.85 + 0.1 * 10 ** (gain_coupled_db / 20) * np.sin(TWO_PI * 1e8 * time),
-        "xg": 1.0 - 0.25 * np.sin(TWO_PI * 1e8 * time),
-        "followerg": 1.2e-3 - 0.4e-3 * np.sin(TWO_PI * 1e8 * time),
-        "followera": 0.6e-3 - sink_dip * np.sin(TWO_PI * 1e8 * time),
+        "ing": drive_grounded * tone,
+        "ina": drive_coupled * tone,
+        "outg": 0.8 + drive_grounded * 10 ** (gain_grounded_db / 20) * tone,
+        "outa": 0.85 + drive_coupled * 10 ** (gain_coupled_db / 20) * tone,
+        "xg": 1.0 - 0.25 * tone,
+        "followerg": 1.2e-3 - 0.4e-3 * tone,
+        "followera": 0.6e-3 - sink_dip * tone,
     })
 
 
-@pytest.mark.parametrize("grounded, coupled", [(0.5, -0.2), (-0.2, 0.5)])
-def test_buffer(tmp_path, run_post, write_wrdata, grounded, coupled):
+# Each load has its own drive, so a gain taken against the other load's input is off by 4.4 dB.
+@pytest.mark.parametrize("grounded, coupled, drives", [
+    (0.5, -0.2, (0.1, 0.06)),
+    (-0.2, 0.5, (0.06, 0.1)),
+])
+def test_buffer(tmp_path, run_post, write_wrdata, grounded, coupled, drives):
     time = np.linspace(0, 40e-9, 8001)
-    write_buffer_run(tmp_path / "buffer_large.txt", write_wrdata, time, grounded, coupled, 0.3e-3)
+    write_buffer_run(tmp_path / "buffer_large.txt", write_wrdata, time, grounded, coupled, 0.3e-3, *drives)
     status, figures = run_post("if_buffer", tmp_path)
     assert status == 0
     assert figures["gain_large_grounded_db"] == pytest.approx(grounded, abs=0.01)
     assert figures["gain_large_coupled_db"] == pytest.approx(coupled, abs=0.01)
+    assert figures["if_out_peak_grounded_v"] == pytest.approx(drives[0] * 10 ** (grounded / 20), rel=1e-3)
     assert figures["x_peak_v"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["follower_min_grounded_ma"] == pytest.approx(0.8, rel=1e-3)
     assert figures["follower_min_coupled_ma"] == pytest.approx(0.3, rel=1e-3)
 
 
