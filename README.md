@@ -114,7 +114,8 @@ The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alo
 gain as the product of the switching factor, the gm pair's Gm, the IF node impedance and the buffer's and
 follower's gains, on both loads. It runs the mixer bench's deck in the same folder and prints the difference,
 which is 0.044 to 0.102 dB at the five corners, and 0.057 to 0.090 dB at the nine process and supply corners of
-the datasheet's sweep.
+the datasheet's sweep. Its block runs are plain decks in `benches/model`, which it runs on the corner's models and
+cells with the bias points of each run in a small data file.
 
 ![mixer_core layout](doc/plots/mixer_core.png)
 
@@ -173,6 +174,9 @@ core's own gain row, kind analog).
 | noise | nf_dsb_db (an estimate from .noise over held LO phases), with its split by block | tt, and the four locked corners at 27 C for the project's stretch row |
 | model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
 | core_alone (mixer_core.toml) | gain_db of the extracted core on ideal bias | 4 locked corners |
+
+The mixer and spread benches and the datasheet's `lo_level`, `if_frequency` and `compression` benches, all in
+`benches/`, take their RF and LO sources and their IF load from `benches/stimulus.inc`.
 
 supply_ma is the supply current with the grounded load, which draws about 0.9 mA of DC through the follower,
 and supply_ip_ma is the IP's own current with the AC-coupled load. The headroom bench finds the gm and quad
