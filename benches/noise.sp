@@ -1,11 +1,9 @@
 rhizo-mixer double-sideband noise figure, an estimate from .noise over held LO phases
 .include cells/rhizo_mixer.spice
 
-* sources are open-circuit amplitudes a leg, -30 dBm RF and 0 dBm LO as in the mixer bench
-.param rf_leg=5m lo_leg=0.158 f_rf=2.5g f_lo=2.4g f_if=100meg
+.param f_if=100meg
 * held LO phases from 0 to pi; the post step checks the average against half as many
 .param phase_steps=16
-.csparam f_rf={f_rf} f_lo={f_lo} f_if={f_if} phase_steps={phase_steps}
 
 vsup vdd 0 {vdd}
 
@@ -13,36 +11,28 @@ vsup vdd 0 {vdd}
 * periodic noise analysis, so .noise runs at each held phase and the post step averages.
 xbm vdd 0 ibias_gm ibias_buf ibias_lo beta_multiplier
 xtr vdd 0 ibias_gm threshold_reference
-xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
+xgb vdd 0 ibias_gm lo_cm source_p source_n gate_p gate_n gm_bias
 xlb vdd 0 ibias_lo lo_cm 0 0 lo_idle_p lo_idle_n lo_bias
 vholdp lo_gate_p lo_cm 0
 vholdn lo_gate_n lo_cm 0
 xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
-xib vdd 0 ibias_buf if_p if_n if_out if_buffer
-rload if_out 0 1k
-cload if_out 0 2p
+xib vdd 0 ibias_buf if_p if_n held_out if_buffer
+rheld held_out 0 1k
+cheld held_out 0 2p
 
 * 50 ohm differential source
 vinp src_p 0 dc 0 ac 0.5
 vinn src_n 0 dc 0 ac -0.5
-rsrcp src_p rf_p 25
-rsrcn src_n rf_n 25
+rsrcp src_p source_p 25
+rsrcn src_n source_n 25
 
 * test current into the IF ports, for their impedance
 iport if_n if_p dc 0 ac 0
 
-* the running mixer, for the conversion gain and the LO amplitude at the quad gates
-xmix vdd 0 mrf_p mrf_n mlo_p mlo_n mif_out rhizo_mixer
-vrfp mrf_sp 0 sin(0 {rf_leg} {f_rf})
-vrfn mrf_sn 0 sin(0 {-rf_leg} {f_rf})
-rrfp mrf_sp mrf_p 25
-rrfn mrf_sn mrf_n 25
-vlop mlo_sp 0 sin(0 {lo_leg} {f_lo})
-vlon mlo_sn 0 sin(0 {-lo_leg} {f_lo})
-rlop mlo_sp mlo_p 25
-rlon mlo_sn mlo_n 25
-rmload mif_out 0 1k
-cmload mif_out 0 2p
+* the running mixer on the grounded load, for the conversion gain and the LO amplitude at the quad gates
+xdut vdd 0 rf_p rf_n lo_p lo_n if_out rhizo_mixer
+.include benches/stimulus.inc
+.csparam f_rf={f_rf} f_lo={f_lo} f_if={f_if} phase_steps={phase_steps}
 
 .control
 set wr_singlescale
@@ -50,11 +40,11 @@ set wr_vecnames
 set filetype=ascii
 
 * running mixer
-save v(mif_out) v(xmix.gate_p) v(xmix.gate_n) v(xmix.lo_gate_p) v(xmix.lo_gate_n)
+save v(if_out) v(xdut.gate_p) v(xdut.gate_n) v(xdut.lo_gate_p) v(xdut.lo_gate_n)
 tran 2p 20n 0 5p
-let ifout = v(mif_out)
-let rfdiff = v(xmix.gate_p) - v(xmix.gate_n)
-let lodiff = v(xmix.lo_gate_p) - v(xmix.lo_gate_n)
+let ifout = v(if_out)
+let rfdiff = v(xdut.gate_p) - v(xdut.gate_n)
+let lodiff = v(xdut.lo_gate_p) - v(xdut.lo_gate_n)
 wrdata conversion.txt ifout rfdiff lodiff
 
 * LO amplitude at the quad gates, a single-bin DFT over 10 to 20 ns (points 5000 to 9999 of the 2 ps grid)
@@ -114,7 +104,7 @@ while step <= phase_steps
   * every device's noise at the IF ports at the RF, and at if_out at the IF
   noise v(if_p, if_n) vinp lin 1 $&f_rf $&f_rf 1
   write noise_rf_{$index}.raw
-  noise v(if_out) vinp lin 1 $&f_if $&f_if 1
+  noise v(held_out) vinp lin 1 $&f_if $&f_if 1
   write noise_if_{$index}.raw
   destroy all
   let step = step + 1
