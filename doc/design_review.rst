@@ -331,8 +331,12 @@ Where a row's fix belongs to one of those steps and is not built yet, the last c
        dB, the IF pole's parts swapped, the compression figures on one load, the buffer block's figures
        from the wrong load, the noise figures with total and source swapped.
      - moderate
-     - ASSEMBLY_FIX
-     - ASSEMBLY_COVER
+     - The model's figures are built by a pure function from the runs' tables, and the noise estimate's
+       from its phase tables. Their tests give each load or phase unequal values, in both orders, with the
+       simulator stubbed. A second mutation trial, of 13 slips in the assembly (each of the six above among
+       them), applied to a scratch copy, had every one caught.
+     - ``tests/test_model.py``, ``tests/test_compression.py``, ``tests/test_post.py``,
+       ``tests/test_noise.py`` and ``tests/test_noise_model.py``.
 
 Planted faults
 --------------
