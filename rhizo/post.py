@@ -256,6 +256,43 @@ def noise_figures(folder):
     return {"nf_dsb_db": figure, "noise_conversion_gain_db": gain_db}
 
 
+# Settling
+
+SETTLING_PERIOD = 40e-9
+SETTLING_LEVELS = ("gate_cm", "if_diff", "if_cm", "lo_diff", "lo_gate_cm", "input_diff", "input_cm",
+                   "x", "y", "fg", "cm", "fgr", "ibias_gm", "ibias_buf", "ibias_lo", "lo_cm")
+
+
+def settling_windows(end, start=WINDOW_START, duration=WINDOW_DURATION, period=SETTLING_PERIOD):
+    """Window starts from start, every period, that end out; the first is the rows' window."""
+    count = int((end - start - duration) / period + 1e-6) + 1
+    if count < 2:
+        raise measure.MeasurementError(f"a run to {end:.4g} s holds fewer than two windows")
+    return [start + index * period for index in range(count)]
+
+
+def settling_figures(folder):
+    """Gain in successive windows, and each level's move from the rows' window to the last one."""
+    data = measure.read_wrdata(folder / "settling.txt", ("ifout", "rfdiff", *SETTLING_LEVELS))
+    starts = settling_windows(data["time"][-1])
+    gains = [measure.conversion_gain_db(data, start=start, duration=WINDOW_DURATION) for start in starts]
+    settled = gains[-1]
+
+    figures = {
+        "window_gain_db": gains[0],
+        "settled_gain_db": settled,
+        "window_error_db": gains[0] - settled,
+        "largest_error_db": max((gain - settled for gain in gains), key=abs),
+    }
+    for start, gain in zip(starts, gains):
+        figures[f"gain_at_{round(start * 1e9)}ns_db"] = gain
+    for name in SETTLING_LEVELS:
+        first, last = (measure.window_mean(data["time"], data[name], start, WINDOW_DURATION)
+                       for start in (starts[0], starts[-1]))
+        figures[f"{name}_move_mv"] = (first - last) * 1e3
+    return figures
+
+
 # Datasheet curves
 
 LO_LEVELS_DBM = (-6, -4.5, -3, -1.5, 0, 1.5, 3)
@@ -353,6 +390,7 @@ BENCHES = {
     "lo_level": lo_level_figures,
     "if_frequency": if_frequency_figures,
     "compression": compression_figures,
+    "settling": settling_figures,
 }
 
 NOTES = {

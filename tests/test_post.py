@@ -542,3 +542,55 @@ def test_compression_missing_run(tmp_path, run_post, write_wrdata):
     write_compression_runs(tmp_path, write_wrdata, even_time(), (5.0, 7.5))
     (tmp_path / "rf_-30_grounded.txt").unlink()
     assert run_post("compression", tmp_path) == (1, {})
+
+
+# Settling
+
+def write_settling_run(path, write_wrdata, time, early_db, late_db, switch=30e-9):
+    """Gain early_db until switch and late_db after it; input_diff steps by 10 mV there too."""
+    rf = 0.01
+    gain = np.where(time < switch, 10 ** (early_db / 20), 10 ** (late_db / 20))
+    levels = {name: np.full_like(time, 0.9) for name in post.SETTLING_LEVELS}
+    levels["input_diff"] = np.where(time < switch, 0.01, 0.0)
+    write_wrdata(path, time, {
+        "ifout": 0.8 + rf * gain * np.sin(TWO_PI * 1e8 * time) + 0.05 * np.cos(TWO_PI * 2.4e9 * time),
+        "rfdiff": rf * np.cos(TWO_PI * 2.5e9 * time),
+        **levels,
+    })
+
+
+def test_settling_windows():
+    starts = post.settling_windows(500e-9)
+    assert len(starts) == 13
+    assert starts[0] == pytest.approx(10e-9)
+    assert starts[-1] == pytest.approx(490e-9)
+    assert len(post.settling_windows(499e-9)) == 12
+    with pytest.raises(measure.MeasurementError):
+        post.settling_windows(45e-9)
+
+
+@pytest.mark.parametrize("early, late", [(6.0, 6.5), (6.5, 6.0)])
+def test_settling(tmp_path, run_post, write_wrdata, early, late):
+    time = np.linspace(0, 100e-9, 40001)
+    write_settling_run(tmp_path / "settling.txt", write_wrdata, time, early, late)
+    status, figures = run_post("settling", tmp_path)
+    assert status == 0
+    assert figures["window_gain_db"] == pytest.approx(early, abs=0.01)
+    assert figures["settled_gain_db"] == pytest.approx(late, abs=0.01)
+    assert figures["gain_at_50ns_db"] == pytest.approx(late, abs=0.01)
+    assert figures["window_error_db"] == pytest.approx(early - late, abs=0.01)
+    assert figures["largest_error_db"] == pytest.approx(early - late, abs=0.01)
+    assert figures["input_diff_move_mv"] == pytest.approx(10, abs=0.01)
+    assert figures["x_move_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_settling_short_run(tmp_path, run_post, write_wrdata):
+    time = np.linspace(0, 40e-9, 16001)
+    write_settling_run(tmp_path / "settling.txt", write_wrdata, time, 6.0, 6.0)
+    assert run_post("settling", tmp_path) == (1, {})
+
+
+def test_settling_missing_level(tmp_path, run_post, write_wrdata):
+    time = np.linspace(0, 100e-9, 40001)
+    write_wrdata(tmp_path / "settling.txt", time, {"ifout": np.sin(time), "rfdiff": np.cos(time)})
+    assert run_post("settling", tmp_path) == (1, {})
