@@ -84,11 +84,17 @@ def resample_window(time, values, start, duration, points=WINDOW_POINTS):
 
 
 def tone_amplitude(time, values, frequency, start, duration, points=WINDOW_POINTS):
-    """Complex amplitude at one frequency, scaled so that A*cos gives A and A*sin gives -jA."""
+    """Complex amplitude at one frequency, scaled so that A*cos gives A and A*sin gives -jA.
+
+    The line through the window's two ends is taken out first. The window holds whole periods,
+    so a settled signal ends where it starts, and a slow drift of its DC would otherwise leak
+    into the bin: a drift of D over one period of the tone reads as D/pi of amplitude.
+    """
     inside = np.count_nonzero((time >= start) & (time <= start + duration))
     if inside < MINIMUM_SAMPLES_PER_PERIOD * frequency * duration:
         raise MeasurementError(f"{inside} samples are too few for {frequency:.4g} Hz over {duration:.4g} s")
     grid, samples = resample_window(time, values, start, duration, points)
+    samples = samples - (samples[-1] - samples[0]) * (grid - start) / duration
 
     # The end point repeats the start for a whole number of periods, so the sum leaves it out.
     phasor = np.exp(-2j * np.pi * frequency * grid[:-1])

@@ -38,6 +38,23 @@ def test_repeated_time_point(uneven_time):
     assert db_error(measure.tone_amplitude(time, values, 2.5e9, *WINDOW), 0.3) < 0.01
 
 
+# A drift of 2 mV over the window would read as 0.64 mV of tone, 0.27 dB on 20 mV.
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_drift_is_not_read_as_tone(uneven_time, drift):
+    time = uneven_time()
+    start, duration = WINDOW
+    values = 0.8 + drift * (time - start) / duration + 0.02 * np.sin(TWO_PI * 1e8 * time)
+    assert db_error(measure.tone_amplitude(time, values, 1e8, start, duration), 0.02) < 0.002
+
+
+# A decay of 100 ns, as an AC coupling recharging, is nearly straight over 10 ns.
+@pytest.mark.parametrize("step", [10e-3, -10e-3])
+def test_decay_is_not_read_as_tone(uneven_time, step):
+    time = uneven_time()
+    values = 0.8 + step * np.exp(-time / 100e-9) + 0.02 * np.sin(TWO_PI * 1e8 * time + 0.7)
+    assert db_error(measure.tone_amplitude(time, values, 1e8, *WINDOW), 0.02) < 0.005
+
+
 @pytest.mark.parametrize("stop, offset", [(15e-9, 0.0), (20e-9, 12e-9)])
 def test_window_not_covered(uneven_time, stop, offset):
     time = uneven_time(stop) + offset
