@@ -21,8 +21,7 @@ if_out. In the rows' window if_out's DC is still drifting, by up to 1.6 mV over 
 Most of the error was that drift, not a change of gain. A single-bin DFT over one IF period reads a drift of D
 across the window as D/pi of tone, and with an IF of about 19 mV at if_out the 1.2 to 1.6 mV drift of sample 6
 read as -0.175 dB. With the straight line through the window's ends taken out before the DFT, the same runs gave
-window errors of +0.014 to +0.027 dB (the same in all but the last digit as a least-squares fit of a line). Of
-that, about +0.02 dB was common to every sample and came from the gm gates: the LO's start kicks their DC
+window errors of +0.014 to +0.027 dB. Of that, about +0.02 dB was common to every sample and came from the gm gates: the LO's start kicks their DC
 through Cgd by about 0.45 mV, and the gate feed (10 kohm against 2.26 pF, 22 ns) still held 0.23 mV of it at
 10 to 20 ns, 0.2 % of gm current. The rest, up to about +0.01 dB, is the buffer pair's real gain change with its
 input's common mode and offset while the coupling recharges, about -0.0012 dB per mV of common mode and
@@ -43,9 +42,9 @@ above X.
 - gm_bias's gate feed went from 10 kohm to 2.5 kohm, which settles the gates in 6 ns. The RF coupling's corner
   moves from 8 to 32 MHz, far below 2.5 GHz, and the gain, which is taken at the gates, does not change. The
   gm_bias replica loop's phase margin rose from about 95 to 111 to 115 deg (`loops` at the five corners).
-  The noise bench's estimate rose from 18.9 to 19.6 dB at tt (the stretch row, already missed), because it
-  holds the quad and counts the gate feed's noise at 100 MHz, where the feed's 2.5 kohm against 2 pF no longer
-  sits behind a large impedance. At the RF the gate sees the 57 ohm source, and the feed adds little there.
+  The noise bench's estimate rose from 18.9 to 19.6 dB at tt (the stretch row, already missed). It holds the
+  quad and counts the gate feed's noise at 100 MHz, where the lower resistance puts more noise on the gates.
+  At the RF, which is what reaches the IF, the gates see the 57 ohm source and the feed adds little.
 
 A longer settle before the window was not taken. The buffer's tail takes 240 ns, which would make the spread
 bench about 13 times as long.
