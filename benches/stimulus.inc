@@ -20,3 +20,16 @@ cload if_out 0 2p
 rground if_out 0 1k
 rcouple if_out load_return 1e12
 ccouple load_return 0 10n
+
+* coupling preset
+* The operating point has the LO static, so the quad's threshold mismatch leaves an offset
+* at the IF nodes that the running LO averages away, and the buffer's input and follower
+* couplings (2 pF with 50 kohm) take about 240 ns to follow it. These switches hold the
+* coupled nodes at their bias until 5 ns and are open (1e15 ohm) from 6 ns on, so each
+* coupling enters the benches' 10 to 20 ns window with its running charge.
+.param settle_assist=1
+vassist assist 0 pwl(0 {settle_assist} 5n {settle_assist} 6n 0)
+sassist_p xdut.xib.gp xdut.xib.cm assist 0 assist_switch
+sassist_n xdut.xib.gn xdut.xib.cm assist 0 assist_switch
+sassist_f xdut.xib.fg xdut.xib.fgr assist 0 assist_switch
+.model assist_switch sw vt=0.5 vh=0 ron=100 roff=1e15

@@ -317,8 +317,14 @@ Where a row's fix belongs to one of those steps and is not built yet, the last c
      - The mismatch samples were not settled in the rows' 10 to 20 ns window. At ff, 1.62 V, 85 C and
        -40 C they settled by about 240 ns, the gain moving by up to 0.13 dB a sample.
      - serious
-     - SETTLE_FIX
-     - SETTLE_COVER
+     - Three fixes (``doc/notes/mismatch-settling.md``). The DFT takes out the line through the window's ends,
+       because most of the error was the IF output's drifting DC read as tone. gm_bias's gate feed is
+       2.5 kohm, so the gates recover from the LO's start in 6 ns. The whole-circuit benches preset the
+       buffer's input and follower couplings with bench switches that open at 5 to 6 ns. Every sample's
+       window is now within 0.006 dB of its settled gain.
+     - ``conversion_gain_mismatch`` and ``gain_spread_mismatch``; the long runs of the ``settling`` block
+       bench at ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns) over the ten samples on both loads,
+       run once and recorded in the note.
    * - R41
      - At the ff corners the IF output's DC slope against temperature breaks near -15 C, and the gain's
        slope changes at the same place.

@@ -4,31 +4,22 @@ rhizo-mixer gain and DC levels over a long run
 * the spread bench's stimulus at one temperature (set with --at temp=...), on one load
 .param coupled=0 stop=500n
 
-* -30 dBm RF and 0 dBm LO, open-circuit amplitudes a leg
 vsup vdd 0 {vdd}
 xdut vdd 0 rf_p rf_n lo_p lo_n if_out rhizo_mixer
 
-vrfp rf_sp 0 sin(0 5m 2.5g)
-vrfn rf_sn 0 sin(0 -5m 2.5g)
-rrfp rf_sp rf_p 25
-rrfn rf_sn rf_n 25
-
-vlop lo_sp 0 sin(0 0.158 2.4g)
-vlon lo_sn 0 sin(0 -0.158 2.4g)
-rlop lo_sp lo_p 25
-rlon lo_sn lo_n 25
-
-* IF load 1 kohm || 2 pF, returned to ground (coupled=0) or through 10 nF (coupled=1)
-cload if_out 0 2p
-rground if_out 0 {coupled > 0.5 ? 1e12 : 1k}
-rcouple if_out load_return {coupled > 0.5 ? 1k : 1e12}
-ccouple load_return 0 10n
+* -30 dBm RF and 0 dBm LO; settle_assist=0 leaves the couplings to settle alone
+.include benches/stimulus.inc
+.csparam coupled={coupled}
 
 .tran 2p {stop} 0 5p
 
 .control
 set wr_singlescale
 set wr_vecnames
+if coupled > 0.5
+  alter rground 1e12
+  alter rcouple 1k
+end
 save v(if_out) v(xdut.gate_p) v(xdut.gate_n) v(xdut.if_p) v(xdut.if_n) v(xdut.lo_gate_p) v(xdut.lo_gate_n)
 save v(xdut.xib.gp) v(xdut.xib.gn) v(xdut.xib.x) v(xdut.xib.y) v(xdut.xib.fg) v(xdut.xib.cm) v(xdut.xib.fgr)
 save v(xdut.ibias_gm) v(xdut.ibias_buf) v(xdut.ibias_lo) v(xdut.lo_cm)

@@ -15,8 +15,21 @@ xlb vdd 0 ibias_lo lo_cm lo_p lo_n lo_gate_p lo_gate_n lo_bias
 xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
 xib vdd 0 ibias_buf if_p if_n if_out if_buffer
 
-* -30 dBm RF, 0 dBm LO, and the IF load on either return
-.include benches/stimulus.inc
+* -30 dBm RF and 0 dBm LO, 25 ohm a leg
+vrfp rf_sp 0 sin(0 5m 2.5g)
+vrfn rf_sn 0 sin(0 -5m 2.5g)
+rrfp rf_sp rf_p 25
+rrfn rf_sn rf_n 25
+vlop lo_sp 0 sin(0 0.158 2.4g)
+vlon lo_sn 0 sin(0 -0.158 2.4g)
+rlop lo_sp lo_p 25
+rlon lo_sn lo_n 25
+
+* IF load 1 kohm || 2 pF, returned to ground or through 10 nF
+cload if_out 0 2p
+rground if_out 0 1k
+rcouple if_out load_return 1e12
+ccouple load_return 0 10n
 
 .control
 set wr_singlescale

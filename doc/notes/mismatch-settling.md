@@ -42,53 +42,66 @@ above X.
 - gm_bias's gate feed went from 10 kohm to 2.5 kohm, which settles the gates in 6 ns. The RF coupling's corner
   moves from 8 to 32 MHz, far below 2.5 GHz, and the gain, which is taken at the gates, does not change. The
   gm_bias replica loop's phase margin rose from about 95 to 111 to 115 deg (`loops` at the five corners).
-  The noise bench's estimate rose from 18.9 to 19.6 dB at tt (the stretch row, already missed). It holds the
-  quad and counts the gate feed's noise at 100 MHz, where the lower resistance puts more noise on the gates.
-  At the RF, which is what reaches the IF, the gates see the 57 ohm source and the feed adds little.
+  On the held-quad noise estimate of that commit the figure rose from 18.9 to 19.6 dB at tt, because it
+  counted the gate feed's noise at 100 MHz. The estimate over held LO phases takes the feed at the RF, where
+  the gates see the 57 ohm source and the feed adds little.
+
+- The whole-circuit benches preset the buffer's two couplings. `benches/stimulus.inc`, which every bench with
+  the mixer under `xdut` includes, adds three bench switches that hold the buffer's input gates at their
+  common-mode bias and the follower's gate at its replica level until 5 ns, and open over 5 to 6 ns to
+  1e15 ohm. The LO and RF run from 0, so each coupling is charged to the running IF level when the switches
+  open, and the window starts 4 ns later with nothing left to recharge. The switches are bench elements on the
+  buffer's inner nets (`xdut.xib.gp`, `gn`, `fg`, `cm`, `fgr`), open during every window, and cost nothing in
+  CPU time. If the buffer's nets are renamed, the switches land on new, floating nets and the run fails.
+  `--at settle_assist=0` runs a bench without them.
 
 A longer settle before the window was not taken. The buffer's tail takes 240 ns, which would make the spread
-bench about 13 times as long.
+bench about 13 times as long. Nor was the buffer made DC-coupled, for the levels above.
 
 ## Long runs
 
 The settling bench (`benches/blocks/settling.sp`) runs the spread bench's stimulus at one temperature and load
 and prints the gain in windows of 10 ns every 40 ns, the window error (the gain at 10 to 20 ns less the last
-window's) and how far each DC level moves between the two. Its -40 C, grounded gains at 10 to 20 ns equal the
-spread bench's in every sample.
+window's) and how far each DC level moves between the two. It takes the shared stimulus, preset included.
 
-The worst sample is sample 6 in every case, the one with the largest quad offset. Before the fix the bench ran
-on commit ea7da59 (the design of 0094357); after it, on 105604b. "Window" is the gain at 10 to 20 ns, "settled"
-the gain in the run's last 10 ns.
+"Window" is the gain at 10 to 20 ns and "settled" the gain in the run's last 10 ns. The first rows are the
+design of 0094357 with the plain DFT (commit ea7da59) and the state after the line removal and the gate feed
+alone (commit 105604b), where the worst sample, sample 6, missed by up to 0.036 dB. The last four rows are with
+the coupling preset, on the commit that adds it.
 
-| Corner, temperature, load | Design | Run | Window less settled, 10 samples | Sample 6, window and settled |
-|---|---|---|---|---|
-| ff_hot_low_supply, -40 C, grounded | before | 500 ns | -0.175 to +0.106 dB | 6.474 and 6.649 dB |
-| ff_hot_low_supply, -40 C, grounded | after | 500 ns | +0.005 to +0.018 dB | 6.666 and 6.648 dB |
-| ff_hot_low_supply, -40 C, AC-coupled | after | 500 ns | +0.002 to +0.021 dB | 6.393 and 6.373 dB |
-| ss_cold, -40 C, grounded | after | 300 ns | +0.007 to +0.021 dB | 9.506 and 9.484 dB |
-| ss_cold, -40 C, AC-coupled | after | 300 ns | +0.002 to +0.036 dB | 9.078 and 9.042 dB |
+| Corner, temperature, load | Fix | Run | Window less settled, 10 samples | Largest gap of any later window | Sample 6, window and settled |
+|---|---|---|---|---|---|
+| ff_hot_low_supply, -40 C, grounded | none | 500 ns | -0.175 to +0.106 dB | | 6.474 and 6.649 dB |
+| ff_hot_low_supply, -40 C, grounded | line, gate feed | 500 ns | +0.005 to +0.018 dB | | 6.666 and 6.648 dB |
+| ff_hot_low_supply, -40 C, AC-coupled | line, gate feed | 500 ns | +0.002 to +0.021 dB | | 6.393 and 6.373 dB |
+| ss_cold, -40 C, grounded | line, gate feed | 300 ns | +0.007 to +0.021 dB | | 9.506 and 9.484 dB |
+| ss_cold, -40 C, AC-coupled | line, gate feed | 300 ns | +0.002 to +0.036 dB | | 9.078 and 9.042 dB |
+| ff_hot_low_supply, -40 C, grounded | all three | 500 ns | +0.003 to +0.005 dB | +0.005 dB | 6.651 and 6.647 dB |
+| ff_hot_low_supply, -40 C, AC-coupled | all three | 500 ns | -0.001 to +0.001 dB | +0.001 dB | 6.373 and 6.372 dB |
+| ss_cold, -40 C, grounded | all three | 300 ns | +0.001 to +0.003 dB | +0.007 dB | 9.484 and 9.483 dB |
+| ss_cold, -40 C, AC-coupled | all three | 300 ns | +0.004 to +0.006 dB | +0.010 dB | 9.047 and 9.042 dB |
 
-So the review's 0.02 dB is met at ff_hot_low_supply on the grounded load and missed in six of the forty
-sample runs: sample 6 at ff_hot_low_supply on the AC-coupled load (0.021 dB), sample 6 at ss_cold on the
-grounded load (0.021 dB), and samples 1, 3, 6 and 9 at ss_cold on the AC-coupled load (0.024, 0.024, 0.036 and
-0.030 dB). What is left grows with the sample's quad offset (sample 6's pair input moves 5.7 mV between the
-window and the end) and is the buffer pair's own gain while its input coupling recharges. Only a buffer whose
-input holds the running IF level from the start removes it: a DC-coupled buffer, or a bench whose operating
-point already holds the running state, for example with the pair's gates set by `.ic` from a short run with the
-LO on. Neither is built.
+With the preset every sample's window is within 0.006 dB of its settled gain, against the 0.02 dB that the
+mismatch rows need. The later windows wander by up to 0.010 dB at ss_cold as lo_bias's common-mode filter and
+the bias nodes drift by about 1 mV, which the preset does not touch. At ff_hot_low_supply the gain at 290 to
+300 ns was within 0.0015 dB of the gain at 490 to 500 ns in every sample of the earlier runs.
 
-The ss_cold runs stop at 300 ns. At ff_hot_low_supply the gain at 290 to 300 ns was within 0.0015 dB of the
-gain at 490 to 500 ns in every sample.
+The 200 mVpp level of the mixer bench was run long at tt with nominal devices (200 ns, `--at rf_leg=0.0541`,
+the leg that the mixer bench sets there): with the preset its window is 0.001 dB (grounded) and 0.014 dB
+(AC-coupled) from the settled gain, and without it 0.015 and 0.020 dB.
 
-Runs:
+Runs, with the preset:
 
-    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 -j 3
-    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 -j 3
-    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 -j 3
+    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 -j 6
+    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 -j 6
+    signoff sim signoff/rhizo_mixer.toml settling --corner tt --samples 0 --at coupled=0,1 --at stop=2e-7 --at rf_leg=0.0541 --at settle_assist=0,1
+
+The earlier rows were run as `signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply
+--samples 10 --at temp=-40 --at coupled=0,1 -j 3` and the same at ss_cold with `--at stop=3e-7`.
 
 ## Other benches
 
-Each bench below was copied into a scratch folder (not kept) with its transient run to 200 ns and, where it
+These checks were made before the coupling preset. Each bench below was copied into a scratch folder (not kept) with its transient run to 200 ns and, where it
 sweeps, with a few of its points, and run at tt with nominal devices on commit 105604b. Each figure was read
 from the bench's own window and from the run's last window of the same length, with the DFT of that commit.
 The model's and the compression run's decks were taken from a run of the `model` bench and cut to the points
@@ -119,6 +132,7 @@ compression fit are read, but the top of the datasheet's compression curve is no
 
 The long runs cover ff_hot_low_supply at -40 C and ss_cold at its own -40 C, on both loads. The spread's other
 temperatures, ff_hot_low_supply at 85 C (the mixer bench's condition there), tt and ff_hot were not run long,
-and neither was the mixer bench's 200 mVpp level in mismatch samples. The other benches were checked at tt only,
+and neither was the mixer bench's 200 mVpp level in mismatch samples. The other benches' table was not run
+again with the preset. The other benches were checked at tt only,
 with nominal devices, and the sweeps at a few of their points. The noise estimate of 19.6 dB is from the
 scratch copy of the noise bench at tt (its .noise part is the bench's own), not from the bench itself.
