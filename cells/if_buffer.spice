@@ -67,7 +67,7 @@ xcf x fg sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=2 mult=2
 * The follower sits in an isolated p-well with its body at its source.
 * 8 uA/um with a grounded load, gm about 22 mS at tt
 xmf vdd fg if_out if_out sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
-* 32 x ibias, 0.52 mA at ss, -40 C sinks the AC-coupled load's peak at 0.26 V out
+* 32 x ibias, 0.57 mA at ss, -40 C sinks the AC-coupled load's peak at 0.26 V out
 xms if_out ibias vss vss sky130_fd_pr__nfet_01v8 w=480 l=1.5 ad=139.2 as=139.2 pd=960.58 ps=960.58
 
 * estimated wire and plate loads
