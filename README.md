@@ -47,75 +47,89 @@ level.
 
 ## Results
 
-Every figure in this table is from one whole CI run (`.ci/run` on a clean clone of commit 6e5b723, with an
-empty HOME), which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. Every
-row that the runs on commits d0fe073 and 67184a9 had shows the same figures here, to the digits of this table. In
-every whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
+Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit fc00f7a with an empty
+HOME, which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. In every
+whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
 `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
-loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The loop rows
-simulate the bias blocks alone from their schematics, and the model row compares the model (block
-simulations at the corner, with the extracted core) with the mixer deck run beside it. The gain
-is the single-ended IF over the differential RF at the gm gates, with a 0 dBm LO (632 mVpp differential
-open-circuit) and a -30 dBm RF, and is the worse of a grounded and an AC-coupled 1 kohm parallel 2 pF load.
-The spread is the worse of the two loads too. A mismatch entry gives the least and greatest of its 10 samples.
+loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The loop
+rows simulate the bias blocks alone from their schematics, and the model row compares the model (block
+simulations at the corner, with the extracted core) with the mixer deck run beside it. The gain is the
+single-ended IF over the differential RF at the gm gates, with a 0 dBm LO (632 mVpp differential open-circuit)
+and a -30 dBm RF, and is the worse of a grounded and an AC-coupled 1 kohm parallel 2 pF load. The spread is the
+worse of the two loads too. A mismatch entry gives the least and greatest of its 10 samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.24 dB | 8.92 dB | 6.75 dB | 5.90 dB | 9.60 dB | met |
-| Conversion gain, 10 mismatch samples | at least 3 dB | 8.15 to 8.36 dB | 8.82 to 9.04 dB | 6.62 to 6.87 dB | 5.77 to 6.01 dB | not run (locked corners only) | met |
-| Gain spread, -40 to 85 C | at most 1.2 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | met |
-| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.27 to 0.35 dB | 0.23 to 0.29 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run (locked corners only) | met |
-| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.30 dB | -0.60 dB | -0.17 dB | -0.18 dB | -0.61 dB | met |
+| Conversion gain | at least 3 dB | 8.27 dB | 8.96 dB | 6.78 dB | 5.93 dB | 9.63 dB | met |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.34 dB | 8.85 to 9.06 dB | 6.69 to 6.81 dB | 5.85 to 5.97 dB | not run (locked corners only) | met |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | met |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.28 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run (locked corners only) | met |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.37 dB | -0.60 dB | -0.26 dB | -0.29 dB | -0.64 dB | met |
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run (ss_cold only) | 40 of 40 | not run | not run | not run | met |
 | Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | met |
 | Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run (tt only) | not run | not run | not run | met |
-| Model gain against the transistors | within 0.5 dB | 0.072 dB | 0.102 dB | 0.048 dB | 0.044 dB | 0.100 dB | met |
+| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.026 dB | 0.019 dB | 0.021 dB | 0.029 dB | met |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | met |
-| Phase margin, gm_bias replica loop | at least 45 deg | 95.0 deg | 94.4 deg | 95.6 deg | 95.7 deg | 94.3 deg | met |
+| Phase margin, gm_bias replica loop | at least 45 deg | 113.4 deg | 111.3 deg | 115.2 deg | 115.2 deg | 111.2 deg | met |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | met |
-| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.9 dB | not run (tt only) | not run | not run | not run | missed, stretch |
-| Gain spread (stretch) | at most 0.6 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | met, stretch |
-| Core alone on ideal bias, extracted (`mixer_core.toml`) | at least 2 dB | 6.03 dB | 7.25 dB | 4.77 dB | 4.70 dB | not a corner there | met |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.2 dB | not run (tt only) | not run | not run | not run | missed, stretch |
+| Noise figure at 27 C, DSB, estimate from .noise (project's stretch row) | at most 15 dB | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB | not run (locked corners only) | missed, stretch |
+| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | met, stretch |
+| Core alone on the circuit's bias, extracted (`mixer_core.toml`) | at least 2 dB | 5.58 dB | 5.31 dB | 5.74 dB | 5.50 dB | not a corner there | met |
+
+The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
+full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF PASS for
+`signoff/rhizo_mixer.toml` (every row, and both planted faults caught: the open start-up branch by the
+start-up row at 100 %, and the swapped weighting by the gain spread, 1.44 to 1.85 dB at the five corners).
+`signoff/pending` is empty. Both stretch noise rows, estimates from .noise, are printed as missed and gate
+nothing.
 
 The start-up errors printed as 0.000000 % at every corner and ramp: each bias current at 10 us after the ramp
-equals its operating-point value to the six digits that the bench writes. The planted fault that leaves the
-threshold reference's start-up open reads 100 % there, and the sign-off's fault check caught it. The supply
-current with the AC-coupled load, the IP's own, is 3.11 mA at tt (`supply_ip_ma`), against 4.04 mA with the
-grounded load's DC.
+equals its operating-point value to the six digits that the bench writes. The supply current with the
+AC-coupled load, the IP's own, is 3.10 mA at tt (`supply_ip_ma`), against 4.04 mA with the grounded load's DC.
 
 The corners are tt (1.8 V, 27 C), ss_cold (slow devices, high-resistance and high-capacitance passives,
 1.62 V, -40 C), ff_hot (fast devices, low-resistance and low-capacitance passives, 1.98 V, 85 C) and
 ff_hot_low_supply (as ff_hot but at 1.62 V), from the locked limits, and ss_cold_high_supply (as ss_cold but at
 1.98 V), which the project adds because the threshold reference once failed to start there. The spread bench
-sweeps -40, -15, 10, 35, 60 and 85 C inside each corner's deck on both loads.
+sweeps -40, -15, 10, 35, 60 and 85 C inside each corner's deck on both loads. The project's noise row runs the
+noise bench at the four locked corners' process, supply and passives, at 27 C.
 
 Over the 40 headroom samples at ss_cold the worst gm or quad device keeps 257 to 278 mV above Vdsat, if_out sits
 at 0.726 to 0.731 V, and the bias devices keep 217 to 222 mV. The gm current is within 4 % of twice the
-replica's current at every corner (`id_ratio` of the mixer bench, 0.96 at ss_cold), and within 5 % in every
-mismatch sample (0.952 at worst, at ss_cold). Four crossings outside
-these corners, and the block benches at them, were run by hand and are recorded in `doc/notes/crossings.md`.
-The lowest gain there is 5.88 dB (ff devices, high-resistance passives, 1.62 V, 85 C, in a mismatch sample).
+replica's current at every corner (`id_ratio` of the mixer bench, 0.961 at ss_cold).
 
-The whole CI run took 17 minutes 33 seconds on 8 cores and 115 CPU minutes (user and system), most of it in
-the spread and mixer benches over the mismatch samples on the extracted core, and in the model (about 3 CPU
-minutes a corner). On a machine with 2 cores the same run would take about an hour, past the 30 minutes that
-CI aims at. A second whole run on commit 68eea9c, after the level-file reading and the loops' deck runner were
-merged into shared functions, passed with the same figures in every row to four significant digits; it took
-20 minutes 23 seconds and 133 CPU minutes.
+### Since the run on 6e5b723
 
-The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
-full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF PASS for
-`signoff/rhizo_mixer.toml` (every row, and both planted faults caught: the open start-up branch by the
-start-up row at 100 %, and the swapped weighting by the gain spread, 1.45 to 1.86 dB at the five corners).
-`signoff/pending` is empty. The stretch noise figure, an estimate from .noise, is printed as missed and gates
-nothing.
+This run follows the sounder noise estimate, the settled mismatch windows and the plain model decks.
+
+- The noise figure is now an estimate over the quad held at 17 phases of the running LO, with the gm stage and
+  the gate feed taken at 2.5 GHz (`doc/notes/noise-estimate.md`). It reads 18.2 dB at tt, against 18.9 dB from
+  the quad held in one state. The quad while the LO crosses is the largest block, about a third of the circuit's
+  own noise.
+- Every mismatch sample is settled in the rows' 10 to 20 ns window (`doc/notes/mismatch-settling.md`). The DFT
+  takes out the line through the window's ends, gm_bias's gate feed is 2.5 kohm, and the whole-circuit benches
+  preset the IF buffer's couplings with bench switches that open at 5 to 6 ns. Long runs of the ten samples at
+  ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns), on both loads, put every window within 0.006 dB of
+  its settled gain.
+- The model's agreement with the transistors is 0.003 to 0.029 dB, against 0.044 to 0.102 dB before. At tt
+  the mixer deck's gain rose from 8.24 to 8.27 dB and the model's fell from 8.31 to 8.28 dB with the DFT
+  change and the gate feed.
+- The 200 mVpp deltas moved by up to 0.11 dB toward compression (ff_hot_low_supply, now -0.29 dB) with the DFT
+  change and the coupling preset. The worst, -0.64 dB at ss_cold_high_supply, keeps 0.36 dB to the limit.
+- The core's own row biases the core with the whole circuit's currents at each corner and loads it with the
+  buffer's 0.37 pF, so its figures moved from 4.70 to 7.25 dB to 5.31 to 5.74 dB.
+
+The whole CI run took 21 minutes 8 seconds on 8 cores and 138 CPU minutes (user and system), most of it in the
+spread and mixer benches over the mismatch samples on the extracted core, in the model (about 3 CPU minutes a
+corner) and the noise bench (about 1.2 CPU minutes a corner). On a machine with 2 cores the same run would take
+about 70 minutes, inside CI's 120 minutes but past the 30 minutes that CI aims at.
 
 The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alone at the corner and forms the
 gain as the product of the switching factor, the gm pair's Gm, the IF node impedance and the buffer's and
-follower's gains, on both loads. It runs the mixer bench's deck in the same folder and prints the difference,
-which is 0.044 to 0.102 dB at the five corners, and 0.057 to 0.090 dB at the nine process and supply corners of
-the datasheet's sweep. Its block runs are plain decks in `benches/model`, which it runs on the corner's models and
-cells with the bias points of each run in a small data file.
+follower's gains, on both loads. It runs the mixer bench's deck in the same folder and prints the difference.
+Its block runs are plain decks in `benches/model`, which it runs on the corner's models and cells with the bias
+points of each run in a small data file.
 
 ![mixer_core layout](doc/plots/mixer_core.png)
 
@@ -127,9 +141,9 @@ ff_hot_low_supply falls to 4 dB (`doc/notes/gain-margin.md`).
 
 The bias currents that set the gain are matched like a signal path. Over 40 mismatch samples of the
 `bias_match` block bench (`make bias-match`, which runs `signoff sim signoff/rhizo_mixer.toml bias_match
---corner tt --samples 40 --schematic`, and the same at ss_cold), each current has the sigma below, relative to
-its mean. The gm device is read by its instance name, so this bench runs the core from its schematic. The
-budget by term is in `doc/notes/bias-matching.md`.
+--corner tt,ss_cold --samples 40` on the extracted core), each current has the sigma below, relative to its mean.
+The post step finds the gm fingers by the nets on their gates and prints `running` in every sample, and every
+sample ran. The budget by term is in `doc/notes/bias-matching.md`.
 
 | Current | Mean at tt | Sigma at tt | Mean at ss_cold | Sigma at ss_cold |
 |---|---|---|---|---|
@@ -137,9 +151,13 @@ budget by term is in `doc/notes/bias-matching.md`.
 | falling (gm share) | 4.88 uA | 7.2 % | 4.88 uA | 8.2 % |
 | sum into gm_bias | 71.0 uA | 0.89 % | 51.3 uA | 1.21 % |
 | gm_bias replica | 212 uA | 0.93 % | 150 uA | 1.27 % |
-| gm pair, one side | 425 uA | 1.40 % | 301 uA | 1.81 % |
+| gm pair, gate_p side | 416 uA | 1.74 % | 288 uA | 2.28 % |
+| gm pair, gate_n side | 415 uA | 1.72 % | 288 uA | 2.25 % |
 | IF buffer bias | 25.5 uA | 0.85 % | 17.9 uA | 1.08 % |
 | LO bias | 50.6 uA | 0.77 % | 35.5 uA | 0.97 % |
+
+These sigmas are from the commit that moved the bench onto the extracted core (3fdb86e). The extracted gm side
+spreads more than the schematic's single device did (1.40 % at tt), as the note explains.
 
 ## Running
 
@@ -173,10 +191,13 @@ core's own gain row, kind analog).
 | loops | phase_margin_deg, positive_gain | 5 corners, three loops |
 | noise | nf_dsb_db (an estimate from .noise over held LO phases), with its split by block | tt, and the four locked corners at 27 C for the project's stretch row |
 | model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
-| core_alone (mixer_core.toml) | gain_db of the extracted core on ideal bias | 4 locked corners |
+| core_alone (mixer_core.toml) | gain_db of the extracted core on ideal sources at the circuit's own bias currents | 4 locked corners |
 
-The mixer and spread benches and the datasheet's `lo_level`, `if_frequency` and `compression` benches, all in
-`benches/`, take their RF and LO sources and their IF load from `benches/stimulus.inc`.
+The mixer, spread and noise benches and the datasheet's `lo_level`, `if_frequency` and `compression` benches,
+all in `benches/`, take their RF and LO sources and their IF load from `benches/stimulus.inc`, and so do the
+`chain` and `settling` block benches. The same file presets the IF buffer's input and follower couplings with
+three bench switches on the buffer's inner nets, which hold them at their bias until 5 ns and are open from
+6 ns on, so that every window from 10 ns reads a settled circuit (`doc/notes/mismatch-settling.md`).
 
 supply_ma is the supply current with the grounded load, which draws about 0.9 mA of DC through the follower,
 and supply_ip_ma is the IP's own current with the AC-coupled load. The headroom bench finds the gm and quad
@@ -185,9 +206,10 @@ shorted dummies out.
 
 The block benches in `benches/blocks` are run by hand and used by no row: `core` (the core on ideal bias),
 `chain` (the gain split into core, buffer and follower), `weighting` (the gain's temperature slope at a fixed
-gm bias current and its sensitivity to that current), `bias_match` (every bias current, for mismatch runs),
-`if_buffer`, `bias_op` and `bias_temp`. The Makefile has a target for most of them (`make weighting`,
-`make chain`, `make if-buffer`, `make bias`), and `make crossings` runs the benches at the crossings of
+gm bias current and its sensitivity to that current, on both loads), `bias_match` (every bias current, for
+mismatch runs), `settling` (the gain and the DC levels over a long run), `if_buffer`, `bias_op` and
+`bias_temp`. The Makefile has a target for most of them (`make weighting`, `make chain`, `make if-buffer`,
+`make bias`, `make bias-match`), and `make crossings` runs the benches at the crossings of
 `sweeps/crossings.toml`. `make datasheet` runs the datasheet's benches of `sweeps/datasheet.toml` (gain against
 LO level, IF frequency and RF level on the whole circuit, and the model and the spread bench at three processes
 and three supplies) and draws its plots with `doc/plots/datasheet_plots.py`.
@@ -219,6 +241,7 @@ Each design failure met so far has a short note in `doc/notes`, with its cause a
 | crossings.md | the runs at the crossings outside the locked corners |
 | model-if-impedance.md | the model's first IF impedance, taken with the quad held, and why it is now taken with the LO running |
 | noise-estimate.md | the noise estimate held in one quad state, and the one averaged over held LO phases with the gm stage taken at the RF |
+| mismatch-settling.md | mismatch samples read before they settled, and the DFT, gate feed and coupling preset that settle them |
 
 The design reviews are in `doc/design_review.rst`, with the test or run that covers each case. The plan's
 budgets have moved: the gm pair runs at about 0.43 mA a side instead of 1.25 mA, the quad is at L 0.25 um, R_L

@@ -41,7 +41,7 @@ is the worse of the two loads, as the specification's rows take it, unless a loa
 
 ## Characteristics
 
-Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit 6e5b723 with an empty
+Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit fc00f7a with an empty
 HOME, which ran `signoff run signoff/rhizo_mixer.toml` (verdict SIGNOFF PASS). The source column says what was
 simulated. "Extracted core" means the whole circuit with mixer_core from its extraction and the bias blocks,
 gm_bias, lo_bias and the IF buffer from their schematics, which signoff prints as "on the schematic" because
@@ -49,45 +49,59 @@ not every cell is drawn. A mismatch entry gives the least and the greatest of it
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.24 dB | 8.92 dB | 6.75 dB | 5.90 dB | 9.60 dB | extracted core |
-| Conversion gain, 10 mismatch samples | at least 3 dB | 8.15 to 8.36 dB | 8.82 to 9.04 dB | 6.62 to 6.87 dB | 5.77 to 6.01 dB | not run | extracted core |
-| Gain spread, -40 to 85 C | at most 1.2 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | extracted core |
-| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.27 to 0.35 dB | 0.23 to 0.29 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run | extracted core |
-| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.30 dB | -0.60 dB | -0.17 dB | -0.18 dB | -0.61 dB | extracted core |
+| Conversion gain | at least 3 dB | 8.27 dB | 8.96 dB | 6.78 dB | 5.93 dB | 9.63 dB | extracted core |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.34 dB | 8.85 to 9.06 dB | 6.69 to 6.81 dB | 5.85 to 5.97 dB | not run | extracted core |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | extracted core |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.28 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run | extracted core |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.37 dB | -0.60 dB | -0.26 dB | -0.29 dB | -0.64 dB | extracted core |
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run | 40 of 40 | not run | not run | not run | extracted core |
 | Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | extracted core |
 | Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run | not run | not run | not run | extracted core |
-| Model gain against the transistors | within 0.5 dB | 0.072 dB | 0.102 dB | 0.048 dB | 0.044 dB | 0.100 dB | model, against the extracted core |
+| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.026 dB | 0.019 dB | 0.021 dB | 0.029 dB | model, against the extracted core |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | schematic |
-| Phase margin, gm_bias replica loop | at least 45 deg | 95.0 deg | 94.4 deg | 95.6 deg | 95.7 deg | 94.3 deg | schematic |
+| Phase margin, gm_bias replica loop | at least 45 deg | 113.4 deg | 111.3 deg | 115.2 deg | 115.2 deg | 111.2 deg | schematic |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | schematic |
-| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.9 dB | not run | not run | not run | not run | extracted core |
-| Gain spread (stretch) | at most 0.6 dB | 0.31 dB | 0.26 dB | 0.29 dB | 0.45 dB | 0.21 dB | extracted core |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.2 dB | not run | not run | not run | not run | extracted core |
+| Noise figure at 27 C, DSB, estimate from .noise (the project's stretch row) | at most 15 dB | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB | not run | extracted core |
+| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | extracted core |
 
-Every binding row is met. The noise figure misses its stretch figure. The locked corners are tt (1.8 V, 27 C),
+Every binding row is met. The noise figure misses its stretch figure at every corner. The locked corners are tt (1.8 V, 27 C),
 ss_cold (slow devices, high-resistance and high-capacitance passives, 1.62 V, -40 C), ff_hot (fast devices,
 low-resistance and low-capacitance passives, 1.98 V, 85 C) and ff_hot_low_supply (as ff_hot at 1.62 V). The
 project adds ss_cold_high_supply (as ss_cold at 1.98 V). Rows with one corner follow the specification, which
-gives the supply current and the noise at tt and the headroom at ss_cold. The supply current with the
-AC-coupled load, which carries no DC, is the IP's own, 3.11 mA at tt.
+gives the supply current and the noise at tt and the headroom at ss_cold. The project's noise row takes the
+four locked corners' process, supply and passives at the specification's 27 C. The supply current with the
+AC-coupled load, which carries no DC, is the IP's own, 3.10 mA at tt.
 
 The model's own figures in the same run:
 
 | Model figure | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply |
 |---|---|---|---|---|---|
-| Gain | 8.31 dB | 9.02 dB | 6.80 dB | 5.95 dB | 9.70 dB |
-| Gain spread, -40 to 85 C | 0.28 dB | 0.24 dB | 0.27 dB | 0.44 dB | 0.19 dB |
+| Gain | 8.28 dB | 8.99 dB | 6.76 dB | 5.91 dB | 9.66 dB |
+| Gain spread, -40 to 85 C | 0.29 dB | 0.24 dB | 0.27 dB | 0.43 dB | 0.18 dB |
 | Gain spread, rising share alone | 0.40 dB | 0.35 dB | 0.16 dB | 0.33 dB | 0.22 dB |
-| Input P1dB | -4.98 dBm | -7.73 dBm | -2.98 dBm | -3.00 dBm | -7.77 dBm |
-| Noise figure, DSB, estimate from .noise | 18.9 dB | 19.2 dB | 18.9 dB | 19.2 dB | 19.0 dB |
+| Input P1dB | -4.97 dBm | -7.67 dBm | -2.91 dBm | -2.92 dBm | -7.72 dBm |
+| Noise figure, DSB, estimate from .noise, at the corner's temperature | 18.3 dB | 18.3 dB | 18.5 dB | 18.6 dB | 18.1 dB |
 | gm bias current | 71.0 uA | 51.3 uA | 97.9 uA | 96.4 uA | 52.4 uA |
-| Switching factor against 2/pi | 0.860 | 0.874 | 0.839 | 0.837 | 0.874 |
+| Switching factor against 2/pi | 0.857 | 0.871 | 0.835 | 0.834 | 0.871 |
+
+Every gain in these tables is read by a single-bin DFT over 10 to 20 ns of a transient that starts from the
+operating point, with the line through the window's ends taken out. The benches preset the IF buffer's two
+couplings with switches that open at 5 to 6 ns, so the window reads a settled circuit in every mismatch sample.
+Long runs of the ten samples of the settling bench at ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns),
+on both loads, put every window within 0.006 dB of the gain at the run's end
+(`doc/notes/mismatch-settling.md`).
 
 ## Gain against temperature and supply
 
 ![Gain against temperature](plots/gain_vs_temperature.png)
 
-The plot shows the gain from -40 to 85 C at each process and supply, on the worse load. The lines are the
+The plot shows the gain from -40 to 85 C at each process and supply, on the worse load. It and the curves
+below were made on commit 4d6aff5, before gm_bias's gate feed went from 10 to 2.5 kohm, before the DFT took
+out the window's drift and before the benches preset the IF buffer's couplings. At tt those changes moved the
+transistor gain from 8.24 to 8.27 dB, the model's from 8.31 to 8.28 dB and the spread from 0.31 to 0.30 dB.
+The error column of the table below is the model against the old DFT (0.072 dB at tt, against 0.003 dB in the
+CI run above). The lines are the
 model, with the falling share (solid) and with the rising share alone scaled to the same current at 27 C
 (dashed). The points are the spread bench on the transistors, with the extracted core. Both come from
 `make datasheet` on commit 4d6aff5, which runs `signoff sim sweeps/datasheet.toml model spread --corner
@@ -237,16 +251,49 @@ over a 10 to 20 ns window. A 100 ns run at tt on the grounded load, made while t
 ## Noise
 
 The double-sideband noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
-and its devices are silent in transient. The tables above come from the CI run on 6e5b723, whose estimate held
-the quad in one switching state and gave 18.9 dB at tt. Both estimates now hold the quad at 17 phases of the
-running LO, take the gm stage's and the gate feed's noise at 2.5 GHz and carry it to the IF through the quad's
-steering, and average the quad's, R_L's and the buffer's noise at the IF over the phases
-(`doc/notes/noise-estimate.md`). On commit a308f31 the noise bench gives 18.20 dB at tt and 17.72 to 18.69 dB
-at the four locked corners at 27 C, and the model 18.26 dB at tt. The quad while the LO crosses (34 %), the gm
-devices (28 %) and the IF buffer (22 %) make most of the circuit's own noise at tt. Both miss the
-specification's stretch figure of 15 dB. The gm pair's current was lowered to 0.43 mA a side because the quad
-switches poorly at a 0 dBm LO with more current (`doc/notes/switching-loss.md`), and the pair's input-referred
-noise rose with it.
+and its devices are silent in transient. The noise bench runs the whole mixer with its LO for the conversion
+gain and the LO's amplitude at the quad gates, then holds the quad gates at 17 phases of that LO from 0 to pi.
+At each phase it takes the gm devices', R_S's and the gate feed's noise at 2.5 GHz, where the source's 25 ohm a
+leg shunts the feed and the gm devices' 1/f noise is gone, and carries it to the IF through the quad's
+steering, and it takes the quad's, R_L's, the buffer's and the bias blocks' noise at the 100 MHz IF and averages
+it in power over the phases. The source's noise reaches the IF in both sidebands through the gate ratio and the
+running mixer's gain. `doc/notes/noise-estimate.md` gives the method and its known-answer tests.
+
+| At 27 C | tt | ss_cold | ff_hot | ff_hot_low_supply |
+|---|---|---|---|---|
+| Noise figure, DSB, estimate | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB |
+| Same from every other phase (9) | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB |
+| Running mixer's gain, grounded load | 8.62 dB | 9.59 dB | 7.16 dB | 6.38 dB |
+| LO amplitude at the quad gates, peak differential | 285 mV | 288 mV | 281 mV | 281 mV |
+| Share of the circuit's own noise: gm devices | 27.7 % | 27.9 % | 26.9 % | 26.7 % |
+| R_S | 7.5 % | 7.4 % | 7.4 % | 7.2 % |
+| gate feed | 0.04 % | 0.03 % | 0.07 % | 0.06 % |
+| quad | 34.3 % | 32.9 % | 36.2 % | 34.8 % |
+| R_L | 9.0 % | 9.6 % | 8.3 % | 8.5 % |
+| IF buffer | 21.4 % | 22.1 % | 21.1 % | 22.7 % |
+| bias blocks and the rest | 0.04 % | 0.03 % | 0.08 % | 0.10 % |
+
+These are the noise bench's figures in the CI run on fc00f7a, at each locked corner's process, supply and
+passives with the temperature at 27 C (the project's stretch row `noise_figure_corners`). The quad while the LO
+crosses is the largest block, because a 0 dBm LO puts only 285 mV peak differential on its gates and the
+crossing is long. The gm devices come next, and the buffer third. Every corner misses the specification's
+stretch figure of 15 dB. The estimate held in one quad state, which this replaced, read 18.9 dB at tt: it
+counted the gm devices' 1/f noise and the gate feed at 100 MHz, and missed the quad.
+
+The model uses the same arithmetic on its own decks (the core held at the same phases with a 0.37 pF stand-in
+for the buffer, and the buffer alone) and gives 18.3 dB at tt in the same run, 0.1 dB above the bench. It sets
+the source against its own gain on the grounded load, takes the buffer's gain and noise on ideal drive, and
+feeds the bias from ideal currents. At its other corners it runs at the corner's own temperature (18.1 to
+18.6 dB).
+
+The estimate leaves out:
+
+- correlation between phases and between sidebands, as every part is added in power;
+- the spectral shape of the gm stage's and the source's noise around the LO's harmonics, which is taken as white
+  at its 2.5 GHz level;
+- the time-varying small signal itself, as each phase is a quasi-static held state with the quad gates on ideal
+  sources, so the LO source's and lo_bias's feed noise is not counted;
+- the IF buffer's nonlinearity and its response to the LO feedthrough.
 
 ## Model
 
@@ -262,9 +309,13 @@ for the grounded and the AC-coupled load, and takes the worse, as the mixer benc
 | Bias currents | beta multiplier and threshold reference alone, outputs held, swept from -40 to 85 C | 66.2 and 4.83 uA |
 | Weighting | the output fingers read from the netlist | 13 and 1 |
 | Gm | gm_bias and the core with the quad held, AC at 2.5 GHz into IF ports held at their DC | 3.63 mS |
-| Switching factor k_sw | the core with the LO running at 0 dBm, IF ports held, IF current against 2/pi Gm | 0.860 |
+| Switching factor k_sw | the core with the LO running at 0 dBm, IF ports held, IF current against 2/pi Gm | 0.857 |
 | Z_IF | the core with the LO running and the buffer on its IF ports, driven by a 100 MHz current | 924 ohm, pole at 249 MHz |
 | Buffer and follower | if_buffer alone at 100 MHz on each load | +4.71 and -1.66 dB (AC-coupled) |
+
+The tt column is the model's run in the CI run on fc00f7a. The block runs are plain decks in `benches/model`,
+with the gm_bias, lo_bias and core lines once in `biased_core.inc`, and the model runs them on the corner's
+models and cells with the points of each run in a small data file.
 
 The bench runs the mixer bench's own deck beside these blocks in the same run folder, and prints the
 difference as `gain_error_db`, which the specification holds within 0.5 dB at every corner. It also prints the
@@ -287,4 +338,7 @@ schematics with estimated wire loads on the gm gates.
   locked corners).
 - IF frequencies outside 50 to 200 MHz, and LO levels outside -6 to +3 dBm. The LO and IF curves ran at tt,
   and the LO curve at ff_hot_low_supply too.
-- Periodic noise. Both noise figures are estimates from `.noise` with the quad held at phases of the LO.
+- Periodic noise. Both noise figures are estimates from `.noise` with the quad held at phases of the LO, and
+  the Noise section lists what they leave out.
+- Long runs of the mismatch samples at tt, ff_hot and the spread's middle temperatures. The settled-window runs
+  cover ff_hot_low_supply at -40 C and ss_cold, on both loads.

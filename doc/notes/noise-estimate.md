@@ -49,6 +49,11 @@ The noise bench at the four locked corners, each at 27 C, on the extracted core 
 | ff_hot | 17.72 dB | 17.72 dB | 26.8 % | 7.4 % | 0.02 % | 36.3 % | 8.3 % | 21.2 % | 0.07 % | 7.14 dB |
 | ff_hot_low_supply | 17.84 dB | 17.84 dB | 26.6 % | 7.2 % | 0.02 % | 34.9 % | 8.5 % | 22.8 % | 0.09 % | 6.35 dB |
 
+The CI run on commit fc00f7a, after gm_bias's gate feed went from 10 to 2.5 kohm and the benches began to
+preset the IF buffer's couplings (`mismatch-settling.md`), gave 18.23, 18.71, 17.77 and 17.89 dB at the same
+four corners, with the gate feed at 0.03 to 0.07 % of the circuit's own noise and every other share within
+0.2 % of the table. The model gave 18.34 dB at tt in that run.
+
 Half as many phases (9, every other one) moves the figure by 0.003 dB or less, so 17 phases have converged.
 Five phases would read 0.19 dB high at tt, as they weigh the crossing too heavily.
 
