@@ -183,6 +183,6 @@ extracted core) gives:
 Every sample ran. The references, the replica and the outputs give the same figures as on the schematic, but
 each gm side spreads more: 1.74 % at tt against 1.40 % for the schematic's single 75 um device. The extracted
 side is twelve fingers of 6.25 um and six R_S units, each with its own mismatch draw. By area alone the
-fingers average to the same sigma as the one device, so the kit's mismatch for a 6.25 um finger must be larger
-than its area predicts. We did not split that further. The mean gm current is also 2 % lower than on the
+fingers and units average to the sigma of the schematic's single devices, so the kit's mismatch for the narrow
+fingers or the R_S units is larger than their area predicts. We did not split the two further. The mean gm current is also 2 % lower than on the
 schematic (416 against 425 uA).
