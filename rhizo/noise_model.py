@@ -25,13 +25,10 @@ WINDOW = (10e-9, 10e-9)
 NOISE_LOAD = "grounded"
 
 
-def deck(session, name, title, parameters):
-    """A wrapper that includes the corner's header and netlist, sets the parameters and
-    includes the deck benches/model/NAME.sp."""
-    lines = session.head(title)
-    lines += [f".param {key}={value:.9g}" for key, value in parameters.items()]
-    lines.append(f".include {DECKS / name}.sp")
-    return lines
+def run_deck(session, name, title, parameters, outputs):
+    """benches/model/NAME.sp on the corner's header and netlist, with its parameters."""
+    return session.run_deck(name, DECKS / f"{name}.sp", title, outputs,
+                            {key: f"{value:.9g}" for key, value in parameters.items()})
 
 
 def conversion_gain(gains_db, load=NOISE_LOAD):
@@ -58,8 +55,7 @@ def run_lo(session, bias):
     """Differential LO amplitude at the quad gates of a running core."""
     parameters = {"gm_current": bias["gm"], "lo_current": bias["lo"], "lo_leg": LO_LEG,
                   "buffer_input_c": BUFFER_INPUT_C}
-    session.run("noise_lo", deck(session, "noise_lo", "rhizo-mixer model: LO at the quad gates", parameters),
-                ["noise_lo.txt"])
+    run_deck(session, "noise_lo", "rhizo-mixer model: LO at the quad gates", parameters, ["noise_lo.txt"])
     data = measure.read_wrdata(session.folder / "noise_lo.txt", ("lodiff",))
     start, duration = WINDOW
     return abs(measure.tone_amplitude(data["time"], data["lodiff"], LO_FREQUENCY, start, duration))
@@ -71,8 +67,7 @@ def run_core(session, bias, lo_amplitude):
                   "buffer_input_c": BUFFER_INPUT_C, "phase_steps": PHASE_STEPS}
     outputs = ["noise_levels.txt", *(f"noise_{band}_{index}.raw" for index in range(PHASE_STEPS + 1)
                                      for band in ("rf", "if"))]
-    session.run("noise_core", deck(session, "noise_core", "rhizo-mixer model: core held at LO phases", parameters),
-                outputs)
+    run_deck(session, "noise_core", "rhizo-mixer model: core held at LO phases", parameters, outputs)
     levels = measure.read_levels(session.folder / "noise_levels.txt", ("phase_steps", "if_cm_0"))
     if noise.phase_steps(levels) != PHASE_STEPS:
         raise MeasurementError(f"the core deck ran {levels['phase_steps']} phase steps, not {PHASE_STEPS}")
@@ -84,8 +79,7 @@ def run_core(session, bias, lo_amplitude):
 def run_buffer(session, bias, input_cm):
     """Buffer alone on its grounded load: gain at the IF and own noise at if_out."""
     parameters = {"buffer_current": bias["buffer"], "input_cm": input_cm}
-    session.run("noise_buffer", deck(session, "noise_buffer", "rhizo-mixer model: IF buffer noise", parameters),
-                ["buffer_noise.txt"])
+    run_deck(session, "noise_buffer", "rhizo-mixer model: IF buffer noise", parameters, ["buffer_noise.txt"])
     return measure.read_levels(session.folder / "buffer_noise.txt", ("gain", "onoise_own"))
 
 
