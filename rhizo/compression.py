@@ -2,15 +2,13 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from rhizo import measure
 from rhizo.measure import MeasurementError
-
-DECKS = Path("benches") / "model"
+from rhizo.spice import MODEL_DECKS
 
 COMPRESSION_DB = 1.0
 # 0 dBm is 632 mVpp differential open-circuit, so a quarter of that in amplitude a leg.
@@ -244,7 +242,7 @@ def run_core(session, bias, levels_dbm=CORE_LEVELS_DBM):
     parameters = {"gm_current": f"{bias['gm']:.6g}", "lo_current": f"{bias['lo']:.6g}",
                   "buffer_current": f"{bias['buffer']:.6g}", "lo_leg": f"{leg_amplitude(LO_DBM):.6g}"}
     outputs = ["core_levels.txt", *(f"core_{index}.txt" for index in range(len(legs)))]
-    session.run_deck("large_core", DECKS / "large_core.sp",
+    session.run_deck("large_core", MODEL_DECKS / "large_core.sp",
                      "rhizo-mixer core in large signal, with if_buffer as its load", outputs,
                      parameters=parameters, points={"point_rf_leg": [f"{leg:.6g}" for leg in legs]})
     return read_core_run(session.folder, len(legs))
@@ -261,7 +259,7 @@ def run_buffer(session, bias, input_cm, amplitudes):
     """if_buffer alone on both loads, driven from ideal sources at the core's IF common mode."""
     parameters = {"buffer_current": f"{bias['buffer']:.6g}", "input_cm": f"{input_cm:.6g}"}
     outputs = [f"buffer_{index}.txt" for index in range(len(amplitudes))]
-    session.run_deck("large_buffer", DECKS / "large_buffer.sp",
+    session.run_deck("large_buffer", MODEL_DECKS / "large_buffer.sp",
                      "if_buffer in large signal on the grounded and the AC-coupled load", outputs,
                      parameters=parameters,
                      points={"point_input_leg": [f"{amplitude / 2:.6g}" for amplitude in amplitudes]})

@@ -12,6 +12,9 @@ WINDOW_POINTS = 4096
 MINIMUM_SAMPLES_PER_PERIOD = 20
 MINIMUM_BIAS_CURRENT = 100e-9
 STARTUP_PREFIX = "xsu"
+# the benches' window, whole periods of the 100 MHz IF, 2.4 GHz LO and 2.5 GHz RF
+WINDOW_START = 10e-9
+WINDOW_DURATION = 10e-9
 
 
 class MeasurementError(ValueError):
@@ -107,7 +110,7 @@ def window_mean(time, values, start, duration, points=WINDOW_POINTS):
     return np.trapezoid(samples, grid) / duration
 
 
-def conversion_gain_db(data, if_frequency=100e6, rf_frequency=2.5e9, start=10e-9, duration=10e-9,
+def conversion_gain_db(data, if_frequency=100e6, rf_frequency=2.5e9, start=WINDOW_START, duration=WINDOW_DURATION,
                        if_column="ifout", rf_column="rfdiff"):
     """IF amplitude over RF amplitude in dB, each from a single-bin DFT over the window."""
     time = data["time"]
@@ -120,9 +123,9 @@ def conversion_gain_db(data, if_frequency=100e6, rf_frequency=2.5e9, start=10e-9
 
 def load_gain_db(folder, level, load):
     """Gain of one RF level on one IF load, from the mixer deck's gain_LEVEL_LOAD.txt, over
-    its 10 to 20 ns window."""
+    the benches' window."""
     data = read_wrdata(Path(folder) / f"gain_{level}_{load}.txt", ("ifout", "rfdiff"))
-    return conversion_gain_db(data, start=10e-9, duration=10e-9)
+    return conversion_gain_db(data)
 
 
 def temperature_label(temperature):

@@ -8,9 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rhizo import compression, measure, netlist, noise_model
-from rhizo.spice import ROOT, Session
-
-DECKS = Path("benches") / "model"
+from rhizo.spice import MODEL_DECKS, ROOT, Session
 
 IF_FREQUENCY = 100e6
 RF_FREQUENCY = 2.5e9
@@ -159,7 +157,7 @@ def output_fingers(text, cell, port=GM_OUTPUT):
 
 
 def run_bias(session):
-    session.run_deck("model_bias", DECKS / "bias.sp", "Model: bias references over temperature, outputs held",
+    session.run_deck("model_bias", MODEL_DECKS / "bias.sp", "Model: bias references over temperature, outputs held",
                      ["bias.txt"])
     return read_bias(session.folder / "bias.txt")
 
@@ -237,17 +235,17 @@ def point_level(levels, index, name):
 
 def simulate_stages(session, points):
     """One stage-table row for each point."""
-    session.run_deck("model_static", DECKS / "static.sp", "Model: Gm with the quad held", ["static.txt"],
+    session.run_deck("model_static", MODEL_DECKS / "static.sp", "Model: Gm with the quad held", ["static.txt"],
                      points=point_vectors(points))
     static = measure.read_levels(session.folder / "static.txt")
 
     common_modes = [point_level(static, index, "if_cm") for index in range(len(points))]
     vectors = point_vectors(points, common_modes)
-    session.run_deck("model_buffer", DECKS / "buffer.sp", "Model: IF buffer and follower on their loads",
+    session.run_deck("model_buffer", MODEL_DECKS / "buffer.sp", "Model: IF buffer and follower on their loads",
                      ["buffer.txt"], points=vectors)
     buffer = measure.read_levels(session.folder / "buffer.txt")
     running = [f"running_{index}.txt" for index in range(len(points))]
-    session.run_deck("model_running", DECKS / "running.sp", "Model: core with the LO running", running,
+    session.run_deck("model_running", MODEL_DECKS / "running.sp", "Model: core with the LO running", running,
                      points=vectors)
 
     stages = [running_stages(session.folder / name, point_level(static, index, "gm"))

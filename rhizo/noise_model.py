@@ -5,12 +5,11 @@ import math
 from rhizo import measure, netlist, noise
 from rhizo.compression import checked_bias
 from rhizo.measure import MeasurementError
-from rhizo.spice import ROOT
+from rhizo.spice import MODEL_DECKS
 
 NOTE = ("nf_dsb_estimate_db is an estimate from .noise of the core with its quad held at phases of the"
         " running LO and of the buffer alone, the gm stage and gate feed taken at the RF, set against the"
         " source through the model's conversion gain on the grounded load")
-DECKS = ROOT / "benches" / "model"
 RF_FREQUENCY = 2.5e9
 IF_FREQUENCY = 100e6
 LO_FREQUENCY = 2.4e9
@@ -27,7 +26,7 @@ NOISE_LOAD = "grounded"
 
 def run_deck(session, name, title, parameters, outputs):
     """benches/model/NAME.sp on the corner's header and netlist, with its parameters."""
-    return session.run_deck(name, DECKS / f"{name}.sp", title, outputs,
+    return session.run_deck(name, MODEL_DECKS / f"{name}.sp", title, outputs,
                             {key: f"{value:.9g}" for key, value in parameters.items()})
 
 

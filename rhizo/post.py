@@ -7,9 +7,8 @@ import sys
 from pathlib import Path
 
 from rhizo import measure, netlist, noise
+from rhizo.measure import WINDOW_DURATION, WINDOW_START
 
-WINDOW_START = 10e-9
-WINDOW_DURATION = 10e-9
 LOADS = ("grounded", "ac")
 SPREAD_LOWEST_TEMPERATURE = -40
 SPREAD_HIGHEST_TEMPERATURE = 85

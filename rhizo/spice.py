@@ -10,6 +10,8 @@ from rhizo.measure import MeasurementError
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 ROOT = Path(__file__).resolve().parent.parent
+# the model's stage, large-signal and noise decks
+MODEL_DECKS = Path("benches") / "model"
 
 
 def environment_path(name):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rhizo import compression, measure, model
+from rhizo import compression, measure, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TWO_PI = 2 * np.pi
@@ -308,7 +308,7 @@ def test_transistor_gains_need_every_run(tmp_path):
 
 def test_deck_wrapper_puts_points_ahead_and_parameters_after(tmp_path):
     session = RecordingSession(tmp_path)
-    session.run_deck("probe", model.DECKS / "static.sp", "title", parameters={"lo_hold": "0.25"},
+    session.run_deck("probe", spice.MODEL_DECKS / "static.sp", "title", parameters={"lo_hold": "0.25"},
                      points={"point_temperature": ["-40", "-15", "27"]})
     lines = session.decks["probe"]
     assert lines == ["title", f".include {session.header}", f".include {session.netlist}",
@@ -322,10 +322,10 @@ def test_deck_wrapper_puts_points_ahead_and_parameters_after(tmp_path):
 def test_deck_wrapper_needs_the_deck_and_numeric_points(tmp_path):
     session = RecordingSession(tmp_path)
     with pytest.raises(measure.MeasurementError, match="no deck"):
-        session.run_deck("probe", model.DECKS / "absent.sp", "title")
+        session.run_deck("probe", spice.MODEL_DECKS / "absent.sp", "title")
     for values in (["1e-6", "seventy"], ["nan"], []):
         with pytest.raises(measure.MeasurementError, match="point_gm_bias"):
-            session.run_deck("probe", model.DECKS / "static.sp", "title", points={"point_gm_bias": values})
+            session.run_deck("probe", spice.MODEL_DECKS / "static.sp", "title", points={"point_gm_bias": values})
     assert not session.decks
 
 

@@ -247,5 +247,6 @@ The design reviews are in `doc/design_review.rst`, with the test or run that cov
 budgets have moved: the gm pair runs at about 0.43 mA a side instead of 1.25 mA, the quad is at L 0.25 um, R_L
 is 1.07 kohm, and the buffer carries more of the gain. At tt the core gives +5.27 dB from the gm gates to
 the IF nodes, the buffer +4.64 dB from the IF nodes to X and the follower -1.32 dB
-(`signoff sim signoff/rhizo_mixer.toml chain --corner tt`, extracted core). The blocks and their structure are
+(`signoff sim signoff/rhizo_mixer.toml chain --corner tt`, extracted core, on commit 2025b5e, before the
+gate feed and coupling preset changes, and not run again since). The blocks and their structure are
 those of the plan.
