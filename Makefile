@@ -1,14 +1,26 @@
 # rhizo-mixer
-PYTHON ?= python3
-PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIG := signoff/rhizo_mixer.toml
 CORNERS := tt ss_cold ff_hot ff_hot_low_supply ss_cold_high_supply
 
+# Python environment
+# The packages go into a virtual environment under build/, because a system Python that is
+# externally managed (PEP 668) refuses pip. Its bin/ comes first on PATH, so the benches'
+# post steps and the model (python3 -m rhizo...) run from it too.
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+PYTHON_EXE ?= $(PYTHON)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves datasheet layout clean
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # main job: the whole mixer at typical, printing its gain
 mixer: deps layout
@@ -38,7 +50,7 @@ bias-match: deps layout
 	$(SIGNOFF) sim $(CONFIG) bias_match --corner tt,ss_cold --samples 40 --out build/bias_match
 
 # mixer_core's GDS into build/gds; needs the klayout module
-layout:
+layout: deps
 	$(PYTHON_EXE) layout/core.py
 
 clean:

@@ -25,8 +25,8 @@ foreach load grounded ac
   foreach level -30 -24 -18 -15 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6
     let leg = 0.158 * 10 ^ ($level / 20)
     set rf_leg = $&leg
-    alter @vrfp[sin] = [ 0 $rf_leg 2.5g ]
-    alter @vrfn[sin] = [ 0 -$rf_leg 2.5g ]
+    alter @vrfp[sin] = [ 0 $rf_leg 2.5g $&rf_start ]
+    alter @vrfn[sin] = [ 0 -$rf_leg 2.5g $&rf_start ]
     tran 2p 20n 0 5p
     let ifout = v(if_out)
     let rfdiff = v(xdut.gate_p) - v(xdut.gate_n)

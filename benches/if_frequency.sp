@@ -23,8 +23,8 @@ foreach load grounded ac
   foreach if_mhz 50 75 100 125 150 175 200
     let rf = 2.4e9 + $if_mhz * 1e6
     set f_rf = $&rf
-    alter @vrfp[sin] = [ 0 5m $f_rf ]
-    alter @vrfn[sin] = [ 0 -5m $f_rf ]
+    alter @vrfp[sin] = [ 0 5m $f_rf $&rf_start ]
+    alter @vrfn[sin] = [ 0 -5m $f_rf $&rf_start ]
     tran 2p 50n 0 5p
     let ifout = v(if_out)
     let rfdiff = v(xdut.gate_p) - v(xdut.gate_n)

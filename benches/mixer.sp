@@ -38,11 +38,11 @@ foreach load grounded ac
   foreach level small large
     strcmp small $level small
     if $small = 0
-      alter @vrfp[sin] = [ 0 $small_leg $&f_rf ]
-      alter @vrfn[sin] = [ 0 -$small_leg $&f_rf ]
+      alter @vrfp[sin] = [ 0 $small_leg $&f_rf $&rf_start ]
+      alter @vrfn[sin] = [ 0 -$small_leg $&f_rf $&rf_start ]
     else
-      alter @vrfp[sin] = [ 0 $large_leg $&f_rf ]
-      alter @vrfn[sin] = [ 0 -$large_leg $&f_rf ]
+      alter @vrfp[sin] = [ 0 $large_leg $&f_rf $&rf_start ]
+      alter @vrfn[sin] = [ 0 -$large_leg $&f_rf $&rf_start ]
     end
     tran 2p 20n 0 5p
     let ifout = v(if_out)

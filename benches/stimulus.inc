@@ -3,9 +3,13 @@
 * -30 dBm RF and 0 dBm LO, given as open-circuit amplitudes a leg (the P dBm convention)
 .param rf_leg=5m lo_leg=0.158 f_rf=2.5g f_lo=2.4g
 
-* RF, 25 ohm a leg
-vrfp rf_sp 0 dc 0 ac 0.5 sin(0 {rf_leg} {f_rf})
-vrfn rf_sn 0 dc 0 ac -0.5 sin(0 {-rf_leg} {f_rf})
+* RF, 25 ohm a leg, from rf_start on
+* The RF starts once the coupling preset below has opened, so the couplings hold no IF.
+* An alter of the sine must give all four values, as one of three drops the delay.
+.param rf_start=6n
+.csparam rf_start={rf_start}
+vrfp rf_sp 0 dc 0 ac 0.5 sin(0 {rf_leg} {f_rf} {rf_start})
+vrfn rf_sn 0 dc 0 ac -0.5 sin(0 {-rf_leg} {f_rf} {rf_start})
 rrfp rf_sp rf_p 25
 rrfn rf_sn rf_n 25
 
@@ -26,7 +30,9 @@ ccouple load_return 0 10n
 * at the IF nodes that the running LO averages away, and the buffer's input and follower
 * couplings (2 pF with 50 kohm) take about 240 ns to follow it. These switches hold the
 * coupled nodes at their bias until 5 ns and are open (1e15 ohm) from 6 ns on, so each
-* coupling enters the benches' 10 to 20 ns window with its running charge.
+* coupling enters the benches' 10 to 20 ns window with the LO's running charge. A switch
+* on a net that the buffer does not have lands on a new floating node and does nothing,
+* so the tests find each of these nets in the buffer's netlist.
 .param settle_assist=1
 vassist assist 0 pwl(0 {settle_assist} 5n {settle_assist} 6n 0)
 sassist_p xdut.xib.gp xdut.xib.cm assist 0 assist_switch

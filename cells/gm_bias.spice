@@ -23,9 +23,10 @@ xrs source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 m=3 mult=3
 * bias node filter, 2 pF keeps the replica's noise off the gates
 xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 m=2 mult=2
 
-* gate feed, about 2.5 kohm against 2 pF, a corner near 32 MHz
-* The LO kicks the gates' DC through Cgd as it starts. This recovers in 6 ns, where 10 kohm
-* took 22 ns and left 0.02 dB in the gain read at 10 to 20 ns.
+* gate feed, 2.29 kohm in ngspice against 2.3 pF, a corner near 30 MHz
+* The LO kicks the gates' DC through Cgd as it starts. The kick decays with a time constant
+* of about 5.3 ns, so about 15 % of it is left at 10 ns; 10 kohm took 22 ns and left
+* 0.02 dB in the gain read at 10 to 20 ns.
 xrg1 bias gate_p vss sky130_fd_pr__res_high_po w=1.41 l=8.72
 xrg2 bias gate_n vss sky130_fd_pr__res_high_po w=1.41 l=8.72
 

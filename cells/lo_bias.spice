@@ -4,7 +4,7 @@
 
 * quad device at the quad's length and near its density (50 uA in 8 um, 430 uA in 60 um)
 xmq ibias ibias level vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* level for the R_S drop plus 0.35 V of gm Vds, about 9.0 kohm at 50 uA
+* level for the R_S drop plus the gm Vds (0.35 V at ss, -40 C, 0.42 V at tt), about 9.0 kohm at 50 uA
 xrl level vss vss sky130_fd_pr__res_high_po w=1.41 l=38
 * common-mode filter, 1 kohm and 2 pF in two units, carries no DC
 xrcm ibias lo_cm vss sky130_fd_pr__res_high_po w=1.41 l=4
