@@ -145,3 +145,78 @@ def core_transistors(folder, cell, path):
     return transistors(read_netlist(Path(folder) / "cells.spice"), cell, path)
 
 
+
+
+# Hierarchical nets that a bench reaches into
+
+# two-terminal elements, whose nets are their first two fields
+TWO_TERMINAL = "rclvid"
+
+
+def subcircuit_nets(text, name):
+    """Every net of subcircuit name in text, its ports and the nets of its elements, and its
+    subcircuit instances as {instance: model}."""
+    ports = None
+    inside = False
+    nets = set()
+    instances = {}
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            if inside:
+                if ports is not None:
+                    raise MeasurementError(f".subckt {name} defined twice")
+                ports = [field for field in fields[2:] if "=" not in field]
+                nets.update(ports)
+        elif fields[0] == ".ends":
+            inside = False
+        elif not inside or fields[0].startswith("."):
+            continue
+        elif fields[0].startswith("x"):
+            connections = [field for field in fields[1:] if "=" not in field]
+            if len(connections) < 2:
+                raise MeasurementError(f"instance {fields[0]} in {name} has no nets")
+            *terminals, model = connections
+            nets.update(terminals)
+            instances[fields[0]] = model
+        elif fields[0][0] in TWO_TERMINAL and len(fields) >= 3:
+            nets.update(fields[1:3])
+        else:
+            raise MeasurementError(f"element {fields[0]} in {name}: its nets are not known")
+    if ports is None:
+        raise MeasurementError(f"no .subckt {name}")
+    return nets, instances
+
+
+def probe_nets(text, instance):
+    """Nets below instance that the element lines of a bench file reach, such as
+    xdut.xib.gp, in the order they appear."""
+    found = []
+    prefix = instance.lower() + "."
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0].startswith("."):
+            continue
+        for field in fields[1:]:
+            if field.startswith(prefix) and field not in found:
+                found.append(field)
+    return found
+
+
+def missing_nets(probes, text, top, instance):
+    """The probes, such as xdut.xib.gp with xdut an instance of top, that name no net of the
+    netlist text: a wrong instance on the way or a net that the cell does not have."""
+    missing = []
+    for probe in probes:
+        *path, net = probe.lower().split(".")
+        if path[:1] != [instance.lower()]:
+            raise MeasurementError(f"{probe} is not below {instance}")
+        model = top
+        for step in path[1:]:
+            model = subcircuit_nets(text, model)[1].get(step)
+            if model is None:
+                break
+        if model is None or net not in subcircuit_nets(text, model)[0]:
+            missing.append(probe)
+    return missing

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from rhizo import netlist
@@ -109,3 +112,86 @@ def test_missing_cell(cases):
 def test_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
         netlist.core_transistors(tmp_path, "mixer_core", "xdut.xcore")
+
+
+# nets that a bench reaches into
+
+ROOT = Path(__file__).parent.parent
+
+BUFFER = """\
+.subckt top vdd vss in out
+xb vdd vss in mid buffer
+cwire mid vss 5f
+xf vdd mid out follower
+.ends top
+.subckt buffer vdd vss in out
+xm1 out in tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xr tail vss vss sky130_fd_pr__res_high_po w=1.41 l=10
+cload out vss 10f
+.ends buffer
+.subckt follower vdd in out
+xm2 vdd in out out sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends follower
+"""
+
+SWITCHES = """\
+* preset
+vassist assist 0 pwl(0 1 5n 1 6n 0)
+sassist_a xdut.xb.tail xdut.mid assist 0 assist_switch
+sassist_b xdut.xf.out
++ xdut.xb.tail assist 0 assist_switch
+.model assist_switch sw vt=0.5 vh=0 ron=100 roff=1e15
+.control
+save v(xdut.xb.in)
+.endc
+"""
+
+
+def test_probe_nets_reads_element_lines_only():
+    assert netlist.probe_nets(SWITCHES, "xdut") == ["xdut.xb.tail", "xdut.mid", "xdut.xf.out"]
+
+
+def test_probe_nets_found_at_every_level():
+    probes = ["xdut.xb.tail", "xdut.mid", "xdut.xf.out", "xdut.xb.in", "xdut.vss"]
+    assert netlist.missing_nets(probes, BUFFER, "top", "xdut") == []
+
+
+def test_renamed_net_and_wrong_instance_are_missing():
+    renamed = BUFFER.replace("tail", "source")
+    assert netlist.missing_nets(["xdut.xb.tail", "xdut.mid"], renamed, "top", "xdut") == ["xdut.xb.tail"]
+    assert netlist.missing_nets(["xdut.xq.tail", "xdut.xb"], BUFFER, "top", "xdut") == ["xdut.xq.tail", "xdut.xb"]
+    # a net of the follower is not a net of the buffer
+    assert netlist.missing_nets(["xdut.xb.vdd", "xdut.xf.tail"], BUFFER, "top", "xdut") == ["xdut.xf.tail"]
+
+
+def test_net_of_a_capacitor_alone_is_found():
+    assert netlist.subcircuit_nets(BUFFER, "top")[0] == {"vdd", "vss", "in", "out", "mid"}
+    assert netlist.subcircuit_nets(BUFFER, "top")[1] == {"xb": "buffer", "xf": "follower"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (BUFFER.replace(".subckt top", ".subckt other"), "no .subckt top"),
+    (BUFFER + ".subckt top a\n.ends top\n", "defined twice"),
+    (BUFFER.replace("cwire mid vss 5f", "e1 mid vss in vss 2"), "nets are not known"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        netlist.missing_nets(["xdut.mid"], text, "top", "xdut")
+
+
+def test_probe_outside_the_instance_fails():
+    with pytest.raises(MeasurementError, match="not below"):
+        netlist.missing_nets(["xtop.mid"], BUFFER, "top", "xdut")
+
+
+# The coupling preset's switches sit on the IF buffer's inner nets. ngspice makes a new,
+# floating node for a net that does not exist, so a renamed net would leave its switch
+# doing nothing in a run that still passes.
+def test_every_preset_net_is_in_the_schematic():
+    stimulus = (ROOT / "benches" / "stimulus.inc").read_text()
+    probes = netlist.probe_nets(stimulus, "xdut")
+    assert len(probes) >= 5
+    cells = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+    assert netlist.missing_nets(probes, cells, "rhizo_mixer", "xdut") == []
+    renamed = re.sub(r"\bfgr\b", "follower_gate", cells)
+    assert netlist.missing_nets(probes, renamed, "rhizo_mixer", "xdut") == ["xdut.xib.fgr"]
