@@ -319,9 +319,9 @@ Where a row's fix belongs to one of those steps and is not built yet, the last c
      - serious
      - Three fixes (``doc/notes/mismatch-settling.md``). The DFT takes out the line through the window's ends,
        because most of the error was the IF output's drifting DC read as tone. gm_bias's gate feed is
-       2.5 kohm, so the gates recover from the LO's start in 6 ns. The whole-circuit benches preset the
-       buffer's input and follower couplings with bench switches that open at 5 to 6 ns. Every sample's
-       window is now within 0.006 dB of its settled gain.
+       2.29 kohm (it was 10 kohm), so the gates recover from the LO's start with a time constant of about
+       5.3 ns. The whole-circuit benches preset the buffer's input and follower couplings with bench
+       switches that open at 5 to 6 ns. Every sample's window is now within 0.006 dB of its settled gain.
      - ``conversion_gain_mismatch`` and ``gain_spread_mismatch``; the long runs of the ``settling`` block
        bench at ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns) over the ten samples on both loads,
        run once and recorded in the note.

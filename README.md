@@ -162,21 +162,32 @@ spreads more than the schematic's single device did (1.40 % at tt), as the note 
 ## Running
 
 The project needs the sign-off command `signoff`, which is installed on the machine image (on PATH, under
-/opt/signoff) and is not part of this repository, together with ngspice, Magic, Netgen, and Python 3 with
-numpy, scipy, pytest, matplotlib (for the datasheet plots) and the klayout module. `signoff` runs every bench
-at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list. Its lock check compares the copied limits in `signoff/` with the locked ones,
-which it finds in `../shared/lock` beside the clone. Without that folder the check reads N/A and compares nothing.
+/opt/signoff) and is not part of this repository, together with ngspice, Magic, Netgen and Python 3.11 or
+newer with its `venv` module (Debian's python3-venv). `signoff` runs every bench at every corner and holds
+each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. Its lock check compares the copied limits in `signoff/` with
+the locked ones, which it finds in `../shared/lock` beside the clone. Without that folder the check reads N/A
+and compares nothing.
+
+The Python packages (numpy, scipy, pytest, matplotlib for the datasheet plots, and the klayout module, pinned
+in `requirements.txt`) are installed by `make deps` into a virtual environment in `build/venv`, made from the
+first `python3` on PATH. A system Python that is externally managed is never asked to install anything. Every
+make target puts `build/venv/bin` first on PATH, so the benches' post steps and the model, which run as
+`python3 -m rhizo...`, use it. To call `signoff` by hand, do the same first:
 
 ```
-make layout   # draw mixer_core into build/gds
-make mixer    # the whole mixer at tt, printing its gain
-make test     # the measurement code's tests
+make test       # the measurement code's tests, after making build/venv
+make layout     # draw mixer_core into build/gds
+make mixer      # the whole mixer at tt, printing its gain
 make datasheet  # the datasheet's curves and model sweep, then its plots (about 25 minutes on 8 cores)
+
+export PATH=$PWD/build/venv/bin:$PATH
+signoff sim signoff/rhizo_mixer.toml spread --corner ss_cold --samples 0
 ```
 
-`make signoff` draws the core and runs the whole sign-off of the mixer. CI (`.ci/run`) runs the tests, draws
-the core, and runs `signoff run` on both configurations: `signoff/rhizo_mixer.toml` (every row of the
+`make signoff` draws the core and runs the whole sign-off of the mixer. CI (`.ci/run`) installs python3-venv
+where the first `python3` lacks it, runs the tests, draws the core, and runs `signoff run` on both
+configurations with the environment first on PATH: `signoff/rhizo_mixer.toml` (every row of the
 specification, kind models) and `signoff/mixer_core.toml` (DRC, LVS and extraction of the drawn core, with the
 core's own gain row, kind analog).
 
