@@ -7,10 +7,11 @@ from pathlib import Path
 from rhizo import measure, netlist
 from rhizo.measure import MeasurementError
 
-# Noise that enters ahead of the quad is taken at the RF, and the rest at the IF.
+# Noise that enters ahead of the quad is taken at the RF, the quad's own at both, and the rest at the IF.
 RF_BLOCKS = ("gm", "rs", "gate_feed")
-IF_BLOCKS = ("quad", "rl", "buffer", "bias", "other")
-BLOCKS = (*RF_BLOCKS, *IF_BLOCKS)
+QUAD = "quad"
+IF_BLOCKS = ("rl", "buffer", "bias", "other")
+BLOCKS = (*RF_BLOCKS, QUAD, *IF_BLOCKS)
 SOURCE = "source"
 
 # instance names that the noise bench and the model's noise decks share
@@ -181,6 +182,15 @@ def block_densities(totals, blocks):
     return {block: math.sqrt(value) for block, value in power.items()}
 
 
+def split_quad(totals, blocks):
+    """The densities of every block but the quad, and the quad's elements on their own."""
+    quad = {element: value for element, value in totals.items() if block_of(element, blocks) == QUAD}
+    densities = block_densities({element: value for element, value in totals.items() if element not in quad},
+                                blocks)
+    del densities[QUAD]
+    return densities, quad
+
+
 # Held phases
 
 @dataclass(frozen=True)
@@ -190,14 +200,17 @@ class HeldPhase:
     angle is the LO phase in radians from the gates' positive peak. gate_ratio and
     source_open are the differential gate voltage and the IF ports' open voltage at the RF
     for 1 V across the source, and port_impedance the IF ports' impedance at the RF. at_rf
-    holds each block's and the source's noise across the IF ports at the RF, at_if each
-    block's noise at the output at the IF, both in V/rtHz."""
+    holds the RF blocks' and the source's noise across the IF ports at the RF, at_if the
+    other blocks' noise at the output at the IF. quad_at_rf and quad_at_if hold the same
+    for each of the quad's noise elements, by element. Every density is in V/rtHz."""
     angle: float
     gate_ratio: float
     source_open: complex
     port_impedance: complex
     at_rf: dict
     at_if: dict
+    quad_at_rf: dict
+    quad_at_if: dict
 
 
 def phase_weights(steps):
@@ -208,12 +221,15 @@ def phase_weights(steps):
 
 
 def checked_phases(phases):
-    """The phases, which must run from 0 to pi in equal steps and carry every block, with
-    their angles set to the exact steps."""
+    """The phases, which must run from 0 to pi in equal steps and carry every block and the
+    same quad elements, with their angles set to the exact steps."""
     phases = list(phases)
     steps = len(phases) - 1
     if steps < 2:
         raise MeasurementError(f"{len(phases)} held phases, expected at least 3")
+    quad = set(phases[0].quad_at_if)
+    if not quad:
+        raise MeasurementError("phase 0: no quad elements at the IF")
     exact = []
     for index, phase in enumerate(phases):
         expected = math.pi * index / steps
@@ -232,6 +248,14 @@ def checked_phases(phases):
             for block in needed:
                 if not (math.isfinite(densities[block]) and densities[block] >= 0):
                     raise MeasurementError(f"phase {index}: {block} at the {name} is {densities[block]}")
+        for name, densities in (("RF", phase.quad_at_rf), ("IF", phase.quad_at_if)):
+            if set(densities) != quad:
+                differing = sorted(set(densities) ^ quad)
+                raise MeasurementError(f"phase {index}: the quad elements of the {name} run differ from those of"
+                                       f" phase 0's IF run in {', '.join(differing[:4])}")
+            for element, value in densities.items():
+                if not (math.isfinite(value) and value >= 0):
+                    raise MeasurementError(f"phase {index}: quad element {element} at the {name} is {value}")
         exact.append(replace(phase, angle=expected))
     return exact
 
@@ -252,23 +276,34 @@ def switching_moments(phases):
 
 
 def dsb_noise_estimate(phases, conversion_gain, temperature_c):
-    """Double-sideband noise figure from .noise at held phases, and its split by block.
+    """Double-sideband noise figure from .noise at held phases, an upper bound on it under
+    the same assumptions, and the split by block.
 
     The source's noise in both sidebands reaches the IF through the gate ratio and the
     running mixer's conversion gain (linear, single-ended IF over differential gate
     voltage). The gm devices', R_S's and the gate feed's noise is taken at the RF as a
     short-circuit current at the IF ports, relative to the source's there, and carried to
     the IF by the switching: white noise at the gm drains reaches the IF as the mean square
-    of the steering, while each sideband of a signal converts with its fundamental. The
-    quad's, R_L's, the IF buffer's and the bias blocks' noise stays at the IF, averaged in
-    power over the phases. The source's noise in the sidebands of the LO's higher harmonics
-    is counted as added noise, so an ideal square switch on a noiseless circuit gives
-    pi^2/8 (0.91 dB).
+    of the steering, while each sideband of a signal converts with its fundamental. R_L's,
+    the IF buffer's and the bias blocks' noise stays at the IF, averaged in power over the
+    phases. The source's noise in the sidebands of the LO's higher harmonics is counted as
+    added noise, so an ideal square switch on a noiseless circuit gives pi^2/8 (0.91 dB).
+
+    Each of the quad's noise elements is a white source of its own whose transfer the LO
+    modulates. The part that stays at the IF is the square of its mean density at the
+    output over the period, as a quad device's transfer at the IF keeps one sign. The parts
+    folded down from the LO's harmonics are its current at the IF ports at the RF, which
+    stands for every harmonic: their sum is the variance of that current over the period,
+    carried to the IF as the RF blocks' is. The bound takes the whole mean square of the
+    current in place of the variance.
 
     What the estimate leaves out:
-    - correlation between phases and between sidebands, as every part is added in power;
-    - the spectral shape of the gm stage's and the source's noise around the LO's
-      harmonics, taken as white at its RF level;
+    - correlation between phases, between sidebands and between the quad's IF and folded
+      parts, as every part is added in power;
+    - the spectral shape of the gm stage's, the quad's and the source's noise around the
+      LO's harmonics, taken as white at its RF level;
+    - the quad's transfer at the LO's harmonics, taken as its transfer at the RF, and any
+      change of sign in its transfer at the IF over the period;
     - the time-varying small signal itself: each phase is a quasi-static held state, with
       the quad's gates on ideal sources in place of the LO source and its feed, whose noise
       is not counted;
@@ -279,35 +314,55 @@ def dsb_noise_estimate(phases, conversion_gain, temperature_c):
         raise MeasurementError(f"conversion gain {conversion_gain} must be positive and finite")
     weights = phase_weights(len(phases) - 1)
 
+    def mean(values):
+        return sum(weight * value for weight, value in zip(weights, values))
+
     mean_square, fundamental = switching_moments(phases)
     if not fundamental > 0:
         raise MeasurementError("the held quad does not convert: no fundamental in its steering")
     harmonic_ratio = mean_square / (2 * fundamental ** 2)
 
-    gate_ratio = math.sqrt(sum(weight * phase.gate_ratio ** 2 for weight, phase in zip(weights, phases)))
+    gate_ratio = math.sqrt(mean(phase.gate_ratio ** 2 for phase in phases))
     source = measure.dsb_source_noise_at_if(gate_ratio, conversion_gain, temperature_c)
 
+    def currents(densities):
+        return [density / abs(phase.port_impedance) for density, phase in zip(densities, phases)]
+
     def current_power(block):
-        return sum(weight * (phase.at_rf[block] / abs(phase.port_impedance)) ** 2
-                   for weight, phase in zip(weights, phases))
+        return mean(current ** 2 for current in currents(phase.at_rf[block] for phase in phases))
 
     source_current = current_power(SOURCE)
     if not source_current > 0:
         raise MeasurementError("the source makes no noise at the IF ports")
-    own = {block: harmonic_ratio * current_power(block) / source_current * source for block in RF_BLOCKS}
-    own.update({block: sum(weight * phase.at_if[block] ** 2 for weight, phase in zip(weights, phases))
-                for block in IF_BLOCKS})
+    carried = harmonic_ratio * source / source_current
+    own = {block: carried * current_power(block) for block in RF_BLOCKS}
+    own.update({block: mean(phase.at_if[block] ** 2 for phase in phases) for block in IF_BLOCKS})
+
+    # quad, element by element
+    quad_if = quad_folded = quad_square = 0.0
+    for element in phases[0].quad_at_if:
+        quad_if += mean(phase.quad_at_if[element] for phase in phases) ** 2
+        at_ports = currents(phase.quad_at_rf[element] for phase in phases)
+        average = mean(at_ports)
+        quad_folded += carried * mean((current - average) ** 2 for current in at_ports)
+        quad_square += carried * mean(current ** 2 for current in at_ports)
+    own[QUAD] = quad_if + quad_folded
+
     circuit = sum(own.values())
     if not circuit > 0:
         raise MeasurementError("the circuit makes no noise of its own")
+    bound = circuit - quad_folded + quad_square
 
     return {
         "nf_dsb_db": 10 * math.log10(harmonic_ratio + circuit / source),
+        "nf_dsb_bound_db": 10 * math.log10(harmonic_ratio + bound / source),
         "noise_harmonic_ratio": harmonic_ratio,
         "noise_own_at_if_nv": math.sqrt(circuit) / NANOVOLT,
         "noise_source_at_if_nv": math.sqrt(source) / NANOVOLT,
         "noise_gate_ratio": gate_ratio,
         **{f"noise_share_{block}": own[block] / circuit for block in BLOCKS},
+        "noise_share_quad_if": quad_if / circuit,
+        "noise_share_quad_folded": quad_folded / circuit,
     }
 
 
@@ -322,15 +377,17 @@ def converged_estimate(phases, conversion_gain, temperature_c):
 
 
 def through_buffer(phases, buffer_gain, buffer_own):
-    """Held phases of the core alone carried to the buffer's output: the core's IF noise
-    times the buffer's gain, with the buffer's own noise added to its block."""
+    """Held phases of the core alone carried to the buffer's output: the core's IF noise,
+    the quad's elements too, times the buffer's gain, with the buffer's own noise added to
+    its block."""
     if not (math.isfinite(buffer_gain) and buffer_gain > 0 and math.isfinite(buffer_own) and buffer_own >= 0):
         raise MeasurementError(f"buffer gain {buffer_gain} and own noise {buffer_own} must be positive and finite")
     carried = []
     for phase in checked_phases(phases):
         at_if = {block: phase.at_if[block] * buffer_gain for block in IF_BLOCKS}
         at_if["buffer"] = math.hypot(at_if["buffer"], buffer_own)
-        carried.append(replace(phase, at_if=at_if))
+        quad_at_if = {element: value * buffer_gain for element, value in phase.quad_at_if.items()}
+        carried.append(replace(phase, at_if=at_if, quad_at_if=quad_at_if))
     return carried
 
 
@@ -368,8 +425,10 @@ def read_phases(folder, levels, blocks, rf_frequency, if_frequency):
         def level(name):
             return levels[f"{name}_{index}"]
 
-        at_rf = block_densities(element_totals(read_spectrum(folder / f"noise_rf_{index}.raw", rf_frequency)), blocks)
-        at_if = block_densities(element_totals(read_spectrum(folder / f"noise_if_{index}.raw", if_frequency)), blocks)
+        rf_totals = element_totals(read_spectrum(folder / f"noise_rf_{index}.raw", rf_frequency))
+        if_totals = element_totals(read_spectrum(folder / f"noise_if_{index}.raw", if_frequency))
+        at_rf, quad_at_rf = split_quad(rf_totals, blocks)
+        at_if, quad_at_if = split_quad(if_totals, blocks)
         phases.append(HeldPhase(level("theta"), level("gate_ratio"), complex(level("open_re"), level("open_im")),
-                                complex(level("port_re"), level("port_im")), at_rf, at_if))
-    return phases
+                                complex(level("port_re"), level("port_im")), at_rf, at_if, quad_at_rf, quad_at_if))
+    return checked_phases(phases)

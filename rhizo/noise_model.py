@@ -8,8 +8,10 @@ from rhizo.measure import MeasurementError
 from rhizo.spice import MODEL_DECKS
 
 NOTE = ("nf_dsb_estimate_db is an estimate from .noise of the core with its quad held at phases of the"
-        " running LO and of the buffer alone, the gm stage and gate feed taken at the RF, set against the"
-        " source through the model's conversion gain on the grounded load")
+        " running LO and of the buffer alone, the gm stage and gate feed taken at the RF, the quad's own noise"
+        " taken at the IF and, for what the LO's harmonics fold down, at the RF, set against the source through"
+        " the model's conversion gain on the grounded load. nf_dsb_estimate_bound_db is an upper bound on it"
+        " under the same quasi-static, white-noise assumptions")
 RF_FREQUENCY = 2.5e9
 IF_FREQUENCY = 100e6
 LO_FREQUENCY = 2.4e9
@@ -46,6 +48,7 @@ def model_estimate(core_phases, buffer_gain, buffer_own, gains_db, temperature_c
     phases = noise.through_buffer(core_phases, buffer_gain, buffer_own)
     figures = noise.converged_estimate(phases, conversion_gain(gains_db), temperature_c)
     estimate = {"nf_dsb_estimate_db": figures.pop("nf_dsb_db"),
+                "nf_dsb_estimate_bound_db": figures.pop("nf_dsb_bound_db"),
                 "nf_dsb_estimate_half_steps_db": figures.pop("nf_dsb_half_steps_db")}
     return {**estimate, **figures, "noise_buffer_gain_db": 20 * math.log10(buffer_gain)}
 

@@ -453,8 +453,10 @@ BENCHES = {
 
 NOTES = {
     "noise": "nf_dsb_db is an estimate from .noise with the quad held at phases of the running LO,"
-             " the gm stage and gate feed taken at the RF, set against the source through the running"
-             " mixer's conversion gain",
+             " the gm stage and gate feed taken at the RF, the quad's own noise taken at the IF and, for"
+             " what the LO's harmonics fold down, at the RF, set against the source through the running"
+             " mixer's conversion gain. nf_dsb_bound_db is an upper bound on it under the same"
+             " quasi-static, white-noise assumptions",
 }
 
 

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -22,11 +23,18 @@ def dead_zone(half_width):
     return lambda angle: square(angle) if abs(angle - math.pi / 2) >= half_width else 0.0
 
 
-def synthetic_phases(steps, steering, rf_ratios, if_noise, impedance=lambda angle: PORT_IMPEDANCE):
+def silent_quad(angle):
+    return {"xcore.x0": (0.0, 0.0)}
+
+
+def synthetic_phases(steps, steering, rf_ratios, if_noise, impedance=lambda angle: PORT_IMPEDANCE,
+                     quad=silent_quad, gate_ratio=lambda angle: GATE_RATIO):
     """Held phases of a mixer whose gm drains carry the source's noise current and each RF
     block's at rf_ratios times its power (a number, or a function of the angle), steered to
     the IF ports by steering(angle).
-    if_noise(angle) gives the IF blocks' densities at the output."""
+    if_noise(angle) gives the IF blocks' densities at the output. quad(angle) gives each
+    quad element's short-circuit current at the IF ports at the RF, in units of the
+    source's current at the gm drains, and its density at the output at the IF."""
     phases = []
     for index in range(steps + 1):
         angle = math.pi * index / steps
@@ -38,8 +46,12 @@ def synthetic_phases(steps, steering, rf_ratios, if_noise, impedance=lambda angl
             at_rf[block] = at_rf[noise.SOURCE] * math.sqrt(ratio(angle) if callable(ratio) else ratio)
         at_if = dict.fromkeys(noise.IF_BLOCKS, 0.0)
         at_if.update(if_noise(angle))
-        phases.append(noise.HeldPhase(angle, GATE_RATIO, GATE_RATIO * TRANSCONDUCTANCE * steering(angle) * port,
-                                      port, at_rf, at_if))
+        elements = quad(angle)
+        quad_at_rf = {element: ports * abs(port) * math.sqrt(SOURCE_CURRENT)
+                      for element, (ports, _) in elements.items()}
+        quad_at_if = {element: output for element, (_, output) in elements.items()}
+        phases.append(noise.HeldPhase(angle, gate_ratio(angle), GATE_RATIO * TRANSCONDUCTANCE * steering(angle) * port,
+                                      port, at_rf, at_if, quad_at_rf, quad_at_if))
     return phases
 
 
@@ -124,52 +136,160 @@ def test_rf_noise_is_weighted_by_the_steering_not_the_port_voltage():
     assert figures["noise_share_gm"] * own_power(figures) == pytest.approx(3.5 * source, rel=1e-9, abs=0)
 
 
+def test_gate_ratio_is_averaged_in_power():
+    # a gate ratio of 1 + cos(2 theta) / 2 times GATE_RATIO: mean 1, mean square 9/8, peak 3/2
+    gain = TRANSCONDUCTANCE * TRANSIMPEDANCE / 2
+    phases = synthetic_phases(16, math.cos, {}, lambda angle: {"rl": 20e-9},
+                              gate_ratio=lambda angle: GATE_RATIO * (1 + math.cos(2 * angle) / 2))
+    figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
+    source = 2 * 4 * measure.BOLTZMANN * (TEMPERATURE + 273.15) * 50 * 9 / 8 * (GATE_RATIO * gain) ** 2
+    assert figures["noise_gate_ratio"] == pytest.approx(GATE_RATIO * math.sqrt(9 / 8), rel=1e-9, abs=0)
+    assert figures["noise_source_at_if_nv"] == pytest.approx(math.sqrt(source) * 1e9, rel=1e-9, abs=0)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + 20e-9 ** 2 / source), abs=1e-9)
+
+
+def turning(angle):
+    """A steering whose phase turns by pi through the crossing, where its magnitude dips to
+    half. Its fundamental is 1/2 and its mean square 5/8, so the harmonic ratio is 5/4."""
+    return complex(0.6, -0.8) * complex(math.cos(angle), 0.5 * math.sin(angle))
+
+
+def test_steering_that_turns_through_the_crossing():
+    phases = synthetic_phases(16, turning, {"gm": 4.0}, quiet)
+    mean_square, fundamental = noise.switching_moments(phases)
+    scale = GATE_RATIO * TRANSCONDUCTANCE
+    assert mean_square == pytest.approx(5 / 8 * scale ** 2, rel=1e-12, abs=0)
+    assert fundamental == pytest.approx(scale / 2, rel=1e-12, abs=0)
+
+    gain = TRANSCONDUCTANCE * TRANSIMPEDANCE / 2
+    figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
+    source = measure.dsb_source_noise_at_if(GATE_RATIO, gain, TEMPERATURE)
+    assert figures["noise_harmonic_ratio"] == pytest.approx(5 / 4, rel=1e-12, abs=0)
+    assert figures["noise_share_gm"] * own_power(figures) == pytest.approx(5 / 4 * 4 * source, rel=1e-9, abs=0)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(5 / 4 + 5), abs=1e-9)
+
+
+# Quad
+
+def test_quad_element_keeps_its_mean_at_the_if_and_folds_its_variance():
+    # One element: its current at the ports is a pulse 4 cos^4(theta / 2) at the positive
+    # peak, in units of the source's at the gm drains, which averages 3/2 with a mean square
+    # of 16 (35/128). Its density at the output is a bump at the crossing averaging 15 nV.
+    # The steering's fundamental is 1/2, so a current power P at the ports reaches the IF as
+    # 2 P times the source's noise there.
+    def quad(angle):
+        return {"xcore.x0": (4 * math.cos(angle / 2) ** 4, 30e-9 * math.sin(angle) ** 2)}
+
+    def impedance(angle):
+        return PORT_IMPEDANCE * (1 - 0.5 * math.sin(angle) ** 4)
+
+    gain = TRANSCONDUCTANCE * TRANSIMPEDANCE / 2
+    phases = synthetic_phases(16, turning, {"gm": 4.0}, quiet, impedance, quad)
+    figures = noise.converged_estimate(phases, gain, TEMPERATURE)
+    source = measure.dsb_source_noise_at_if(GATE_RATIO, gain, TEMPERATURE)
+
+    gm = 5 / 4 * 4 * source
+    at_if = 15e-9 ** 2
+    folded = 2 * (16 * 35 / 128 - 1.5 ** 2) * source
+    whole = 2 * 16 * 35 / 128 * source
+    circuit = gm + at_if + folded + 1e-15 ** 2
+    assert folded == pytest.approx(4.25 * source, rel=1e-12, abs=0)
+    assert own_power(figures) == pytest.approx(circuit, rel=1e-9, abs=0)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(5 / 4 + circuit / source), abs=1e-9)
+    assert figures["nf_dsb_bound_db"] == pytest.approx(
+        10 * math.log10(5 / 4 + (circuit - folded + whole) / source), abs=1e-9)
+    assert figures["noise_share_quad_if"] == pytest.approx(at_if / circuit, rel=1e-9, abs=0)
+    assert figures["noise_share_quad_folded"] == pytest.approx(folded / circuit, rel=1e-9, abs=0)
+    assert figures["noise_share_quad"] == pytest.approx((at_if + folded) / circuit, rel=1e-9, abs=0)
+    assert sum(figures[f"noise_share_{block}"] for block in noise.BLOCKS) == pytest.approx(1.0, rel=1e-12, abs=0)
+    # every term is a cosine series of degree 4 or less, exact on 8 steps too
+    assert figures["nf_dsb_half_steps_db"] == pytest.approx(figures["nf_dsb_db"], abs=1e-9)
+
+
+def pulses(current, density):
+    """Two quad elements on five phases, one with its current at the ports at theta = 0 and
+    its density at the output at pi/4, the other at pi and 3 pi/4."""
+    def quad(angle):
+        index = round(4 * angle / math.pi)
+        return {"xcore.x0": (current if index == 0 else 0.0, density if index == 1 else 0.0),
+                "xcore.x21": (current if index == 4 else 0.0, density if index == 3 else 0.0)}
+    return quad
+
+
+def test_quad_elements_count_one_by_one():
+    # Trapezoid weights 1/8, 1/4, 1/4, 1/4 and 1/8. Each element's current averages 2/8 with
+    # a mean square of 4/8, its density 30/4 nV. Added in power first, the two would give a
+    # current of mean 2/4 and mean square 4/4, and a density of 30/2 nV.
+    gain = TRANSCONDUCTANCE * TRANSIMPEDANCE / 2
+    phases = synthetic_phases(4, math.cos, {}, quiet, quad=pulses(2.0, 30e-9))
+    figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
+    source = measure.dsb_source_noise_at_if(GATE_RATIO, gain, TEMPERATURE)
+
+    at_if = 2 * (30e-9 / 4) ** 2
+    folded = 2 * 2 * (4 / 8 - (2 / 8) ** 2) * source
+    whole = 2 * 2 * 4 / 8 * source
+    circuit = at_if + folded + 1e-15 ** 2
+    assert figures["noise_harmonic_ratio"] == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert figures["noise_share_quad_if"] * own_power(figures) == pytest.approx(at_if, rel=1e-9, abs=0)
+    assert figures["noise_share_quad_folded"] * own_power(figures) == pytest.approx(folded, rel=1e-9, abs=0)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + circuit / source), abs=1e-9)
+    assert figures["nf_dsb_bound_db"] == pytest.approx(
+        10 * math.log10(1 + (circuit - folded + whole) / source), abs=1e-9)
+
+
 # Assembly
 
-def crossing_noise(quad_at_crossing, load):
-    """Quad noise that peaks at the crossing and a steady load noise, in V/rtHz."""
-    return lambda angle: {"quad": quad_at_crossing * math.sin(angle) ** 2, "rl": load, "buffer": 2 * load}
+def steady_noise(load):
+    """A steady load and buffer noise, in V/rtHz."""
+    return lambda angle: {"rl": load, "buffer": 2 * load}
+
+
+def crossing_quad(at_crossing):
+    """One quad element whose density at the output peaks at the crossing, with no current
+    at the ports at the RF."""
+    return lambda angle: {"xcore.x0": (0.0, at_crossing * math.sin(angle) ** 2)}
 
 
 @pytest.mark.parametrize("gm, rs", [(6.0, 1.5), (1.5, 6.0)])
 def test_rf_blocks_keep_their_own_shares(gm, rs):
     gain = TRANSCONDUCTANCE * TRANSIMPEDANCE / 2
-    phases = synthetic_phases(16, math.cos, {"gm": gm, "rs": rs, "gate_feed": 0.5}, crossing_noise(40e-9, 10e-9))
+    phases = synthetic_phases(16, math.cos, {"gm": gm, "rs": rs, "gate_feed": 0.5}, steady_noise(10e-9),
+                              quad=crossing_quad(40e-9))
     figures = noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
     source = measure.dsb_source_noise_at_if(GATE_RATIO, gain, TEMPERATURE)
-    # sin^4 averages to 3/8 over the period
-    if_power = 3 / 8 * 40e-9 ** 2 + 10e-9 ** 2 + 20e-9 ** 2
+    # sin^2 averages to 1/2 over the period
+    if_power = (40e-9 / 2) ** 2 + 10e-9 ** 2 + 20e-9 ** 2
     circuit = (gm + rs + 0.5) * source + if_power
     assert own_power(figures) == pytest.approx(circuit, rel=1e-9, abs=0)
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(1 + circuit / source), abs=1e-9)
     assert figures["noise_share_gm"] == pytest.approx(gm * source / circuit, rel=1e-9, abs=0)
     assert figures["noise_share_rs"] == pytest.approx(rs * source / circuit, rel=1e-9, abs=0)
-    assert figures["noise_share_quad"] == pytest.approx(3 / 8 * 40e-9 ** 2 / circuit, rel=1e-9, abs=0)
+    assert figures["noise_share_quad"] == pytest.approx((40e-9 / 2) ** 2 / circuit, rel=1e-9, abs=0)
     assert sum(figures[f"noise_share_{block}"] for block in noise.BLOCKS) == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("peak, crossing", [(30e-9, 5e-9), (5e-9, 30e-9)])
 def test_if_noise_is_weighted_by_phase(peak, crossing):
     # the end phases weigh half as much as the middle ones
-    def quad(angle):
-        return {"quad": peak if abs(math.cos(angle)) > 0.99 else crossing if abs(math.cos(angle)) < 0.01 else 0.0}
+    def load(angle):
+        return {"rl": peak if abs(math.cos(angle)) > 0.99 else crossing if abs(math.cos(angle)) < 0.01 else 0.0}
 
-    phases = synthetic_phases(4, math.cos, {"gm": 1.0}, quad)
+    phases = synthetic_phases(4, math.cos, {"gm": 1.0}, load)
     figures = noise.dsb_noise_estimate(phases, 1.0, TEMPERATURE)
     expected = (0.5 * peak ** 2 + crossing ** 2 + 0.5 * peak ** 2) / 4
-    assert figures["noise_share_quad"] * own_power(figures) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert figures["noise_share_rl"] * own_power(figures) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_gain_in_decibels_is_not_a_linear_gain():
-    phases = synthetic_phases(16, math.cos, {"gm": 4.0}, crossing_noise(40e-9, 10e-9))
+    phases = synthetic_phases(16, math.cos, {"gm": 4.0}, steady_noise(10e-9), quad=crossing_quad(40e-9))
     linear = noise.dsb_noise_estimate(phases, 10 ** (6.0 / 20), TEMPERATURE)["nf_dsb_db"]
     decibels = noise.dsb_noise_estimate(phases, 6.0, TEMPERATURE)["nf_dsb_db"]
     assert abs(linear - decibels) > 1.0
 
 
 def test_half_steps_agree_for_a_smooth_quad():
-    phases = synthetic_phases(16, lambda angle: math.tanh(3 * math.cos(angle)), {"gm": 4.0},
-                              crossing_noise(40e-9, 10e-9))
+    phases = synthetic_phases(16, lambda angle: math.tanh(3 * math.cos(angle)), {"gm": 4.0}, steady_noise(10e-9),
+                              quad=crossing_quad(40e-9))
     figures = noise.converged_estimate(phases, 3.0, TEMPERATURE)
     assert figures["nf_dsb_half_steps_db"] == pytest.approx(figures["nf_dsb_db"], abs=0.02)
     with pytest.raises(MeasurementError, match="even"):
@@ -178,11 +298,13 @@ def test_half_steps_agree_for_a_smooth_quad():
 
 @pytest.mark.parametrize("gain, own", [(1.5, 4e-9), (3.0, 1e-9)])
 def test_buffer_scales_only_the_core_at_the_if(gain, own):
-    phases = synthetic_phases(4, math.cos, {"gm": 4.0}, crossing_noise(40e-9, 10e-9))
+    phases = synthetic_phases(4, math.cos, {"gm": 4.0}, steady_noise(10e-9), quad=pulses(2.0, 30e-9))
     carried = noise.through_buffer(phases, gain, own)
     for before, after in zip(phases, carried):
         assert after.at_rf == before.at_rf
-        assert after.at_if["quad"] == pytest.approx(gain * before.at_if["quad"], rel=1e-9, abs=0)
+        assert after.quad_at_rf == before.quad_at_rf
+        assert after.quad_at_if == pytest.approx(
+            {element: gain * value for element, value in before.quad_at_if.items()}, rel=1e-9, abs=0)
         assert after.at_if["rl"] == pytest.approx(gain * before.at_if["rl"], rel=1e-9, abs=0)
         assert after.at_if["buffer"] == pytest.approx(math.hypot(gain * before.at_if["buffer"], own), rel=1e-9, abs=0)
 
@@ -197,8 +319,7 @@ def test_bad_phases():
         noise.dsb_noise_estimate(phases[:2], 2.0, TEMPERATURE)
     with pytest.raises(MeasurementError, match="expected"):
         noise.dsb_noise_estimate(phases[:4] + phases[5:], 2.0, TEMPERATURE)
-    without_rs = [noise.HeldPhase(phase.angle, phase.gate_ratio, phase.source_open, phase.port_impedance,
-                                  {key: value for key, value in phase.at_rf.items() if key != "rs"}, phase.at_if)
+    without_rs = [replace(phase, at_rf={key: value for key, value in phase.at_rf.items() if key != "rs"})
                   for phase in phases]
     with pytest.raises(MeasurementError, match="no rs"):
         noise.dsb_noise_estimate(without_rs, 2.0, TEMPERATURE)
@@ -207,9 +328,33 @@ def test_bad_phases():
     for gain in (0.0, -2.0, math.nan):
         with pytest.raises(MeasurementError, match="conversion gain"):
             noise.dsb_noise_estimate(phases, gain, TEMPERATURE)
-    nan_quad = synthetic_phases(8, math.cos, {"gm": 1.0}, lambda angle: {"quad": math.nan})
-    with pytest.raises(MeasurementError, match="quad"):
-        noise.dsb_noise_estimate(nan_quad, 2.0, TEMPERATURE)
+    nan_load = synthetic_phases(8, math.cos, {"gm": 1.0}, lambda angle: {"rl": math.nan})
+    with pytest.raises(MeasurementError, match="rl"):
+        noise.dsb_noise_estimate(nan_load, 2.0, TEMPERATURE)
+
+
+def drop(densities, element):
+    return {key: value for key, value in densities.items() if key != element}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda phase: replace(phase, quad_at_rf={}, quad_at_if={}), "no quad elements"),
+    (lambda phase: replace(phase, quad_at_rf=drop(phase.quad_at_rf, "xcore.x21")), "differ .*xcore.x21"),
+    (lambda phase: replace(phase, quad_at_if={**phase.quad_at_if, "xcore.x3": 1e-9}), "differ .*xcore.x3"),
+    (lambda phase: replace(phase, quad_at_if={**phase.quad_at_if, "xcore.x0": -1e-9}), "xcore.x0 at the IF is -"),
+    (lambda phase: replace(phase, quad_at_rf={**phase.quad_at_rf, "xcore.x21": math.nan}), "x21 at the RF is nan"),
+    (lambda phase: replace(phase, quad_at_if={**phase.quad_at_if, "xcore.x21": math.inf}), "x21 at the IF is inf"),
+])
+@pytest.mark.parametrize("edited", [(0,), (2,), range(5)])
+def test_missing_or_garbled_quad_fails(edit, message, edited):
+    phases = synthetic_phases(4, math.cos, {"gm": 1.0}, quiet, quad=pulses(2.0, 30e-9))
+    phases = [edit(phase) if index in edited else phase for index, phase in enumerate(phases)]
+    if message == "no quad elements" and 0 not in edited:
+        message = "phase 2: the quad elements of the RF run differ"
+    with pytest.raises(MeasurementError, match=message):
+        noise.dsb_noise_estimate(phases, 2.0, TEMPERATURE)
+    with pytest.raises(MeasurementError, match=message):
+        noise.through_buffer(phases, 1.5, 1e-9)
 
 
 # Raw files
@@ -301,3 +446,41 @@ def test_spectrum_at_the_wrong_frequency_or_missing_fails(tmp_path, write_noise_
         noise.read_spectrum(path, 2.5e9)
     with pytest.raises(MeasurementError, match="no such file"):
         noise.read_spectrum(tmp_path / "absent.raw", 2.5e9)
+
+
+def write_held_run(folder, write_noise_raw, steps=2):
+    lines = [f"phase_steps {steps}"]
+    for index in range(steps + 1):
+        lines += [f"theta_{index} {math.pi * index / steps:.6g}", f"temperature_{index} 27", f"gate_ratio_{index} 0.9",
+                  f"open_re_{index} 0.2", f"open_im_{index} 0.3", f"port_re_{index} 40", f"port_im_{index} -250"]
+        write_noise_raw(folder / f"noise_rf_{index}.raw", 2.5e9, ELEMENTS)
+        write_noise_raw(folder / f"noise_if_{index}.raw", 1e8, ELEMENTS)
+    (folder / "noise_levels.txt").write_text("\n".join(lines) + "\n")
+    return measure.read_levels(folder / "noise_levels.txt")
+
+
+def test_held_phases_keep_the_quad_by_element(tmp_path, cases, write_noise_raw):
+    blocks = noise.device_blocks(netlist.read_netlist(cases / "noise_cells.spice"))
+    levels = write_held_run(tmp_path, write_noise_raw)
+    phases = noise.read_phases(tmp_path, levels, blocks, 2.5e9, 1e8)
+    quad = {"xcore.x0.msky130_fd_pr__nfet_01v8": 4e-9}
+    for phase in phases:
+        assert phase.quad_at_rf == pytest.approx(quad, rel=1e-9, abs=0)
+        assert phase.quad_at_if == pytest.approx(quad, rel=1e-9, abs=0)
+        assert "quad" not in phase.at_if and "quad" not in phase.at_rf
+        assert phase.at_rf["gm"] == pytest.approx(3e-9, rel=1e-9, abs=0)
+        assert phase.at_if["rl"] == pytest.approx(2e-9, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("runs, message", [(["noise_rf_1.raw"], "phase 1: the quad elements of the RF run differ"),
+                                           (["noise_if_2.raw"], "phase 2: the quad elements of the IF run differ"),
+                                           (["noise_rf_0.raw", "noise_if_0.raw", "noise_rf_1.raw", "noise_if_1.raw",
+                                             "noise_rf_2.raw", "noise_if_2.raw"], "no quad elements")])
+def test_held_run_without_quad_elements_fails(tmp_path, cases, write_noise_raw, runs, message):
+    blocks = noise.device_blocks(netlist.read_netlist(cases / "noise_cells.spice"))
+    levels = write_held_run(tmp_path, write_noise_raw)
+    without_quad = {name: value for name, value in ELEMENTS.items() if not name.startswith(QUAD)}
+    for run in runs:
+        write_noise_raw(tmp_path / run, 2.5e9 if "_rf_" in run else 1e8, without_quad)
+    with pytest.raises(MeasurementError, match=message):
+        noise.read_phases(tmp_path, levels, blocks, 2.5e9, 1e8)

@@ -18,15 +18,17 @@ def core_phases(quad_at_crossing=30e-9, load=10e-9, gm_ratio=4.0):
         angle = math.pi * index / STEPS
         source = abs(math.cos(angle)) * 1e-9
         at_rf = {"source": source, "gm": source * math.sqrt(gm_ratio), "rs": source, "gate_feed": 0.0}
-        at_if = {"quad": quad_at_crossing * math.sin(angle) ** 2, "rl": load, "buffer": 0.0, "bias": 0.0,
-                 "other": 0.0}
-        phases.append(noise.HeldPhase(angle, GATE_RATIO, 1e-3 * math.cos(angle) * PORT, PORT, at_rf, at_if))
+        at_if = {"rl": load, "buffer": 0.0, "bias": 0.0, "other": 0.0}
+        quad_at_if = {"xcore.x0": quad_at_crossing * math.sin(angle) ** 2}
+        phases.append(noise.HeldPhase(angle, GATE_RATIO, 1e-3 * math.cos(angle) * PORT, PORT, at_rf, at_if,
+                                      {"xcore.x0": 0.0}, quad_at_if))
     return phases
 
 
 def expected_figure(gain_db, buffer_gain, buffer_own, quad_at_crossing=30e-9, load=10e-9, gm_ratio=4.0):
     source = measure.dsb_source_noise_at_if(GATE_RATIO, 10 ** (gain_db / 20), TEMPERATURE)
-    at_if = buffer_gain ** 2 * (3 / 8 * quad_at_crossing ** 2 + load ** 2) + buffer_own ** 2
+    # the quad's one element keeps its mean, half its value at the crossing
+    at_if = buffer_gain ** 2 * ((quad_at_crossing / 2) ** 2 + load ** 2) + buffer_own ** 2
     return 10 * math.log10(1 + gm_ratio + 1 + at_if / source)
 
 
@@ -35,6 +37,8 @@ def expected_figure(gain_db, buffer_gain, buffer_own, quad_at_crossing=30e-9, lo
 def test_estimate_takes_the_grounded_load_in_decibels(gains_db, grounded):
     figures = noise_model.model_estimate(core_phases(), 1.5, 12e-9, gains_db, TEMPERATURE)
     assert figures["nf_dsb_estimate_db"] == pytest.approx(expected_figure(grounded, 1.5, 12e-9), abs=1e-9)
+    # no quad current at the ports, so the bound meets the estimate
+    assert figures["nf_dsb_estimate_bound_db"] == pytest.approx(expected_figure(grounded, 1.5, 12e-9), abs=1e-9)
     assert figures["noise_buffer_gain_db"] == pytest.approx(20 * math.log10(1.5), rel=1e-9, abs=0)
 
 
@@ -94,7 +98,8 @@ def test_missing_or_garbled_levels_fail(tmp_path, cases, write_noise_raw):
                   f"open_re_{index} 0.2", f"open_im_{index} 0.3", f"port_re_{index} 40", f"port_im_{index} -250"]
         for band, frequency in (("rf", 2.5e9), ("if", 1e8)):
             write_noise_raw(tmp_path / f"noise_{band}_{index}.raw", frequency,
-                            {"onoise_rsrcp": 1e-9, "onoise.m.xcore.x5.msky130_fd_pr__nfet_01v8": 2e-9})
+                            {"onoise_rsrcp": 1e-9, "onoise.m.xcore.x5.msky130_fd_pr__nfet_01v8": 2e-9,
+                             "onoise.m.xcore.x0.msky130_fd_pr__nfet_01v8": 0.5e-9})
     path = tmp_path / "noise_levels.txt"
     path.write_text("\n".join(lines) + "\n")
     phases = noise.read_phases(tmp_path, measure.read_levels(path), blocks, 2.5e9, 1e8)

@@ -356,6 +356,8 @@ NOISE_GAIN_DB = 6.0
 NOISE_GATE_RATIO = 0.9
 NOISE_PORT = complex(40, -250)
 LO_AMPLITUDE = 0.29
+# the quad element's density across the IF ports at the RF at the LO's peaks, twice the source's
+QUAD_AT_PEAK = 2e-9
 # element names as ngspice gives them, and the devices of tests/cases/noise_cells.spice
 NOISE_NAMES = {
     "gm": "onoise.m.xcore.x5.msky130_fd_pr__nfet_01v8",
@@ -390,7 +392,8 @@ def write_noise_run(folder, write_wrdata, write_noise_raw, time, rf_ratios, quad
                    f"port_re_{index} {NOISE_PORT.real}", f"port_im_{index} {NOISE_PORT.imag}"]
         source = abs(steering) * 1e-9
         write_noise_raw(folder / f"noise_rf_{index}.raw", 2.5e9, {
-            NOISE_NAMES[block]: source * np.sqrt(ratio) for block, ratio in {**rf_ratios, "source": 1.0}.items()})
+            **{NOISE_NAMES[block]: source * np.sqrt(ratio) for block, ratio in {**rf_ratios, "source": 1.0}.items()},
+            NOISE_NAMES["quad"]: QUAD_AT_PEAK if abs(steering) > 0.99 else 0.0})
         quad = quad_peak if abs(steering) > 0.99 else quad_crossing if abs(steering) < 0.01 else 0.0
         write_noise_raw(folder / f"noise_if_{index}.raw", 1e8, {
             NOISE_NAMES["quad"]: quad, NOISE_NAMES["rl"]: 8e-9, NOISE_NAMES["buffer"]: 12e-9,
@@ -398,12 +401,17 @@ def write_noise_run(folder, write_wrdata, write_noise_raw, time, rf_ratios, quad
     (folder / "noise_levels.txt").write_text("\n".join(levels) + "\n")
 
 
-def expected_noise_figure(rf_ratios, quad_peak, quad_crossing):
+def expected_noise_figure(rf_ratios, quad_peak, quad_crossing, bound=False):
     gain = 10 ** (NOISE_GAIN_DB / 20)
     source = measure.dsb_source_noise_at_if(NOISE_GATE_RATIO, gain, 27)
-    # trapezoid weights of five phases: 1/8 at the ends, 1/4 between
-    at_if = (quad_peak ** 2 / 4 + quad_crossing ** 2 / 4) + 8e-9 ** 2 + 12e-9 ** 2
-    return 10 * math.log10(1 + sum(rf_ratios.values()) + at_if / source)
+    # Trapezoid weights of five phases are 1/8 at the ends and 1/4 between. The quad's
+    # element keeps its mean at the IF. Its current at the ports, 2 of the source's at the
+    # peaks, averages 2/4 with a mean square of 4/4, and the steering's fundamental of 1/2
+    # carries a current power P to the IF as 2 P times the source's noise. The bound takes
+    # the mean square in place of the variance.
+    at_if = (quad_peak / 4 + quad_crossing / 4) ** 2 + 8e-9 ** 2 + 12e-9 ** 2
+    folded = 2 * (4 / 4 - (0 if bound else (2 / 4) ** 2))
+    return 10 * math.log10(1 + sum(rf_ratios.values()) + folded + at_if / source)
 
 
 @pytest.mark.parametrize("rf_ratios, quad_peak, quad_crossing", [
@@ -419,6 +427,10 @@ def test_noise(tmp_path, monkeypatch, capsys, write_wrdata, write_noise_raw, une
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
     assert figures["nf_dsb_db"] == pytest.approx(expected_noise_figure(rf_ratios, quad_peak, quad_crossing),
                                                  abs=0.01)
+    assert figures["nf_dsb_bound_db"] == pytest.approx(
+        expected_noise_figure(rf_ratios, quad_peak, quad_crossing, bound=True), abs=0.01)
+    assert figures["noise_share_quad_if"] + figures["noise_share_quad_folded"] == pytest.approx(
+        figures["noise_share_quad"], abs=2e-6)
     assert figures["noise_harmonic_ratio"] == pytest.approx(1.0, rel=1e-6)
     assert figures["noise_share_gm"] / figures["noise_share_rs"] == pytest.approx(
         rf_ratios["gm"] / rf_ratios["rs"], rel=1e-3)
