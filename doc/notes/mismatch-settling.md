@@ -39,8 +39,9 @@ above X.
   The windows hold whole periods of every tone, so a settled signal ends where it starts and the line is zero.
   The decays here are nearly straight over 10 ns, and the endpoints of the transient's waveform agreed with a
   smooth estimate of the drift (from the means of overlapping windows) to about 1 uV.
-- gm_bias's gate feed went from 10 kohm to 2.5 kohm, which settles the gates in 6 ns. The RF coupling's corner
-  moves from 8 to 32 MHz, far below 2.5 GHz, and the gain, which is taken at the gates, does not change. The
+- gm_bias's gate feed went from 10 kohm to 2.29 kohm, its value in ngspice. Against the gates' 2.3 pF that is a
+  time constant of about 5.3 ns, so about 15 % of the LO's kick is left at 10 ns. The RF coupling's corner
+  moves up to about 30 MHz, far below 2.5 GHz, and the gain, which is taken at the gates, does not change. The
   gm_bias replica loop's phase margin rose from about 95 to 111 to 115 deg (`loops` at the five corners).
   On the held-quad noise estimate of that commit the figure rose from 18.9 to 19.6 dB at tt, because it
   counted the gate feed's noise at 100 MHz. The estimate over held LO phases takes the feed at the RF, where
@@ -49,11 +50,21 @@ above X.
 - The whole-circuit benches preset the buffer's two couplings. `benches/stimulus.inc`, which every bench with
   the mixer under `xdut` includes, adds three bench switches that hold the buffer's input gates at their
   common-mode bias and the follower's gate at its replica level until 5 ns, and open over 5 to 6 ns to
-  1e15 ohm. The LO and RF run from 0, so each coupling is charged to the running IF level when the switches
-  open, and the window starts 4 ns later with nothing left to recharge. The switches are bench elements on the
-  buffer's inner nets (`xdut.xib.gp`, `gn`, `fg`, `cm`, `fgr`), open during every window, and cost nothing in
-  CPU time. If the buffer's nets are renamed, the switches land on new, floating nets and the run fails.
+  1e15 ohm. The LO runs from 0, so each coupling holds the LO's running charge when the switches open. The RF
+  starts at 6 ns (`rf_start`), after they have opened. A switch that opens while the RF runs leaves its
+  coupling charged to the IF's value at that instant rather than to its mean, and that offset then decays
+  through the window. With the RF from 0 the window read 0.060 and 0.076 dB low at 0 dBm and 0.007 and 0.030 dB
+  low at -5 dBm (grounded and AC-coupled load, tt, against the last 10 ns of 300 ns), with the follower's gate
+  23 to 25 mV below its level at the end. The switches are bench elements on the buffer's inner nets
+  (`xdut.xib.gp`, `gn`, `fg`, `cm`, `fgr`), open during every window, and cost nothing in CPU time.
   `--at settle_assist=0` runs a bench without them.
+
+  A switch on a net that the buffer does not have does not make the run fail. ngspice makes a new, floating
+  node for the name, the switch then does nothing, and the run exits 0 with the gain of a bench without the
+  preset. With the three held nets renamed in a scratch copy of the stimulus, the mixer bench printed
+  8.266 dB at tt, the same as with `--at settle_assist=0`, against 8.263 dB with the preset. A test therefore
+  finds each preset net in the buffer's netlist. The runs behind these figures are listed with the 0 dBm
+  residual below.
 
 A longer settle before the window was not taken. The buffer's tail takes 240 ns, which would make the spread
 bench about 13 times as long. Nor was the buffer made DC-coupled, for the levels above.
@@ -67,7 +78,7 @@ window's) and how far each DC level moves between the two. It takes the shared s
 "Window" is the gain at 10 to 20 ns and "settled" the gain in the run's last 10 ns. The first rows are the
 design of 0094357 with the plain DFT (commit ea7da59) and the state after the line removal and the gate feed
 alone (commit 105604b), where the worst sample, sample 6, missed by up to 0.036 dB. The last four rows are with
-the coupling preset, on the commit that adds it.
+the coupling preset, on the commit that adds it (5926d80), where the RF still ran from 0.
 
 | Corner, temperature, load | Fix | Run | Window less settled, 10 samples | Largest gap of any later window | Sample 6, window and settled |
 |---|---|---|---|---|---|
@@ -86,53 +97,186 @@ mismatch rows need. The later windows wander by up to 0.010 dB at ss_cold as lo_
 the bias nodes drift by about 1 mV, which the preset does not touch. At ff_hot_low_supply the gain at 290 to
 300 ns was within 0.0015 dB of the gain at 490 to 500 ns in every sample of the earlier runs.
 
-The 200 mVpp level of the mixer bench was run long at tt with nominal devices (200 ns, `--at rf_leg=0.0541`,
-the leg that the mixer bench sets there): with the preset its window is 0.001 dB (grounded) and 0.014 dB
-(AC-coupled) from the settled gain, and without it 0.015 and 0.020 dB.
-
 Runs, with the preset:
 
     signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 -j 6
     signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 -j 6
-    signoff sim signoff/rhizo_mixer.toml settling --corner tt --samples 0 --at coupled=0,1 --at stop=2e-7 --at rf_leg=0.0541 --at settle_assist=0,1
 
 The earlier rows were run as `signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply
 --samples 10 --at temp=-40 --at coupled=0,1 -j 3` and the same at ss_cold with `--at stop=3e-7`.
 
+## Large RF levels
+
+The rows above are at -30 dBm. At higher levels the RF's start moves the IF path's DC as well, so the settling
+bench was run long at 0 dBm (`rf_leg=0.158`), -5 dBm (0.0889) and the mixer bench's 200 mVpp level, with the
+RF at 6 ns, on commit b2c9d89. The 200 mVpp leg is the one that the mixer bench prints as `large_leg` in its
+`op_levels.txt` at the same corner and temperature: 0.0550 at tt, 0.0545 at ss_cold and 0.0558 at
+ff_hot_low_supply, -40 C, about -9.2 dBm. The IF common mode column gives how far the IF nodes' common mode
+has moved in the window from its level just before the RF starts (2.5 to 5 ns). The input_cm column is the
+buffer's input common mode in the window less its level in the last window. Both are the same on the two
+loads to within 1 mV.
+
+| Corner, temperature | Level | Run | Window less settled, grounded and AC-coupled | Largest gap of any later window | IF common mode at the window | input_cm, window less last |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 0 dBm | 300 ns | -0.044, -0.049 dB | -0.044, -0.049 dB | -76.0 mV | -56.6 mV |
+| tt, 27 C | -5 dBm | 300 ns | +0.008, +0.003 dB | +0.017, +0.019 dB | -23.7 mV | -19.7 mV |
+| tt, 27 C | 200 mVpp | 300 ns | +0.003, -0.001 dB | +0.010, +0.011 dB | -8.6 mV | -8.9 mV |
+| ss_cold, -40 C | 0 dBm | 300 ns | -0.101, -0.195 dB | +0.123, -0.195 dB | -102.4 mV | -70.7 mV |
+| ss_cold, -40 C | -5 dBm | 300 ns | -0.007, -0.036 dB | +0.050, +0.040 dB | -33.1 mV | -25.1 mV |
+| ss_cold, -40 C | 200 mVpp | 300 ns | -0.020, -0.032 dB | -0.020, -0.032 dB | -12.0 mV | -11.1 mV |
+| ff_hot_low_supply, -40 C | 0 dBm | 500 ns | -0.056, -0.063 dB | -0.056, -0.063 dB | -84.9 mV | -71.9 mV |
+| ff_hot_low_supply, -40 C | -5 dBm | 500 ns | +0.022, +0.023 dB | +0.024, +0.026 dB | -26.6 mV | -24.9 mV |
+| ff_hot_low_supply, -40 C | 200 mVpp | 500 ns | +0.022, +0.021 dB | +0.022, +0.021 dB | -9.9 mV | -11.4 mV |
+
+Over the ten mismatch samples, with the nominal devices' 200 mVpp leg:
+
+| Corner, temperature, load | Level | Run | Window less settled, 10 samples | Largest gap of any later window |
+|---|---|---|---|---|
+| ff_hot_low_supply, -40 C, grounded | -5 dBm | 500 ns | +0.019 to +0.025 dB | +0.023 to +0.026 dB |
+| ff_hot_low_supply, -40 C, AC-coupled | -5 dBm | 500 ns | +0.019 to +0.026 dB | +0.025 to +0.027 dB |
+| ff_hot_low_supply, -40 C, grounded | 200 mVpp | 500 ns | +0.021 to +0.024 dB | +0.021 to +0.024 dB |
+| ff_hot_low_supply, -40 C, AC-coupled | 200 mVpp | 500 ns | +0.020 to +0.022 dB | +0.020 to +0.022 dB |
+| ss_cold, -40 C, grounded | -5 dBm | 300 ns | -0.027 to +0.016 dB | +0.039 to +0.061 dB |
+| ss_cold, -40 C, AC-coupled | -5 dBm | 300 ns | -0.061 to -0.010 dB | -0.061 to +0.051 dB |
+| ss_cold, -40 C, grounded | 200 mVpp | 300 ns | -0.022 to -0.017 dB | -0.022 to -0.017 dB |
+| ss_cold, -40 C, AC-coupled | 200 mVpp | 300 ns | -0.039 to -0.025 dB | -0.039 to -0.025 dB |
+
+At 200 mVpp every window is within 0.039 dB of its settled gain, and at -5 dBm within 0.061 dB, both small
+against the bar of the 200 mVpp row. At 0 dBm the window misses by 0.044 to 0.195 dB, which the next section
+takes apart.
+
+Runs, on commit b2c9d89:
+
+    signoff sim signoff/rhizo_mixer.toml mixer --corner tt,ss_cold --samples 0 -j 2
+    signoff sim signoff/rhizo_mixer.toml mixer --corner ff_hot_low_supply --samples 0 --at temp=-40
+    signoff sim signoff/rhizo_mixer.toml settling --corner tt --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158,0.0889,0.0549714 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158,0.0889,0.054497 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 0 --at temp=-40 --at coupled=0,1 --at rf_leg=0.158,0.0889,0.0557918 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 --at rf_leg=0.0889,0.0557918 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.0889,0.054497 -j 4
+
+The IF common mode column was read from the runs' `settling.txt` with `rhizo.measure.window_mean`.
+
+## The residual at 0 dBm
+
+At 0 dBm the RF's start moves the IF path's DC. At tt the IF nodes' common mode falls by 76 mV, reaches its
+lowest point (17 mV below its final level) at about 9.5 ns and its final level at about 11 ns, and then stays
+there. The input coupling hands 65 mV of the fall to the buffer's gates and pulls the replica's `cm` node down
+by 22 mV through the bias resistors. Both recover over several hundred nanoseconds, and at 300 ns the gates are
+still 8 mV below their level before the RF at tt and 19 mV at ss_cold. X rises by about 10 mV, which the
+follower's coupling hands to `fg`. The buffer's mirror gate (`ibias_buf`) sits 0.7 to 3.0 mV below its final
+level in the window and recovers with a time constant of about 25 ns. The window opens 4 ns after the RF starts
+and reads the gain while all of these move. The gain rises by 0.06 dB (tt) to 0.28 dB (ss_cold, AC-coupled)
+over the first 80 ns and then falls back over a microsecond.
+
+The residual moves with the RF's start, not with the preset. With the RF started at 46 ns, 40 ns after the
+switches open, the window at 50 to 60 ns (again 4 ns after the start) read the same gain as the benches'
+window to within 0.005 dB, and its error against the last window was -0.045 and -0.050 dB at tt and -0.118
+and -0.203 dB at ss_cold.
+
+Scratch variants of the settling bench (not kept) split the residual further, at 0 dBm with nominal devices
+and against each run's last 10 ns of 300 ns:
+
+| Variant | tt, grounded and AC-coupled | ss_cold, grounded and AC-coupled |
+|---|---|---|
+| The benches' preset and RF at 6 ns | -0.044, -0.049 dB | -0.101, -0.195 dB |
+| The same run read from 11 to 21 ns | -0.026, -0.028 dB | -0.054, -0.148 dB |
+| Both couplings preset so that the RF's steps bring them to their settled charge | -0.038, -0.035 dB | -0.115, -0.118 dB |
+| The gates' common mode held at `cm` by an ideal source that leaves the differential free | +0.013, +0.048 dB | +0.065, +0.158 dB |
+| The switches held to 40.5 ns with the RF from 6 ns, window 50 to 60 ns | +0.025, +0.079 dB | not run |
+
+The couplings' DC steps are only part of the residual. With both couplings preset for the RF's steps (the gates
+at `cm` plus 65 mV at tt and 90 mV at ss_cold, `fg` below `fgr` by the step that X hands it, 9 mV at tt and 19
+to 20 mV at ss_cold), input_cm moves by 8 mV instead of 57 mV at tt and `fg` by 1.5 mV instead of 9.5 mV, and
+the gain settles by 50 ns. The window's error at tt hardly changes, and at ss_cold on the AC-coupled load it
+falls from 0.195 to 0.118 dB. What remains is the RF's start itself. Reading the window 1 ns later takes 0.018
+to 0.021 dB off the error at tt and 0.047 dB at ss_cold, while the IF nodes' common mode is still coming out of
+its low point, and the rest settles over some 30 ns, as the buffer's mirror gate does. The couplings' slow
+recovery mostly acts after the window. It lifts the gain 0.014 dB (tt) to 0.11 dB (ss_cold) above the last
+window at 50 to 60 ns. Holding the gates' common mode alone turns the error positive, and in that run `fg` is
+the only level that still moves by more than about 1 mV after 30 ns.
+
+A longer preset with the RF running does not remove the residual. With the switches held to 40.5 ns while
+the RF runs, the window at 50 to 60 ns read 0.025 and 0.079 dB high at tt. Closed switches do not hold the
+gates' common mode, because the replica's `cm` node is not stiff and the coupling's current pulled it down by
+60 mV. On opening they left the IF's instantaneous values on the couplings, 25 mV of differential offset at
+the gates and `fg` 37 mV above `fgr` in the window. Such a preset would also move every window of the
+whole-circuit benches back by about 35 ns, so their 20 ns transients would become about 55 ns and cost nearly
+three times the CPU time.
+
+A longer run does not give a firm settled gain at 0 dBm either. Against the last 10 ns of 1 us the window's
+error is -0.036 and -0.039 dB at tt and -0.015 and -0.120 dB at ss_cold. At ss_cold the gain rises by 0.22 dB
+over the first 90 ns and falls back over the microsecond, and on the AC-coupled load it still falls by
+0.002 dB every 40 ns at 1 us.
+
+Of the datasheet's figures the residual touches the compression curve's points near and above the 1 dB point,
+which the compression bench reads over the same window. At tt the -5 dBm point is within 0.003 dB of its value
+at 200 ns (next section), so the input P1dB at tt, between -5 and -4 dBm, moves by little. The -4 dBm point
+itself was not run. At 0 dBm the window reads 0.05 dB low and at +4 dBm 0.19 and 0.30 dB low. At ss_cold the
+datasheet's corner table puts the 1 dB point between the 200 mVpp and -5 dBm levels, where the AC-coupled
+window reads up to 0.036 dB low, so the P1dB read there is slightly pessimistic. How far was not run. The
+200 mVpp row is touched by at most the 0.039 dB above, and the residual does not reach the small-signal rows.
+
+Runs, on commit b2c9d89:
+
+    signoff sim signoff/rhizo_mixer.toml settling --corner tt,ss_cold --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158 --at rf_start=4.6e-8 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner tt,ss_cold --samples 0 --at coupled=0,1 --at stop=1e-6 --at rf_leg=0.158 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner tt --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158,0.0889 --at rf_start=0 -j 4
+    signoff sim signoff/rhizo_mixer.toml mixer --corner tt --samples 0 --at settle_assist=0
+
+The variants and the renamed nets ran from a scratch configuration (`build/scratch/exp.toml`, not kept) whose
+decks are the settling and mixer benches with a scratch copy of `benches/stimulus.inc`:
+
+    signoff sim build/scratch/exp.toml settling_exp --corner tt,ss_cold --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158 --at cm_hold=1 --at cm_release=1 -j 4
+    signoff sim build/scratch/exp.toml settling_exp --corner tt --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158 --at assist_open=4e-8 -j 2
+    signoff sim build/scratch/exp.toml settling_precharge --corner tt --samples 0 --at coupled=0 --at stop=3e-7 --at rf_leg=0.158 --at in_level=0.95004 --at fg_level=1.6556
+    signoff sim build/scratch/exp.toml mixer_renamed --corner tt --samples 0
+
+The precharged runs on the other load and at ss_cold set `in_level` and `fg_level` in the same way (AC-coupled
+at tt 0.95004 and 1.6557 V, at ss_cold 0.97001 V and 1.49498 V grounded, 1.49408 V AC-coupled).
+
 ## Other benches
 
-These checks were made before the coupling preset. Each bench below was copied into a scratch folder (not kept) with its transient run to 200 ns and, where it
-sweeps, with a few of its points, and run at tt with nominal devices on commit 105604b. Each figure was read
-from the bench's own window and from the run's last window of the same length, with the DFT of that commit.
-The model's and the compression run's decks were taken from a run of the `model` bench and cut to the points
-named. The plain DFT, without the drift taken out, is given for comparison.
+Each bench below was copied into a scratch folder (not kept) with its transient run to 200 ns and, where it
+sweeps, cut to a few of its points, and run at tt with nominal devices on commit b2c9d89, with the preset and
+the RF at 6 ns. Each figure was read over the bench's own window and over the run's last window of the same
+length, with the DFT of `rhizo.measure`. The noise bench's copy kept its running mixer and left out the held
+phases' `.noise`. The mixer's own-window figures agree with the mixer bench's to 0.0001 dB.
 
-| Bench, figure | Own window | Error | Plain DFT error |
-|---|---|---|---|
-| mixer, small signal, grounded and AC-coupled | 10 to 20 ns | +0.008, +0.009 dB | -0.037, -0.037 dB |
-| mixer, 200 mVpp, grounded and AC-coupled | 10 to 20 ns | +0.016, +0.021 dB | +0.008, +0.013 dB |
-| noise, running mixer's gain | 10 to 20 ns | +0.008 dB | -0.037 dB |
-| chain, total, core, buffer, follower | 10 to 20 ns | +0.008, +0.001, +0.008, -0.002 dB | -0.037, +0.005, -0.013, -0.029 dB |
-| core_alone (extracted core, `mixer_core.toml`) | 10 to 20 ns | +0.003 dB | +0.004 dB |
-| lo_level, -6 and +3 dBm, both loads | 10 to 20 ns | +0.002 to +0.015 dB | -0.018 to -0.063 dB |
-| if_frequency, 50 and 200 MHz, both loads | 10 to 50 ns | +0.005 to +0.008 dB | -0.016 to +0.087 dB |
-| compression, -30 and 0 dBm, both loads | 10 to 20 ns | -0.009 to +0.010 dB | -0.037 to -0.004 dB |
-| compression, +4 dBm, grounded and AC-coupled | 10 to 20 ns | -0.107, -0.194 dB | -0.149, -0.240 dB |
-| if_buffer, 0.25 V peak at X, both loads | 20 to 40 ns | -0.001, -0.003 dB | -0.005, -0.007 dB |
-| model, running deck at 27 C, switching factor and IF port | 3 to 13 ns | -0.023, +0.003 dB | not read |
-| compression.py, core at -30 and +3 dBm | 5 to 15 ns | +0.007, +0.016 dB | +0.006, +0.017 dB |
-| compression.py, buffer, largest amplitude, grounded and AC-coupled | 5 to 15 ns | +0.018, +0.077 dB | +0.024, +0.084 dB |
+| Bench, figure | Own window | Own window less last window |
+|---|---|---|
+| mixer, small signal, grounded and AC-coupled | 10 to 20 ns | -0.006, -0.008 dB |
+| mixer, 200 mVpp, grounded and AC-coupled | 10 to 20 ns | +0.000, -0.004 dB |
+| noise, running mixer's gain | 10 to 20 ns | -0.006 dB |
+| chain, total, core, buffer, follower | 10 to 20 ns | -0.006, -0.007, +0.005, -0.004 dB |
+| core_alone (extracted core, `mixer_core.toml`) | 10 to 20 ns | +0.003 dB |
+| lo_level, -6 dBm, grounded and AC-coupled | 10 to 20 ns | -0.008, -0.010 dB |
+| lo_level, +3 dBm, grounded and AC-coupled | 10 to 20 ns | -0.003, -0.005 dB |
+| if_frequency, 50 MHz, grounded and AC-coupled | 10 to 50 ns | -0.004, -0.004 dB |
+| if_frequency, 200 MHz, grounded and AC-coupled | 10 to 50 ns | +0.005, +0.005 dB |
+| compression, -30 dBm, grounded and AC-coupled | 10 to 20 ns | -0.006, -0.008 dB |
+| compression, -5 dBm, grounded and AC-coupled | 10 to 20 ns | +0.003, -0.002 dB |
+| compression, 0 dBm, grounded and AC-coupled | 10 to 20 ns | -0.051, -0.055 dB |
+| compression, +4 dBm, grounded and AC-coupled | 10 to 20 ns | -0.192, -0.299 dB |
 
-The mismatch rows read the mixer's small-signal gain and the spread, which the long runs above check in their
-samples. The deepest compression points, at +4 dBm and at the buffer's largest amplitude, move by 0.08 to
-0.19 dB as the couplings recharge under a large swing. They lie beyond the 1 dB point, where the curves and the
-compression fit are read, but the top of the datasheet's compression curve is not settled.
+Every figure up to -5 dBm is within 0.010 dB of its value at 200 ns. The compression points at 0 and +4 dBm
+carry the residual of the previous section. core_alone has its own sources, with no preset and the RF from 0.
+The if_buffer bench, the model's decks (`benches/model`) and `rhizo/compression.py` also have their own
+sources and no preset, were not changed, and were not run again.
+
+Runs, from scratch configurations that were not kept:
+
+    signoff sim build/scratch/other.toml mixer_long noise_long chain_long lo_level_long if_frequency_long compression_long --corner tt --samples 0 -j 4
+    signoff sim build/scratch/core.toml core_alone_long --corner tt --samples 0
 
 ## Not run
 
-The long runs cover ff_hot_low_supply at -40 C and ss_cold at its own -40 C, on both loads. The spread's other
-temperatures, ff_hot_low_supply at 85 C (the mixer bench's condition there), tt and ff_hot were not run long,
-and neither was the mixer bench's 200 mVpp level in mismatch samples. The other benches' table was not run
-again with the preset. The other benches were checked at tt only,
-with nominal devices, and the sweeps at a few of their points. The noise estimate of 19.6 dB is from the
-scratch copy of the noise bench at tt (its .noise part is the bench's own), not from the bench itself.
+The small-signal long runs are from commit 5926d80 with the RF from 0 and were not run again with the RF at
+6 ns. They cover ff_hot_low_supply at -40 C and ss_cold at its own -40 C, and the large levels add tt at 27 C.
+ff_hot_low_supply at 85 C (the mixer bench's condition there), ff_hot and the spread's other temperatures were
+not run long at any level. 0 dBm was not run in mismatch samples, and the samples' 200 mVpp runs use the
+nominal devices' leg, not each sample's. The 1 us runs and the experiments on the 0 dBm residual were run at tt
+and ss_cold with nominal devices only, and how far the residual moves the P1dB at ss_cold was not run. The
+other benches were checked at tt only, with nominal devices, and the sweeps at a few of their points. The
+noise estimate of 19.6 dB is from the scratch copy of the noise bench at tt (its .noise part is the bench's
+own), not from the bench itself.
