@@ -7,8 +7,11 @@ case, how serious it was, what the design does about it, and the bench or run th
 R1 to R8 come from the first review and C1 and C2 from the second. Rows R9 to R22 come from the review of the
 first transistor circuit and the revised plan, which measured the circuit with benches of its own. Rows R23
 to R42 come from the review of the built circuit and of the plan that goes beyond the specification: a
-quieter core with an LO amplifier, a power-down mode with the ports characterised, and the whole IP drawn.
-Where a row's fix belongs to one of those steps and is not built yet, the last column says so.
+quieter core with an LO amplifier (step 1), a power-down mode with the ports characterised (step 2), the
+whole IP drawn (step 3) and the quadrature pair (step 4). Rows R43 to R49 come from the review of the
+sounder noise estimate and the settled windows, with runs of its own, and R50 to R52 from the review of the
+revised plan. Where a row's fix belongs to one of those steps and is not built yet, the fourth column says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -343,6 +346,105 @@ Where a row's fix belongs to one of those steps and is not built yet, the last c
        them), applied to a scratch copy, had every one caught.
      - ``tests/test_model.py``, ``tests/test_compression.py``, ``tests/test_post.py``,
        ``tests/test_noise.py`` and ``tests/test_noise_model.py``.
+   * - R43
+     - The coupling preset's switches made each coupling follow the IF as it swings, so they kept its
+       instantaneous value when they opened. Against a 300 ns run the window read -0.059 dB at a 0 dBm RF
+       and -0.032 dB at -5 dBm on the AC-coupled load, and the compression bench reads its large points
+       there.
+     - serious
+     - The RF starts at 6 ns (``rf_start`` in ``benches/stimulus.inc``), after the switches have opened,
+       so the couplings hold the LO's running charge and no IF. At tt the window now reads +0.008 and
+       +0.003 dB at -5 dBm and within 0.003 dB at 200 mVpp. At 0 dBm a residual of 0.04 to 0.06 dB
+       (0.10 to 0.20 dB at ss_cold) remains. It follows the RF's start, as the IF path's DC moves by
+       70 to 100 mV under a large RF, and no preset removes it. It touches the compression curve's
+       points at and above 0 dBm, not the rows (``doc/notes/mismatch-settling.md``).
+     - The ``settling`` block bench at 0 dBm, -5 dBm and 200 mVpp at tt, ss_cold and ff_hot_low_supply
+       (-40 C), and over the ten samples at -5 dBm and 200 mVpp (every window within 0.061 and 0.039 dB),
+       with the other benches' windows at tt, run once and recorded in the note.
+   * - R44
+     - A preset switch on a net that does not exist does not fail the run. ngspice makes a new floating
+       node, the switch does nothing, and with the three nets renamed the mixer bench printed 8.464 dB
+       with no preset. The settling note said the run fails.
+     - serious
+     - A test reads the preset's nets from ``benches/stimulus.inc`` and finds each one in the buffer's
+       netlist, through the top level's instances. The note is corrected. The extracted buffer's nets
+       join the test when the buffer is drawn (the whole IP drawn, step 3 of the plan).
+     - ``tests/test_netlist.py``, on the schematic; the same test on the extracted netlist with step 3.
+   * - R45
+     - The quad's noise was taken at the IF alone. At the LO's peak the quad puts 8.6 times the source's
+       noise power across the IF ports at 2.5 GHz, through the gm drains' capacitance, which the LO's
+       harmonics fold down.
+     - moderate
+     - Each quad element's noise is split into its part at the IF, the square of its mean density at
+       if_out over the period, and its folded part, the variance of its current at the IF ports in the
+       2.5 GHz runs (``doc/notes/noise-estimate.md``). The bench prints the estimate and an upper bound
+       under the same assumptions (``nf_dsb_bound_db``), which counts the whole mean square at the RF.
+       The datasheet gives both. The estimate fell by 0.3 dB at every corner, because the earlier power
+       average of the IF density had let the noise around the LO's harmonics reach the IF through the
+       100 MHz transfer.
+     - ``noise_figure`` and ``noise_figure_corners`` (stretch), which print the bound beside the estimate.
+   * - R46
+     - No test pinned the gate ratio's average or the steering's fundamental: replacing the power average
+       of the gate ratio by its maximum, or the magnitude of a sum by a sum of magnitudes, passed every
+       test.
+     - moderate
+     - Known-answer cases with a gate ratio that varies over the phases, a steering whose phase turns
+       through the crossing, one quad element with a pulse at the LO's peak and a bump at the crossing,
+       and two quad elements with disjoint pulses. 25 mutations of the arithmetic, on a scratch copy, were
+       each caught by at least one test.
+     - ``tests/test_noise.py``.
+   * - R47
+     - gm_bias's gate feed reads 2.29 kohm in ngspice, not about 2.5 kohm, and 6 ns is one time constant,
+       not a recovery. lo_bias's 0.35 V of gm Vds holds at ss, -40 C, with 0.42 V at tt.
+     - minor
+     - The comments in ``cells/gm_bias.spice`` and ``cells/lo_bias.spice``, the settling note and R40 are
+       corrected.
+     - Reading.
+   * - R48
+     - ``make deps`` installed the Python packages into whatever ``python3`` came first on PATH, which a
+       system Python that is externally managed refuses, so CI stopped at its first step with such a PATH.
+     - moderate
+     - The Makefile makes a virtual environment in ``build/venv`` from the first ``python3`` and runs pip,
+       pytest, the plots and, with its ``bin/`` first on PATH, the benches' post steps and the model from
+       it. ``.ci/run`` installs python3-venv where that ``python3`` lacks it.
+     - R48_COVER
+   * - R49
+     - The quieter core's budget did not close at the gain that the 200 mVpp row allows. With ideal bleed
+       sources and twice the gm current the estimate reached 14.3 dB only with the gain left to rise
+       (delta -1.33 dB at tt), 15.8 dB with R_L halved, and 15.0 dB with the LO swing doubled as well, the
+       IF buffer then 37 % of the circuit's own noise. At ss_cold the delta follows the gain there, so the
+       limit is the buffer's range and the follower's sink.
+     - serious
+     - Open, with the quieter core (step 1 of the plan): a quieter buffer with more range at the cold
+       corners, its noise share at most about 20 %, sharing about 1.1 mA with the LO drive.
+     - The ``noise`` bench and ``large_signal_gain`` at every corner, once built.
+   * - R50
+     - An LO amplifier does not fit the supply row. The quad gates are about 0.2 pF a phase, so twice
+       today's swing at 2.4 GHz needs a class-A tail of 1.7 mA or more (about 2.5 mA at ss_cold), and the
+       quieter buffer up to 1 mA more, against 1.15 mA left after twice the gm current: 7 to 9 mA at tt
+       against 6.5 mA.
+     - serious
+     - Open, with the quieter core: the supply summed block by block before sizing, a narrower quad first,
+       and the LO amplifier built only where the sum allows. Where it does not, the stretch noise figure
+       gives way and the binding supply row stands.
+     - ``supply_current`` and the current budget note, once built.
+   * - R51
+     - A two-stage RC polyphase for the quadrature LO, driven from 25 ohm a leg and loaded by LO
+       amplifiers, loses 5 to 9 dB, and amplifiers that restore the swing would put the pair past its
+       13 mA.
+     - serious
+     - Open, with the quadrature pair (step 4 of the plan): I and Q LO taken at the pins from the
+       receiver's divider, each path buffering its LO as the single mixer does; the image-rejection row
+       holds the IP's own imbalance with ideal quadrature at the pins.
+     - The image-rejection row, once built.
+   * - R52
+     - Repeating the gain, spread and 200 mVpp rows over 10 samples at four corners on a circuit twice the
+       size adds at least 150 CPU minutes to CI, past what a 2-core machine allows in 120 minutes.
+     - serious
+     - Open, with the quadrature pair: its gain, spread and 200 mVpp rows run at the locked corners without
+       samples, the image-rejection row alone over the samples, and each new bench's CPU time measured
+       before it lands.
+     - CI's CPU time in the README.
 
 Planted faults
 --------------

@@ -255,9 +255,19 @@ and its devices are silent in transient. The noise bench runs the whole mixer wi
 gain and the LO's amplitude at the quad gates, then holds the quad gates at 17 phases of that LO from 0 to pi.
 At each phase it takes the gm devices', R_S's and the gate feed's noise at 2.5 GHz, where the source's 25 ohm a
 leg shunts the feed and the gm devices' 1/f noise is gone, and carries it to the IF through the quad's
-steering, and it takes the quad's, R_L's, the buffer's and the bias blocks' noise at the 100 MHz IF and averages
-it in power over the phases. The source's noise reaches the IF in both sidebands through the gate ratio and the
-running mixer's gain. `doc/notes/noise-estimate.md` gives the method and its known-answer tests.
+steering. R_L's, the buffer's and the bias blocks' noise is taken at the 100 MHz IF and averaged in power over
+the phases. The source's noise reaches the IF in both sidebands through the gate ratio and the running mixer's
+gain.
+
+The quad is counted element by element in two parts. Its part at the IF is the square of each element's mean
+density at if_out over the LO period, the noise that stays at the IF. Its folded part is the variance over the
+period of each element's current at the IF ports at 2.5 GHz, which the LO's harmonics fold down to the IF. At
+the LO's peak a conducting quad device is a cascode whose channel noise leaves through the capacitance of the
+quad's source node, so the quad puts several times the source's noise power across the IF ports at 2.5 GHz.
+The figure in the tables below is this estimate. Beside it the bench prints a bound (`nf_dsb_bound_db`), which
+counts the whole mean square of each element's current at 2.5 GHz in place of its variance. Both take the
+2.5 GHz transfer for every harmonic of the LO and hold each phase as a quasi-static state.
+`doc/notes/noise-estimate.md` gives the method and its known-answer tests.
 
 | At 27 C | tt | ss_cold | ff_hot | ff_hot_low_supply |
 |---|---|---|---|---|
@@ -288,9 +298,13 @@ feeds the bias from ideal currents. At its other corners it runs at the corner's
 
 The estimate leaves out:
 
-- correlation between phases and between sidebands, as every part is added in power;
-- the spectral shape of the gm stage's and the source's noise around the LO's harmonics, which is taken as white
-  at its 2.5 GHz level;
+- correlation between phases, between sidebands and between a quad element's two parts, as every part is
+  added in power;
+- the spectral shape of the gm stage's, the quad's and the source's noise around the LO's harmonics, which is
+  taken as white at its 2.5 GHz level;
+- the quad's transfer at the LO's second harmonic and above, which is taken as its transfer at 2.5 GHz;
+- a change of sign over the period in a quad device's transfer, which the bound covers and the estimate does
+  not;
 - the time-varying small signal itself, as each phase is a quasi-static held state with the quad gates on ideal
   sources, so the LO source's and lo_bias's feed noise is not counted;
 - the IF buffer's nonlinearity and its response to the LO feedthrough.
