@@ -241,8 +241,9 @@ so.
      - serious
      - The noise bench and the model average ``.noise`` over the quad held at 17 phases of the running LO,
        and take the gm stage and the gate feed at 2.5 GHz, carried to the IF by the quad's steering
-       (``doc/notes/noise-estimate.md``). At tt the estimate is 18.20 dB against 18.87 dB held, and the
-       quad is now the largest block, a third of the circuit's own noise.
+       (``doc/notes/noise-estimate.md``). At tt the estimate was 18.20 dB against 18.87 dB held. Since R45
+       it counts the quad's noise folded down from the LO's harmonics and reads 17.90 dB, with the gm devices
+       and the quad close to 30 % each of the circuit's own noise.
      - ``noise_figure`` at tt and ``noise_figure_corners`` at the four locked corners at 27 C, both
        stretch; ``tests/test_noise.py`` with white noise through square and sine steering and a dead zone
        of known answer.
@@ -324,7 +325,8 @@ so.
        because most of the error was the IF output's drifting DC read as tone. gm_bias's gate feed is
        2.29 kohm (it was 10 kohm), so the gates recover from the LO's start with a time constant of about
        5.3 ns. The whole-circuit benches preset the buffer's input and follower couplings with bench
-       switches that open at 5 to 6 ns. Every sample's window is now within 0.006 dB of its settled gain.
+       switches. With them opening at 5.5 ns and the RF from 0, every sample's window was within 0.006 dB
+       of its settled gain; with the opening at 3.5 ns and the RF from 4 ns (R43) it is within 0.020 dB.
      - ``conversion_gain_mismatch`` and ``gain_spread_mismatch``; the long runs of the ``settling`` block
        bench at ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns) over the ten samples on both loads,
        run once and recorded in the note.
@@ -352,15 +354,17 @@ so.
        and -0.032 dB at -5 dBm on the AC-coupled load, and the compression bench reads its large points
        there.
      - serious
-     - The RF starts at 6 ns (``rf_start`` in ``benches/stimulus.inc``), after the switches have opened,
-       so the couplings hold the LO's running charge and no IF. At tt the window now reads +0.008 and
-       +0.003 dB at -5 dBm and within 0.003 dB at 200 mVpp. At 0 dBm a residual of 0.04 to 0.06 dB
-       (0.10 to 0.20 dB at ss_cold) remains. It follows the RF's start, as the IF path's DC moves by
-       70 to 100 mV under a large RF, and no preset removes it. It touches the compression curve's
-       points at and above 0 dBm, not the rows (``doc/notes/mismatch-settling.md``).
+     - The RF starts at 4 ns (``rf_start`` in ``benches/stimulus.inc``), after the switches have opened at
+       3.5 ns, so the couplings hold the LO's running charge and no IF, and the IF path has 6 ns to reach
+       its level before the window. A first try with the RF at 6 ns left that start in the window and read
+       the small-signal gain up to 0.027 dB low at ss_cold. Over the ten samples at ss_cold and
+       ff_hot_low_supply (-40 C) the window is now within 0.020 dB of the settled gain at -30 dBm and at
+       200 mVpp. At 0 dBm a residual of 0.05 to 0.2 dB remains. It follows the RF's start, as a large RF
+       moves the IF path's DC by 55 to 70 mV at the buffer's input, and no preset removes it. It touches the
+       compression curve's points at and above 0 dBm, not the rows (``doc/notes/mismatch-settling.md``).
      - The ``settling`` block bench at 0 dBm, -5 dBm and 200 mVpp at tt, ss_cold and ff_hot_low_supply
-       (-40 C), and over the ten samples at -5 dBm and 200 mVpp (every window within 0.061 and 0.039 dB),
-       with the other benches' windows at tt, run once and recorded in the note.
+       (-40 C), and over the ten samples at -30 dBm and 200 mVpp, with the other benches' windows at tt,
+       run once and recorded in the note.
    * - R44
      - A preset switch on a net that does not exist does not fail the run. ngspice makes a new floating
        node, the switch does nothing, and with the three nets renamed the mixer bench printed 8.464 dB
@@ -407,7 +411,10 @@ so.
      - The Makefile makes a virtual environment in ``build/venv`` from the first ``python3`` and runs pip,
        pytest, the plots and, with its ``bin/`` first on PATH, the benches' post steps and the model from
        it. ``.ci/run`` installs python3-venv where that ``python3`` lacks it.
-     - R48_COVER
+     - The CI run on commit 32a2a9b, ``.ci/run`` on a clean clone with an empty HOME and a PATH whose
+       ``python3`` is the system's (Python 3.13, SIGNOFF PASS for both configurations); on a clean clone
+       with the machine's own PATH (Python 3.11), ``make test``, ``make layout`` and the mixer bench at tt,
+       whose figures equal the CI run's to every printed digit.
    * - R49
      - The quieter core's budget did not close at the gain that the 200 mVpp row allows. With ideal bleed
        sources and twice the gm current the estimate reached 14.3 dB only with the gain left to rise

@@ -47,8 +47,8 @@ level.
 
 ## Results
 
-Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit fc00f7a with an empty
-HOME, which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. In every
+Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit 32a2a9b with an
+empty HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. In every
 whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
 `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
 loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The loop
@@ -60,21 +60,21 @@ worse of the two loads too. A mismatch entry gives the least and greatest of its
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.27 dB | 8.96 dB | 6.78 dB | 5.93 dB | 9.63 dB | met |
-| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.34 dB | 8.85 to 9.06 dB | 6.69 to 6.81 dB | 5.85 to 5.97 dB | not run (locked corners only) | met |
-| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | met |
-| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.28 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run (locked corners only) | met |
-| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.37 dB | -0.60 dB | -0.26 dB | -0.29 dB | -0.64 dB | met |
+| Conversion gain | at least 3 dB | 8.28 dB | 8.97 dB | 6.78 dB | 5.93 dB | 9.64 dB | met |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.35 dB | 8.85 to 9.07 dB | 6.70 to 6.82 dB | 5.85 to 5.97 dB | not run (locked corners only) | met |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | met |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.29 dB | 0.25 to 0.34 dB | 0.41 to 0.51 dB | not run (locked corners only) | met |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.35 dB | -0.69 dB | -0.20 dB | -0.21 dB | -0.70 dB | met |
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run (ss_cold only) | 40 of 40 | not run | not run | not run | met |
 | Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | met |
 | Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run (tt only) | not run | not run | not run | met |
-| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.026 dB | 0.019 dB | 0.021 dB | 0.029 dB | met |
+| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.017 dB | 0.022 dB | 0.027 dB | 0.018 dB | met |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | met |
 | Phase margin, gm_bias replica loop | at least 45 deg | 113.4 deg | 111.3 deg | 115.2 deg | 115.2 deg | 111.2 deg | met |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | met |
-| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.2 dB | not run (tt only) | not run | not run | not run | missed, stretch |
-| Noise figure at 27 C, DSB, estimate from .noise (project's stretch row) | at most 15 dB | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB | not run (locked corners only) | missed, stretch |
-| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | met, stretch |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 17.9 dB | not run (tt only) | not run | not run | not run | missed, stretch |
+| Noise figure at 27 C, DSB, estimate from .noise (project's stretch row) | at most 15 dB | 17.9 dB | 18.4 dB | 17.4 dB | 17.6 dB | not run (locked corners only) | missed, stretch |
+| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | met, stretch |
 | Core alone on the circuit's bias, extracted (`mixer_core.toml`) | at least 2 dB | 5.58 dB | 5.31 dB | 5.74 dB | 5.50 dB | not a corner there | met |
 
 The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
@@ -82,11 +82,12 @@ full rules, LVS, extraction, the core's gain row, and the layout fault caught) a
 `signoff/rhizo_mixer.toml` (every row, and both planted faults caught: the open start-up branch by the
 start-up row at 100 %, and the swapped weighting by the gain spread, 1.44 to 1.85 dB at the five corners).
 `signoff/pending` is empty. Both stretch noise rows, estimates from .noise, are printed as missed and gate
-nothing.
+nothing. Beside each estimate the noise bench prints an upper bound under the same assumptions, 19.2 dB at tt
+and 18.7 to 19.9 dB at the four locked corners.
 
 The start-up errors printed as 0.000000 % at every corner and ramp: each bias current at 10 us after the ramp
 equals its operating-point value to the six digits that the bench writes. The supply current with the
-AC-coupled load, the IP's own, is 3.10 mA at tt (`supply_ip_ma`), against 4.04 mA with the grounded load's DC.
+AC-coupled load, the IP's own, is 3.11 mA at tt (`supply_ip_ma`), against 4.04 mA with the grounded load's DC.
 
 The corners are tt (1.8 V, 27 C), ss_cold (slow devices, high-resistance and high-capacitance passives,
 1.62 V, -40 C), ff_hot (fast devices, low-resistance and low-capacitance passives, 1.98 V, 85 C) and
@@ -99,31 +100,28 @@ Over the 40 headroom samples at ss_cold the worst gm or quad device keeps 257 to
 at 0.726 to 0.731 V, and the bias devices keep 217 to 222 mV. The gm current is within 4 % of twice the
 replica's current at every corner (`id_ratio` of the mixer bench, 0.961 at ss_cold).
 
-### Since the run on 6e5b723
+### Since the run on fc00f7a
 
-This run follows the sounder noise estimate, the settled mismatch windows and the plain model decks.
+- The RF starts at 4 ns, after the coupling preset's switches open at 3.5 ns. Before, the RF ran from 0 and the
+  switches kept the IF's value at the instant they opened, which read the 200 mVpp gain up to 0.088 dB high at
+  ss_cold. The 200 mVpp deltas now read -0.69 dB at ss_cold and -0.70 dB at ss_cold_high_supply (against
+  -0.60 and -0.64 dB), close to the settled circuit's, and -0.20 and -0.21 dB at the ff corners (against -0.26
+  and -0.29 dB). Long runs put the window within 0.020 dB of the settled gain at -30 dBm and 200 mVpp in every
+  sample at ss_cold and ff_hot_low_supply, -40 C (`doc/notes/mismatch-settling.md`).
+- The noise estimate counts the quad's noise in two parts, the mean at the IF and what the LO's harmonics fold
+  down from 2.5 GHz, and prints an upper bound beside it (`doc/notes/noise-estimate.md`). It reads 17.90 dB at
+  tt (17.43 to 18.43 dB at the locked corners), 0.3 dB below the earlier arithmetic, with the bound at
+  19.25 dB. The gm devices (30 %) and the quad (29 %, two thirds of it at the IF) are the largest blocks at tt,
+  then the IF buffer (23 %).
+- The Python packages live in a virtual environment under `build/venv`, so a fresh machine whose `python3` is
+  externally managed runs CI as it stands.
 
-- The noise figure is now an estimate over the quad held at 17 phases of the running LO, with the gm stage and
-  the gate feed taken at 2.5 GHz (`doc/notes/noise-estimate.md`). It reads 18.2 dB at tt, against 18.9 dB from
-  the quad held in one state. The quad while the LO crosses is the largest block, about a third of the circuit's
-  own noise.
-- Every mismatch sample is settled in the rows' 10 to 20 ns window (`doc/notes/mismatch-settling.md`). The DFT
-  takes out the line through the window's ends, gm_bias's gate feed is 2.5 kohm, and the whole-circuit benches
-  preset the IF buffer's couplings with bench switches that open at 5 to 6 ns. Long runs of the ten samples at
-  ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns), on both loads, put every window within 0.006 dB of
-  its settled gain.
-- The model's agreement with the transistors is 0.003 to 0.029 dB, against 0.044 to 0.102 dB before. At tt
-  the mixer deck's gain rose from 8.24 to 8.27 dB and the model's fell from 8.31 to 8.28 dB with the DFT
-  change and the gate feed.
-- The 200 mVpp deltas moved by up to 0.11 dB toward compression (ff_hot_low_supply, now -0.29 dB) with the DFT
-  change and the coupling preset. The worst, -0.64 dB at ss_cold_high_supply, keeps 0.36 dB to the limit.
-- The core's own row biases the core with the whole circuit's currents at each corner and loads it with the
-  buffer's 0.37 pF, so its figures moved from 4.70 to 7.25 dB to 5.31 to 5.74 dB.
-
-The whole CI run took 21 minutes 8 seconds on 8 cores and 138 CPU minutes (user and system), most of it in the
-spread and mixer benches over the mismatch samples on the extracted core, in the model (about 3 CPU minutes a
-corner) and the noise bench (about 1.2 CPU minutes a corner). On a machine with 2 cores the same run would take
-about 70 minutes, inside CI's 120 minutes but past the 30 minutes that CI aims at.
+The whole CI run took 11 minutes 51 seconds on 8 cores and 75 CPU minutes (4465 s user and 62 s system,
+measured with `/usr/bin/time` around `.ci/run`), most of it in the spread and mixer benches over the mismatch
+samples on the extracted core, in the model and in the noise bench. On a machine with 2 cores the same run
+would take about 40 minutes, inside CI's 120 minutes but past the 30 minutes that CI aims at. The run on
+fc00f7a was recorded as 138 CPU minutes. The benches did not grow in between, and the difference was not
+looked into.
 
 The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alone at the corner and forms the
 gain as the product of the switching factor, the gm pair's Gm, the IF node impedance and the buffer's and
@@ -200,15 +198,19 @@ core's own gain row, kind analog).
 | headroom | pass, with margins and if_out DC | 40 samples at ss_cold |
 | startup | error_pct over every bias current | 5 corners, two ramps |
 | loops | phase_margin_deg, positive_gain | 5 corners, three loops |
-| noise | nf_dsb_db (an estimate from .noise over held LO phases), with its split by block | tt, and the four locked corners at 27 C for the project's stretch row |
+| noise | nf_dsb_db (an estimate from .noise over held LO phases), nf_dsb_bound_db (its bound), with the split by block | tt, and the four locked corners at 27 C for the project's stretch row |
 | model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
 | core_alone (mixer_core.toml) | gain_db of the extracted core on ideal sources at the circuit's own bias currents | 4 locked corners |
 
 The mixer, spread and noise benches and the datasheet's `lo_level`, `if_frequency` and `compression` benches,
 all in `benches/`, take their RF and LO sources and their IF load from `benches/stimulus.inc`, and so do the
 `chain` and `settling` block benches. The same file presets the IF buffer's input and follower couplings with
-three bench switches on the buffer's inner nets, which hold them at their bias until 5 ns and are open from
-6 ns on, so that every window from 10 ns reads a settled circuit (`doc/notes/mismatch-settling.md`).
+three bench switches on the buffer's inner nets, which hold them at their bias until 3 ns and open at 3.5 ns,
+and starts the RF at 4 ns. Long runs put the 10 to 20 ns window within 0.020 dB of the settled gain at -30 dBm
+and at 200 mVpp in every mismatch sample at ss_cold and ff_hot_low_supply (-40 C). At 0 dBm and above it reads
+0.05 to 0.2 dB low, because a large RF moves the IF path's DC (`doc/notes/mismatch-settling.md`). A test finds
+every net of the preset in the buffer's netlist, since a switch on a missing net would do nothing and the run
+would still pass.
 
 supply_ma is the supply current with the grounded load, which draws about 0.9 mA of DC through the follower,
 and supply_ip_ma is the IP's own current with the AC-coupled load. The headroom bench finds the gm and quad

@@ -41,29 +41,29 @@ is the worse of the two loads, as the specification's rows take it, unless a loa
 
 ## Characteristics
 
-Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit fc00f7a with an empty
-HOME, which ran `signoff run signoff/rhizo_mixer.toml` (verdict SIGNOFF PASS). The source column says what was
+Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit 32a2a9b with an empty
+HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` (verdict SIGNOFF PASS). The source column says what was
 simulated. "Extracted core" means the whole circuit with mixer_core from its extraction and the bias blocks,
 gm_bias, lo_bias and the IF buffer from their schematics, which signoff prints as "on the schematic" because
 not every cell is drawn. A mismatch entry gives the least and the greatest of its 10 samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.27 dB | 8.96 dB | 6.78 dB | 5.93 dB | 9.63 dB | extracted core |
-| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.34 dB | 8.85 to 9.06 dB | 6.69 to 6.81 dB | 5.85 to 5.97 dB | not run | extracted core |
-| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | extracted core |
-| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.28 dB | 0.25 to 0.34 dB | 0.40 to 0.51 dB | not run | extracted core |
-| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.37 dB | -0.60 dB | -0.26 dB | -0.29 dB | -0.64 dB | extracted core |
+| Conversion gain | at least 3 dB | 8.28 dB | 8.97 dB | 6.78 dB | 5.93 dB | 9.64 dB | extracted core |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.35 dB | 8.85 to 9.07 dB | 6.70 to 6.82 dB | 5.85 to 5.97 dB | not run | extracted core |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | extracted core |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.29 dB | 0.25 to 0.34 dB | 0.41 to 0.51 dB | not run | extracted core |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.35 dB | -0.69 dB | -0.20 dB | -0.21 dB | -0.70 dB | extracted core |
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run | 40 of 40 | not run | not run | not run | extracted core |
 | Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | extracted core |
 | Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run | not run | not run | not run | extracted core |
-| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.026 dB | 0.019 dB | 0.021 dB | 0.029 dB | model, against the extracted core |
+| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.017 dB | 0.022 dB | 0.027 dB | 0.018 dB | model, against the extracted core |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | schematic |
 | Phase margin, gm_bias replica loop | at least 45 deg | 113.4 deg | 111.3 deg | 115.2 deg | 115.2 deg | 111.2 deg | schematic |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | schematic |
-| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 18.2 dB | not run | not run | not run | not run | extracted core |
-| Noise figure at 27 C, DSB, estimate from .noise (the project's stretch row) | at most 15 dB | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB | not run | extracted core |
-| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.45 dB | 0.22 dB | extracted core |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 17.9 dB | not run | not run | not run | not run | extracted core |
+| Noise figure at 27 C, DSB, estimate from .noise (the project's stretch row) | at most 15 dB | 17.9 dB | 18.4 dB | 17.4 dB | 17.6 dB | not run | extracted core |
+| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | extracted core |
 
 Every binding row is met. The noise figure misses its stretch figure at every corner. The locked corners are tt (1.8 V, 27 C),
 ss_cold (slow devices, high-resistance and high-capacitance passives, 1.62 V, -40 C), ff_hot (fast devices,
@@ -71,25 +71,25 @@ low-resistance and low-capacitance passives, 1.98 V, 85 C) and ff_hot_low_supply
 project adds ss_cold_high_supply (as ss_cold at 1.98 V). Rows with one corner follow the specification, which
 gives the supply current and the noise at tt and the headroom at ss_cold. The project's noise row takes the
 four locked corners' process, supply and passives at the specification's 27 C. The supply current with the
-AC-coupled load, which carries no DC, is the IP's own, 3.10 mA at tt.
+AC-coupled load, which carries no DC, is the IP's own, 3.11 mA at tt.
 
 The model's own figures in the same run:
 
 | Model figure | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply |
 |---|---|---|---|---|---|
-| Gain | 8.28 dB | 8.99 dB | 6.76 dB | 5.91 dB | 9.66 dB |
+| Gain | 8.27 dB | 8.99 dB | 6.76 dB | 5.91 dB | 9.66 dB |
 | Gain spread, -40 to 85 C | 0.29 dB | 0.24 dB | 0.27 dB | 0.43 dB | 0.18 dB |
 | Gain spread, rising share alone | 0.40 dB | 0.35 dB | 0.16 dB | 0.33 dB | 0.22 dB |
-| Input P1dB | -4.97 dBm | -7.67 dBm | -2.91 dBm | -2.92 dBm | -7.72 dBm |
-| Noise figure, DSB, estimate from .noise, at the corner's temperature | 18.3 dB | 18.3 dB | 18.5 dB | 18.6 dB | 18.1 dB |
+| Input P1dB | -4.97 dBm | -7.67 dBm | -2.91 dBm | -2.92 dBm | -7.71 dBm |
+| Noise figure, DSB, estimate from .noise, at the corner's temperature | 18.0 dB | 18.0 dB | 18.2 dB | 18.3 dB | 17.8 dB |
 | gm bias current | 71.0 uA | 51.3 uA | 97.9 uA | 96.4 uA | 52.4 uA |
 | Switching factor against 2/pi | 0.857 | 0.871 | 0.835 | 0.834 | 0.871 |
 
 Every gain in these tables is read by a single-bin DFT over 10 to 20 ns of a transient that starts from the
 operating point, with the line through the window's ends taken out. The benches preset the IF buffer's two
-couplings with switches that open at 5 to 6 ns, so the window reads a settled circuit in every mismatch sample.
-Long runs of the ten samples of the settling bench at ff_hot_low_supply (-40 C, 500 ns) and ss_cold (300 ns),
-on both loads, put every window within 0.006 dB of the gain at the run's end
+couplings with switches that open at 3.5 ns and start the RF at 4 ns. Long runs of the ten samples of the
+settling bench at ff_hot_low_supply (-40 C) and ss_cold, 300 ns on both loads, put every window within
+0.020 dB of the gain at the run's end at -30 dBm and at the 200 mVpp level, the window mostly reading high
 (`doc/notes/mismatch-settling.md`).
 
 ## Gain against temperature and supply
@@ -244,9 +244,11 @@ is from its run at tt, 1.8 V in the same sweep. The model fits an odd polynomial
 in amplitude) to the core's large-signal runs (with the buffer as its load) and to the buffer's own, each up to
 2 dB of compression, and composes the two. Both put the 1 dB point on the AC-coupled load. At the sweep's other
 corners the model's input P1dB is -3.9 to -4.0 dBm at ff and -6.4 to -6.5 dBm at ss. The transistor runs read the gain
-over a 10 to 20 ns window. A 100 ns run at tt on the grounded load, made while the bench was written, read
-0.016 dB more gain at -30 dBm and 0.012 dB less at -4 dBm over 60 to 100 ns, so the transistor P1dB may be about
-0.1 dB optimistic.
+over a 10 to 20 ns window. Against 200 ns runs at tt that window reads within 0.012 dB up to -5 dBm, 0.05 and
+0.08 dB low at 0 dBm and 0.18 and 0.31 dB low at +4 dBm (grounded and AC-coupled), because a large RF moves the
+IF path's DC and the buffer's input coupling takes hundreds of nanoseconds to follow
+(`doc/notes/mismatch-settling.md`). The P1dB at tt, between -5 and -4 dBm, moves by little, and the curve's top
+is not settled.
 
 ## Noise
 
@@ -271,30 +273,34 @@ counts the whole mean square of each element's current at 2.5 GHz in place of it
 
 | At 27 C | tt | ss_cold | ff_hot | ff_hot_low_supply |
 |---|---|---|---|---|
-| Noise figure, DSB, estimate | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB |
-| Same from every other phase (9) | 18.2 dB | 18.7 dB | 17.8 dB | 17.9 dB |
-| Running mixer's gain, grounded load | 8.62 dB | 9.59 dB | 7.16 dB | 6.38 dB |
+| Noise figure, DSB, estimate | 17.90 dB | 18.43 dB | 17.43 dB | 17.57 dB |
+| Upper bound under the same assumptions | 19.25 dB | 19.88 dB | 18.67 dB | 18.80 dB |
+| Estimate from every other phase (9) | 17.90 dB | 18.43 dB | 17.43 dB | 17.56 dB |
+| Running mixer's gain, grounded load | 8.63 dB | 9.61 dB | 7.17 dB | 6.39 dB |
 | LO amplitude at the quad gates, peak differential | 285 mV | 288 mV | 281 mV | 281 mV |
-| Share of the circuit's own noise: gm devices | 27.7 % | 27.9 % | 26.9 % | 26.7 % |
-| R_S | 7.5 % | 7.4 % | 7.4 % | 7.2 % |
-| gate feed | 0.04 % | 0.03 % | 0.07 % | 0.06 % |
-| quad | 34.3 % | 32.9 % | 36.2 % | 34.8 % |
-| R_L | 9.0 % | 9.6 % | 8.3 % | 8.5 % |
-| IF buffer | 21.4 % | 22.1 % | 21.1 % | 22.7 % |
-| bias blocks and the rest | 0.04 % | 0.03 % | 0.08 % | 0.10 % |
+| Share of the circuit's own noise: gm devices | 29.9 % | 29.8 % | 29.1 % | 28.8 % |
+| R_S | 8.1 % | 7.9 % | 8.0 % | 7.8 % |
+| gate feed | 0.05 % | 0.03 % | 0.07 % | 0.07 % |
+| quad, at the IF | 20.4 % | 18.9 % | 22.3 % | 21.4 % |
+| quad, folded from the LO's harmonics | 8.7 % | 9.6 % | 8.5 % | 8.3 % |
+| R_L | 9.7 % | 10.2 % | 9.0 % | 9.1 % |
+| IF buffer | 23.1 % | 23.6 % | 22.9 % | 24.5 % |
+| bias blocks and the rest | 0.05 % | 0.04 % | 0.08 % | 0.10 % |
 
-These are the noise bench's figures in the CI run on fc00f7a, at each locked corner's process, supply and
-passives with the temperature at 27 C (the project's stretch row `noise_figure_corners`). The quad while the LO
-crosses is the largest block, because a 0 dBm LO puts only 285 mV peak differential on its gates and the
-crossing is long. The gm devices come next, and the buffer third. Every corner misses the specification's
-stretch figure of 15 dB. The estimate held in one quad state, which this replaced, read 18.9 dB at tt: it
-counted the gm devices' 1/f noise and the gate feed at 100 MHz, and missed the quad.
+These are the noise bench's figures in the CI run on 32a2a9b, at each locked corner's process, supply and
+passives with the temperature at 27 C (the project's stretch row `noise_figure_corners`). The gm devices and
+the quad give close to 30 % each, and the buffer about a quarter. Two thirds of the quad's share is its noise
+at the IF while the LO crosses, which is long because a 0 dBm LO puts only 285 mV peak differential on its
+gates. Every corner misses the specification's stretch figure of 15 dB, and so does every bound. The estimate
+sits 0.3 dB below the earlier arithmetic, which averaged the quad's IF density in power and so let the noise
+around the LO's harmonics reach the IF through the 100 MHz transfer (18.2 dB at tt in the CI run on fc00f7a).
+The estimate held in one quad state, before that, read 18.9 dB at tt.
 
 The model uses the same arithmetic on its own decks (the core held at the same phases with a 0.37 pF stand-in
-for the buffer, and the buffer alone) and gives 18.3 dB at tt in the same run, 0.1 dB above the bench. It sets
-the source against its own gain on the grounded load, takes the buffer's gain and noise on ideal drive, and
-feeds the bias from ideal currents. At its other corners it runs at the corner's own temperature (18.1 to
-18.6 dB).
+for the buffer, and the buffer alone) and gives 18.00 dB at tt in the same run (bound 19.32 dB), 0.1 dB above
+the bench. It sets the source against its own gain on the grounded load, takes the buffer's gain and noise on
+ideal drive, and feeds the bias from ideal currents. At its other corners it runs at the corner's own
+temperature (17.8 to 18.3 dB).
 
 The estimate leaves out:
 
@@ -327,7 +333,7 @@ for the grounded and the AC-coupled load, and takes the worse, as the mixer benc
 | Z_IF | the core with the LO running and the buffer on its IF ports, driven by a 100 MHz current | 924 ohm, pole at 249 MHz |
 | Buffer and follower | if_buffer alone at 100 MHz on each load | +4.71 and -1.66 dB (AC-coupled) |
 
-The tt column is the model's run in the CI run on fc00f7a. The block runs are plain decks in `benches/model`,
+The tt column is the model's run in the CI run on 32a2a9b. The block runs are plain decks in `benches/model`,
 with the gm_bias, lo_bias and core lines once in `biased_core.inc`, and the model runs them on the corner's
 models and cells with the points of each run in a small data file.
 

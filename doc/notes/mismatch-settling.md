@@ -49,13 +49,14 @@ above X.
 
 - The whole-circuit benches preset the buffer's two couplings. `benches/stimulus.inc`, which every bench with
   the mixer under `xdut` includes, adds three bench switches that hold the buffer's input gates at their
-  common-mode bias and the follower's gate at its replica level until 5 ns, and open over 5 to 6 ns to
-  1e15 ohm. The LO runs from 0, so each coupling holds the LO's running charge when the switches open. The RF
-  starts at 6 ns (`rf_start`), after they have opened. A switch that opens while the RF runs leaves its
-  coupling charged to the IF's value at that instant rather than to its mean, and that offset then decays
-  through the window. With the RF from 0 the window read 0.060 and 0.076 dB low at 0 dBm and 0.007 and 0.030 dB
-  low at -5 dBm (grounded and AC-coupled load, tt, against the last 10 ns of 300 ns), with the follower's gate
-  23 to 25 mV below its level at the end. The switches are bench elements on the buffer's inner nets
+  common-mode bias and the follower's gate at its replica level until 3 ns, and open at 3.5 ns to 1e15 ohm
+  (`assist_open`). The LO runs from 0, so each coupling holds the LO's running charge when the switches open.
+  The RF starts at 4 ns (`rf_start`), after they have opened, which leaves the IF path 6 ns to reach its full
+  level before the window. A switch that opens while the RF runs leaves its coupling charged to the IF's value
+  at that instant rather than to its mean, and that offset then decays through the window. With the RF from 0
+  the window read 0.060 and 0.076 dB low at 0 dBm and 0.007 and 0.030 dB low at -5 dBm (grounded and
+  AC-coupled load, tt, against the last 10 ns of 300 ns), with the follower's gate 23 to 25 mV below its level
+  at the end. The next section gives how the two times were chosen. The switches are bench elements on the buffer's inner nets
   (`xdut.xib.gp`, `gn`, `fg`, `cm`, `fgr`), open during every window, and cost nothing in CPU time.
   `--at settle_assist=0` runs a bench without them.
 
@@ -105,47 +106,83 @@ Runs, with the preset:
 The earlier rows were run as `signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply
 --samples 10 --at temp=-40 --at coupled=0,1 -j 3` and the same at ss_cold with `--at stop=3e-7`.
 
-## Large RF levels
+## Large RF levels and the RF's start
 
-The rows above are at -30 dBm. At higher levels the RF's start moves the IF path's DC as well, so the settling
-bench was run long at 0 dBm (`rf_leg=0.158`), -5 dBm (0.0889) and the mixer bench's 200 mVpp level, with the
-RF at 6 ns, on commit b2c9d89. The 200 mVpp leg is the one that the mixer bench prints as `large_leg` in its
-`op_levels.txt` at the same corner and temperature: 0.0550 at tt, 0.0545 at ss_cold and 0.0558 at
-ff_hot_low_supply, -40 C, about -9.2 dBm. The IF common mode column gives how far the IF nodes' common mode
-has moved in the window from its level just before the RF starts (2.5 to 5 ns). The input_cm column is the
-buffer's input common mode in the window less its level in the last window. Both are the same on the two
-loads to within 1 mV.
+The rows above are at -30 dBm with the RF running from 0, where the IF that the switches caught was small. At
+large levels it was not (previous section), so the RF now starts after the switches open. Every run in this
+section is against the last 10 ns of a 300 ns run, with the settling bench at 0 dBm (`rf_leg=0.158`), -5 dBm
+(0.0889) and the mixer bench's 200 mVpp level. That level's leg is the one that the mixer bench prints as
+`large_leg` in its `op_levels.txt` at the same corner and temperature: 0.0550 at tt, 0.0545 at ss_cold and
+0.0558 at ff_hot_low_supply, -40 C, about -9.2 dBm.
 
-| Corner, temperature | Level | Run | Window less settled, grounded and AC-coupled | Largest gap of any later window | IF common mode at the window | input_cm, window less last |
-|---|---|---|---|---|---|---|
-| tt, 27 C | 0 dBm | 300 ns | -0.044, -0.049 dB | -0.044, -0.049 dB | -76.0 mV | -56.6 mV |
-| tt, 27 C | -5 dBm | 300 ns | +0.008, +0.003 dB | +0.017, +0.019 dB | -23.7 mV | -19.7 mV |
-| tt, 27 C | 200 mVpp | 300 ns | +0.003, -0.001 dB | +0.010, +0.011 dB | -8.6 mV | -8.9 mV |
-| ss_cold, -40 C | 0 dBm | 300 ns | -0.101, -0.195 dB | +0.123, -0.195 dB | -102.4 mV | -70.7 mV |
-| ss_cold, -40 C | -5 dBm | 300 ns | -0.007, -0.036 dB | +0.050, +0.040 dB | -33.1 mV | -25.1 mV |
-| ss_cold, -40 C | 200 mVpp | 300 ns | -0.020, -0.032 dB | -0.020, -0.032 dB | -12.0 mV | -11.1 mV |
-| ff_hot_low_supply, -40 C | 0 dBm | 500 ns | -0.056, -0.063 dB | -0.056, -0.063 dB | -84.9 mV | -71.9 mV |
-| ff_hot_low_supply, -40 C | -5 dBm | 500 ns | +0.022, +0.023 dB | +0.024, +0.026 dB | -26.6 mV | -24.9 mV |
-| ff_hot_low_supply, -40 C | 200 mVpp | 500 ns | +0.022, +0.021 dB | +0.022, +0.021 dB | -9.9 mV | -11.4 mV |
+The first try opened the switches at 5.5 ns and started the RF at 6 ns (commit b2c9d89). That left the IF
+path's own start in the window. The IF nodes, the buffer and the follower need about 6 ns at ss_cold to bring a
+newly started IF to its full level, and with 4 ns the small-signal window read 0.019 to 0.027 dB low over the
+ten samples at ss_cold on both loads, where it had read 0.001 to 0.006 dB high with the RF from 0. Moving the
+window later would have lengthened every transient, so the preset opens earlier instead. A grid of the two
+times with nominal devices at tt, ss_cold and ff_hot_low_supply (-40 C), on both loads, gave these ranges of
+window error:
+
+| Switches open, RF starts | -30 dBm | 200 mVpp | -5 dBm |
+|---|---|---|---|
+| 5.5 ns, 6 ns (b2c9d89) | -0.008 to -0.006 dB at tt, -0.027 to -0.019 dB at ss_cold (samples) | -0.032 to +0.022 dB | -0.036 to +0.023 dB |
+| 4.5 ns, 5 ns | +0.005 to +0.011 dB | +0.016 to +0.038 dB | +0.025 to +0.071 dB |
+| 3.5 ns, 4 ns (chosen) | +0.007 to +0.014 dB | -0.001 to +0.016 dB | -0.028 to +0.025 dB |
+| 2.5 ns, 3 ns | +0.007 to +0.016 dB | +0.018 to +0.045 dB | +0.028 to +0.086 dB |
+
+The last three rows ran with the stimulus of commit 32a2a9b, where the two times are parameters
+(`assist_open` and `rf_start`) set here by `--at`, with ff_hot_low_supply at 300 ns. The first row's -30 dBm figures are the other benches' check at tt (200 ns) and
+the ss_cold samples, and its large levels ran at 500 ns at ff_hot_low_supply. At large levels the error moves
+with the phase at which the IF starts, as well as with the time, so the grid does not fall in a smooth order.
+The chosen times keep -30 dBm within 0.014 dB and 200 mVpp within 0.016 dB at every corner tried. Part of
+the small-signal error that every row shares is the drift of the later windows, which the preset does not
+touch (the gain at 50 ns is 0.004 to 0.005 dB above the gain at 300 ns at ss_cold).
+
+With the chosen times, on commit 32a2a9b:
+
+| Corner, temperature | Level | Window less settled, grounded and AC-coupled | Largest gap of any later window | input_cm, window less last |
+|---|---|---|---|---|
+| tt, 27 C | 0 dBm | -0.046, -0.070 dB | -0.046, -0.070 dB | -55.9 mV |
+| tt, 27 C | -5 dBm | +0.016, +0.005 dB | +0.016, +0.011 dB | -19.5 mV |
+| tt, 27 C | 200 mVpp | +0.014, +0.009 dB | +0.014, +0.009 dB | -8.9 mV |
+| ss_cold, -40 C | 0 dBm | -0.054, -0.199 dB | +0.119, -0.199 dB | -70.1 mV |
+| ss_cold, -40 C | -5 dBm | +0.025, -0.028 dB | +0.043, -0.028 dB | -24.9 mV |
+| ss_cold, -40 C | 200 mVpp | +0.014, -0.001 dB | +0.014, +0.007 dB | -11.2 mV |
+| ff_hot_low_supply, -40 C | 0 dBm | -0.076, -0.081 dB | -0.076, -0.081 dB | -65.1 mV |
+| ff_hot_low_supply, -40 C | -5 dBm | +0.009, +0.003 dB | +0.017, +0.016 dB | -22.6 mV |
+| ff_hot_low_supply, -40 C | 200 mVpp | +0.016, +0.011 dB | +0.016, +0.011 dB | -10.4 mV |
 
 Over the ten mismatch samples, with the nominal devices' 200 mVpp leg:
 
-| Corner, temperature, load | Level | Run | Window less settled, 10 samples | Largest gap of any later window |
-|---|---|---|---|---|
-| ff_hot_low_supply, -40 C, grounded | -5 dBm | 500 ns | +0.019 to +0.025 dB | +0.023 to +0.026 dB |
-| ff_hot_low_supply, -40 C, AC-coupled | -5 dBm | 500 ns | +0.019 to +0.026 dB | +0.025 to +0.027 dB |
-| ff_hot_low_supply, -40 C, grounded | 200 mVpp | 500 ns | +0.021 to +0.024 dB | +0.021 to +0.024 dB |
-| ff_hot_low_supply, -40 C, AC-coupled | 200 mVpp | 500 ns | +0.020 to +0.022 dB | +0.020 to +0.022 dB |
-| ss_cold, -40 C, grounded | -5 dBm | 300 ns | -0.027 to +0.016 dB | +0.039 to +0.061 dB |
-| ss_cold, -40 C, AC-coupled | -5 dBm | 300 ns | -0.061 to -0.010 dB | -0.061 to +0.051 dB |
-| ss_cold, -40 C, grounded | 200 mVpp | 300 ns | -0.022 to -0.017 dB | -0.022 to -0.017 dB |
-| ss_cold, -40 C, AC-coupled | 200 mVpp | 300 ns | -0.039 to -0.025 dB | -0.039 to -0.025 dB |
+| Corner, temperature, load | Level | Window less settled, 10 samples |
+|---|---|---|
+| ss_cold, -40 C, grounded | -30 dBm | +0.011 to +0.016 dB |
+| ss_cold, -40 C, AC-coupled | -30 dBm | +0.008 to +0.020 dB |
+| ff_hot_low_supply, -40 C, grounded | -30 dBm | +0.008 to +0.010 dB |
+| ff_hot_low_supply, -40 C, AC-coupled | -30 dBm | +0.006 to +0.010 dB |
+| ss_cold, -40 C, grounded | 200 mVpp | +0.010 to +0.019 dB |
+| ss_cold, -40 C, AC-coupled | 200 mVpp | -0.009 to +0.012 dB |
+| ff_hot_low_supply, -40 C, grounded | 200 mVpp | +0.014 to +0.018 dB |
+| ff_hot_low_supply, -40 C, AC-coupled | 200 mVpp | +0.009 to +0.014 dB |
 
-At 200 mVpp every window is within 0.039 dB of its settled gain, and at -5 dBm within 0.061 dB, both small
-against the bar of the 200 mVpp row. At 0 dBm the window misses by 0.044 to 0.195 dB, which the next section
-takes apart.
+In every sample the -30 dBm window is within 0.020 dB of its settled gain and the 200 mVpp window within
+0.019 dB. The small-signal errors are 0.005 to 0.015 dB larger than with the RF from 0, and of one sign, so
+they lift the gain rows by about as much and move the spread by less. The 200 mVpp row's delta moves by
+0.02 dB at most, against its 0.36 dB of margin. At 0 dBm the window still misses by 0.046 to 0.199 dB, which
+the next section takes apart.
 
-Runs, on commit b2c9d89:
+Runs with the chosen times, on commit 32a2a9b:
+
+    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 -j 8
+    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 --at stop=3e-7 -j 8
+    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.054497 -j 8
+    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.0557918 -j 8
+    signoff sim signoff/rhizo_mixer.toml settling --corner tt,ss_cold --samples 0 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158,0.0889,0.0549714 -j 8
+    signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 0 --at temp=-40 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.158,0.0889,0.0557918 -j 6
+
+The grid ran the first two of these with `--at assist_open=2e-9,3e-9,4e-9` and `--at rf_start` 1 ns later,
+at -30 dBm, -5 dBm and a 200 mVpp leg of 0.055 (the mixer bench's leg at tt, within 1.5 % of the others).
+The first try's runs, on commit b2c9d89 (the last one on cfc09f5, whose benches are the same):
 
     signoff sim signoff/rhizo_mixer.toml mixer --corner tt,ss_cold --samples 0 -j 2
     signoff sim signoff/rhizo_mixer.toml mixer --corner ff_hot_low_supply --samples 0 --at temp=-40
@@ -154,10 +191,30 @@ Runs, on commit b2c9d89:
     signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 0 --at temp=-40 --at coupled=0,1 --at rf_leg=0.158,0.0889,0.0557918 -j 4
     signoff sim signoff/rhizo_mixer.toml settling --corner ff_hot_low_supply --samples 10 --at temp=-40 --at coupled=0,1 --at rf_leg=0.0889,0.0557918 -j 4
     signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 --at rf_leg=0.0889,0.054497 -j 4
+    signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold --samples 10 --at coupled=0,1 --at stop=3e-7 -j 7
 
-The IF common mode column was read from the runs' `settling.txt` with `rhizo.measure.window_mean`.
+### What the preset with the RF from 0 did to the 200 mVpp row
+
+The preset that caught the running IF also moved the 200 mVpp row. At ss_cold on the AC-coupled load it read
+the 200 mVpp gain 0.088 dB high while the small-signal gain read 0.005 dB high, so the row's delta came out
+about 0.08 dB better than the settled circuit's. With the chosen times the two windows read 0.014 and
+-0.001 dB from their settled gains, and the CI runs show the deltas move by about that much:
+
+| Corner | RF from 0: 200 mVpp and -30 dBm window less settled, AC-coupled | Delta in CI on fc00f7a | Delta in CI on 32a2a9b | Settled delta, AC-coupled |
+|---|---|---|---|---|
+| ss_cold | +0.088, +0.005 dB | -0.60 dB | -0.69 dB | -0.69 dB |
+| ss_cold_high_supply | +0.059, +0.001 dB | -0.64 dB | -0.70 dB | -0.69 dB |
+
+The settled deltas are the 300 ns runs' last windows at the nominal leg of ss_cold (0.0545), on both timings
+(`signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold,ss_cold_high_supply --samples 0 --at
+coupled=0,1 --at stop=3e-7 --at rf_leg=0.005,0.054497 --at assist_open=5e-9 --at rf_start=0 -j 8`, and the
+same without the last two settings, on commit 32a2a9b). The ff corners' deltas moved the other way, from -0.26
+and -0.29 dB to -0.20 and -0.21 dB. The 200 mVpp row keeps 0.30 dB to its limit at ss_cold_high_supply.
 
 ## The residual at 0 dBm
+
+The runs of this section were made with the first try's times (switches open at 5.5 ns, RF at 6 ns) on commit
+b2c9d89. With the chosen times the residual is of the same size (previous section).
 
 At 0 dBm the RF's start moves the IF path's DC. At tt the IF nodes' common mode falls by 76 mV, reaches its
 lowest point (17 mV below its final level) at about 9.5 ns and its final level at about 11 ns, and then stays
@@ -165,8 +222,8 @@ there. The input coupling hands 65 mV of the fall to the buffer's gates and pull
 by 22 mV through the bias resistors. Both recover over several hundred nanoseconds, and at 300 ns the gates are
 still 8 mV below their level before the RF at tt and 19 mV at ss_cold. X rises by about 10 mV, which the
 follower's coupling hands to `fg`. The buffer's mirror gate (`ibias_buf`) sits 0.7 to 3.0 mV below its final
-level in the window and recovers with a time constant of about 25 ns. The window opens 4 ns after the RF starts
-and reads the gain while all of these move. The gain rises by 0.06 dB (tt) to 0.28 dB (ss_cold, AC-coupled)
+level in the window and recovers with a time constant of about 25 ns. The window opened 4 ns after the RF
+started and read the gain while all of these move. The gain rises by 0.06 dB (tt) to 0.28 dB (ss_cold, AC-coupled)
 over the first 80 ns and then falls back over a microsecond.
 
 The residual moves with the RF's start, not with the preset. With the RF started at 46 ns, 40 ns after the
@@ -238,45 +295,46 @@ at tt 0.95004 and 1.6557 V, at ss_cold 0.97001 V and 1.49498 V grounded, 1.49408
 ## Other benches
 
 Each bench below was copied into a scratch folder (not kept) with its transient run to 200 ns and, where it
-sweeps, cut to a few of its points, and run at tt with nominal devices on commit b2c9d89, with the preset and
-the RF at 6 ns. Each figure was read over the bench's own window and over the run's last window of the same
-length, with the DFT of `rhizo.measure`. The noise bench's copy kept its running mixer and left out the held
-phases' `.noise`. The mixer's own-window figures agree with the mixer bench's to 0.0001 dB.
+sweeps, cut to a few of its points, and run at tt with nominal devices on commit 32a2a9b, with the chosen
+preset and RF times. Each figure was read over the bench's own window and over the run's last window of the
+same length, with the DFT of `rhizo.measure`. The noise bench's copy kept its running mixer and left out the
+held phases' `.noise`.
 
 | Bench, figure | Own window | Own window less last window |
 |---|---|---|
-| mixer, small signal, grounded and AC-coupled | 10 to 20 ns | -0.006, -0.008 dB |
-| mixer, 200 mVpp, grounded and AC-coupled | 10 to 20 ns | +0.000, -0.004 dB |
-| noise, running mixer's gain | 10 to 20 ns | -0.006 dB |
-| chain, total, core, buffer, follower | 10 to 20 ns | -0.006, -0.007, +0.005, -0.004 dB |
-| core_alone (extracted core, `mixer_core.toml`) | 10 to 20 ns | +0.003 dB |
-| lo_level, -6 dBm, grounded and AC-coupled | 10 to 20 ns | -0.008, -0.010 dB |
-| lo_level, +3 dBm, grounded and AC-coupled | 10 to 20 ns | -0.003, -0.005 dB |
-| if_frequency, 50 MHz, grounded and AC-coupled | 10 to 50 ns | -0.004, -0.004 dB |
-| if_frequency, 200 MHz, grounded and AC-coupled | 10 to 50 ns | +0.005, +0.005 dB |
-| compression, -30 dBm, grounded and AC-coupled | 10 to 20 ns | -0.006, -0.008 dB |
-| compression, -5 dBm, grounded and AC-coupled | 10 to 20 ns | +0.003, -0.002 dB |
-| compression, 0 dBm, grounded and AC-coupled | 10 to 20 ns | -0.051, -0.055 dB |
-| compression, +4 dBm, grounded and AC-coupled | 10 to 20 ns | -0.192, -0.299 dB |
+| mixer, small signal, grounded and AC-coupled | 10 to 20 ns | +0.007, +0.006 dB |
+| mixer, 200 mVpp, grounded and AC-coupled | 10 to 20 ns | +0.012, +0.007 dB |
+| noise, running mixer's gain | 10 to 20 ns | +0.007 dB |
+| chain, total, core, buffer, follower | 10 to 20 ns | +0.007, -0.001, +0.009, -0.002 dB |
+| core_alone (extracted core, `mixer_core.toml`) | 10 to 20 ns | +0.003 dB (commit b2c9d89) |
+| lo_level, -6 dBm, grounded and AC-coupled | 10 to 20 ns | +0.002, +0.002 dB |
+| lo_level, +3 dBm, grounded and AC-coupled | 10 to 20 ns | +0.011, +0.011 dB |
+| if_frequency, 50 MHz, grounded and AC-coupled | 10 to 50 ns | +0.005, +0.005 dB |
+| if_frequency, 200 MHz, grounded and AC-coupled | 10 to 50 ns | +0.004, +0.004 dB |
+| compression, -30 dBm, grounded and AC-coupled | 10 to 20 ns | +0.007, +0.006 dB |
+| compression, -5 dBm, grounded and AC-coupled | 10 to 20 ns | +0.012, +0.001 dB |
+| compression, 0 dBm, grounded and AC-coupled | 10 to 20 ns | -0.053, -0.076 dB |
+| compression, +4 dBm, grounded and AC-coupled | 10 to 20 ns | -0.178, -0.313 dB |
 
-Every figure up to -5 dBm is within 0.010 dB of its value at 200 ns. The compression points at 0 and +4 dBm
-carry the residual of the previous section. core_alone has its own sources, with no preset and the RF from 0.
-The if_buffer bench, the model's decks (`benches/model`) and `rhizo/compression.py` also have their own
-sources and no preset, were not changed, and were not run again.
+Every figure up to -5 dBm is within 0.012 dB of its value at 200 ns. The compression points at 0 and +4 dBm
+carry the residual of the previous section. core_alone has its own sources, with no preset and the RF from 0,
+so it was run on commit b2c9d89 and not again. The if_buffer bench, the model's decks (`benches/model`) and
+`rhizo/compression.py` also have their own sources and no preset, were not changed, and were not run again.
 
 Runs, from scratch configurations that were not kept:
 
-    signoff sim build/scratch/other.toml mixer_long noise_long chain_long lo_level_long if_frequency_long compression_long --corner tt --samples 0 -j 4
+    signoff sim build/scratch/other.toml mixer_long noise_long chain_long lo_level_long if_frequency_long compression_long --corner tt --samples 0 -j 6
     signoff sim build/scratch/core.toml core_alone_long --corner tt --samples 0
 
 ## Not run
 
-The small-signal long runs are from commit 5926d80 with the RF from 0 and were not run again with the RF at
-6 ns. They cover ff_hot_low_supply at -40 C and ss_cold at its own -40 C, and the large levels add tt at 27 C.
-ff_hot_low_supply at 85 C (the mixer bench's condition there), ff_hot and the spread's other temperatures were
-not run long at any level. 0 dBm was not run in mismatch samples, and the samples' 200 mVpp runs use the
-nominal devices' leg, not each sample's. The 1 us runs and the experiments on the 0 dBm residual were run at tt
-and ss_cold with nominal devices only, and how far the residual moves the P1dB at ss_cold was not run. The
-other benches were checked at tt only, with nominal devices, and the sweeps at a few of their points. The
-noise estimate of 19.6 dB is from the scratch copy of the noise bench at tt (its .noise part is the bench's
-own), not from the bench itself.
+The small-signal long runs with the chosen times cover ss_cold at its own -40 C and ff_hot_low_supply at
+-40 C, over the ten samples, at 300 ns (the earlier rows ran ff_hot_low_supply to 500 ns; there the gain at
+290 to 300 ns was within 0.0015 dB of the gain at 490 to 500 ns). ff_hot_low_supply at 85 C (the mixer bench's
+condition there), ff_hot and the spread's other temperatures were not run long at any level. 0 dBm and
+-5 dBm were not run in mismatch samples with the chosen times, and the samples' 200 mVpp runs use the nominal
+devices' leg, not each sample's. The 1 us runs and the experiments on the 0 dBm residual were run at tt and
+ss_cold with nominal devices only, with the first try's times, and how far the residual moves the P1dB at
+ss_cold was not run. The other benches were checked at tt only, with nominal devices, and the sweeps at a few
+of their points. The noise estimate of 19.6 dB is from the scratch copy of the noise bench at tt (its .noise
+part is the bench's own), not from the bench itself.
