@@ -131,8 +131,9 @@ window error:
 | 2.5 ns, 3 ns | +0.007 to +0.016 dB | +0.018 to +0.045 dB | +0.028 to +0.086 dB |
 
 The last three rows ran with the stimulus of commit 32a2a9b, where the two times are parameters
-(`assist_open` and `rf_start`) set here by `--at`, with ff_hot_low_supply at 300 ns. The first row's -30 dBm figures are the other benches' check at tt (200 ns) and
-the ss_cold samples, and its large levels ran at 500 ns at ff_hot_low_supply. At large levels the error moves
+(`assist_open` and `rf_start`) set here by `--at`, with ff_hot_low_supply at 300 ns. The first row's -30 dBm
+figures are the other benches' check at tt (200 ns) and the ss_cold samples, and its large levels ran at
+500 ns at ff_hot_low_supply. At large levels the error moves
 with the phase at which the IF starts, as well as with the time, so the grid does not fall in a smooth order.
 The chosen times keep -30 dBm within 0.014 dB and 200 mVpp within 0.016 dB at every corner tried. Part of
 the small-signal error that every row shares is the drift of the later windows, which the preset does not
