@@ -153,40 +153,37 @@ def core_transistors(folder, cell, path):
 TWO_TERMINAL = "rclvid"
 
 
-def subcircuit_nets(text, name):
-    """Every net of subcircuit name in text, its ports and the nets of its elements, and its
-    subcircuit instances as {instance: model}."""
-    ports = None
-    inside = False
-    nets = set()
-    instances = {}
+def subcircuit_nets(text):
+    """{name: (nets, instances)} for every .subckt in text: its ports and the nets of its
+    elements, and its subcircuit instances as {instance: model}."""
+    subcircuits = {}
+    current = None
     for line in logical_lines(text):
         fields = line.split()
         if fields[0] == ".subckt":
-            inside = len(fields) > 1 and fields[1] == name
-            if inside:
-                if ports is not None:
-                    raise MeasurementError(f".subckt {name} defined twice")
-                ports = [field for field in fields[2:] if "=" not in field]
-                nets.update(ports)
-        elif fields[0] == ".ends":
-            inside = False
-        elif not inside or fields[0].startswith("."):
+            current = fields[1] if len(fields) > 1 else ""
+            if current in subcircuits:
+                raise MeasurementError(f".subckt {current} defined twice")
+            subcircuits[current] = (set(field for field in fields[2:] if "=" not in field), {})
             continue
-        elif fields[0].startswith("x"):
+        if fields[0] == ".ends":
+            current = None
+            continue
+        if current is None or fields[0].startswith("."):
+            continue
+        nets, instances = subcircuits[current]
+        if fields[0].startswith("x"):
             connections = [field for field in fields[1:] if "=" not in field]
             if len(connections) < 2:
-                raise MeasurementError(f"instance {fields[0]} in {name} has no nets")
+                raise MeasurementError(f"instance {fields[0]} in {current} has no nets")
             *terminals, model = connections
             nets.update(terminals)
             instances[fields[0]] = model
         elif fields[0][0] in TWO_TERMINAL and len(fields) >= 3:
             nets.update(fields[1:3])
         else:
-            raise MeasurementError(f"element {fields[0]} in {name}: its nets are not known")
-    if ports is None:
-        raise MeasurementError(f"no .subckt {name}")
-    return nets, instances
+            raise MeasurementError(f"element {fields[0]} in {current}: its nets are not known")
+    return subcircuits
 
 
 def probe_nets(text, instance):
@@ -207,6 +204,13 @@ def probe_nets(text, instance):
 def missing_nets(probes, text, top, instance):
     """The probes, such as xdut.xib.gp with xdut an instance of top, that name no net of the
     netlist text: a wrong instance on the way or a net that the cell does not have."""
+    subcircuits = subcircuit_nets(text)
+
+    def nets_of(model):
+        if model not in subcircuits:
+            raise MeasurementError(f"no .subckt {model}")
+        return subcircuits[model]
+
     missing = []
     for probe in probes:
         *path, net = probe.lower().split(".")
@@ -214,9 +218,9 @@ def missing_nets(probes, text, top, instance):
             raise MeasurementError(f"{probe} is not below {instance}")
         model = top
         for step in path[1:]:
-            model = subcircuit_nets(text, model)[1].get(step)
+            model = nets_of(model)[1].get(step)
             if model is None:
                 break
-        if model is None or net not in subcircuit_nets(text, model)[0]:
+        if model is None or net not in nets_of(model)[0]:
             missing.append(probe)
     return missing

@@ -165,8 +165,8 @@ def test_renamed_net_and_wrong_instance_are_missing():
 
 
 def test_net_of_a_capacitor_alone_is_found():
-    assert netlist.subcircuit_nets(BUFFER, "top")[0] == {"vdd", "vss", "in", "out", "mid"}
-    assert netlist.subcircuit_nets(BUFFER, "top")[1] == {"xb": "buffer", "xf": "follower"}
+    assert netlist.subcircuit_nets(BUFFER)["top"][0] == {"vdd", "vss", "in", "out", "mid"}
+    assert netlist.subcircuit_nets(BUFFER)["top"][1] == {"xb": "buffer", "xf": "follower"}
 
 
 @pytest.mark.parametrize("text, message", [
