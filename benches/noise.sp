@@ -11,11 +11,11 @@ vsup vdd 0 {vdd}
 * periodic noise analysis, so .noise runs at each held phase and the post step averages.
 xbm vdd 0 ibias_gm ibias_buf ibias_lo beta_multiplier
 xtr vdd 0 ibias_gm threshold_reference
-xgb vdd 0 ibias_gm lo_cm source_p source_n gate_p gate_n gm_bias
+xgb vdd 0 ibias_gm lo_cm source_p source_n gate_p gate_n bleed_gate gm_bias
 xlb vdd 0 ibias_lo lo_cm 0 0 lo_idle_p lo_idle_n lo_bias
 vholdp lo_gate_p lo_cm 0
 vholdn lo_gate_n lo_cm 0
-xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
+xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n bleed_gate vdd 0 mixer_core
 xib vdd 0 ibias_buf if_p if_n held_out if_buffer
 rheld held_out 0 1k
 cheld held_out 0 2p

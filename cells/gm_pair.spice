@@ -2,13 +2,14 @@
 
 .subckt gm_pair gate_p gate_n drain_p drain_n vss
 
-* gm devices, 0.43 mA a side at tt (5.8 uA/um), twelve fingers of 6.25 um.
+* gm devices, 0.86 mA a side at tt (5.8 uA/um), 24 fingers of 6.25 um; half of it goes
+* to the quad and half to the bleed.
 * L 0.35 keeps gm's temperature ratio the same at every corner.
-xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=75 l=0.35 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
-* degeneration, six 448 ohm units each side, gm*R_S about 0.44 (0.54 with gmbs)
-xrs1 source_p vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
-xrs2 source_n vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=6 m=6
+* degeneration, twelve 448 ohm units each side, 37 ohm, gm*R_S about 0.44 (0.54 with gmbs)
+xrs1 source_p vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=12 m=12
+xrs2 source_n vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 mult=12 m=12
 
 .ends gm_pair

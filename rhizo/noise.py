@@ -8,7 +8,7 @@ from rhizo import measure, netlist
 from rhizo.measure import MeasurementError
 
 # Noise that enters ahead of the quad is taken at the RF, the quad's own at both, and the rest at the IF.
-RF_BLOCKS = ("gm", "rs", "gate_feed")
+RF_BLOCKS = ("gm", "rs", "bleed", "gate_feed")
 QUAD = "quad"
 IF_BLOCKS = ("rl", "buffer", "bias", "other")
 BLOCKS = (*RF_BLOCKS, QUAD, *IF_BLOCKS)
@@ -24,6 +24,7 @@ TOP_LEVEL_BLOCKS = {"xib": "buffer", "xbm": "bias", "xtr": "bias", "xlb": "bias"
 # port names of mixer_core and gm_bias
 GM_GATES = {"gate_p", "gate_n"}
 LO_GATES = {"lo_p", "lo_n"}
+BLEED_GATE = "bleed_gate"
 IF_PORTS = {"if_p", "if_n"}
 SUPPLY = "vdd"
 GROUND = "vss"
@@ -138,9 +139,14 @@ def device_blocks(subcircuits):
         raise MeasurementError(f"{len(gm)} gm and {len(quad)} quad devices in {CORE_CELL}")
     quad_nets = {net for device in quad for net in (device["d"], device["s"])}
     gm_sources = {net for device in gm for net in (device["d"], device["s"])} - quad_nets
+    # the bleed: PMOS gated by bleed_gate into the quad's sources, each on R_B from vdd
+    bleed = [device for device in netlist.transistors(subcircuits, CORE_CELL, CORE_PATH)
+             if device["g"] == BLEED_GATE]
+    bleed_sources = {net for device in bleed for net in (device["d"], device["s"])} - quad_nets - {SUPPLY}
 
     blocks = {device["path"]: "gm" for device in gm}
     blocks.update({device["path"]: "quad" for device in quad})
+    blocks.update({device["path"]: "bleed" for device in bleed})
     for device in core:
         if device["path"] in blocks:
             continue
@@ -149,6 +155,8 @@ def device_blocks(subcircuits):
             blocks[device["path"]] = "rl"
         elif netlist.is_resistor(device) and GROUND in ends and ends & gm_sources:
             blocks[device["path"]] = "rs"
+        elif netlist.is_resistor(device) and SUPPLY in ends and ends & bleed_sources:
+            blocks[device["path"]] = "bleed"
         else:
             blocks[device["path"]] = "other"
 
@@ -156,7 +164,15 @@ def device_blocks(subcircuits):
         blocks[device["path"]] = "gate_feed" if set(device["nets"]) & GM_GATES else "bias"
 
     found = set(blocks.values())
-    missing = [block for block in ("rs", "rl", "gate_feed") if block not in found]
+    needed = ("rs", "rl", "gate_feed")
+    # a core with a bleed_gate port must have its bleed found: devices and their R_B
+    if BLEED_GATE in subcircuits[CORE_CELL][0]:
+        resistors = [path for path, block in blocks.items() if block == "bleed" and path not in
+                     {device["path"] for device in bleed}]
+        if len(bleed) < 2 or len(resistors) < 2:
+            raise MeasurementError(f"{len(bleed)} bleed devices gated by {BLEED_GATE} and {len(resistors)}"
+                                   f" bleed resistors from {SUPPLY} in {CORE_CELL}")
+    missing = [block for block in needed if block not in found]
     if missing:
         raise MeasurementError(f"no device of block {', '.join(missing)} found by its nets")
     return blocks

@@ -22,8 +22,8 @@ MINIMUM_QUAD_DEVICES = 4
 BUFFER_PREFIX = "m.xdut.xib."
 X_NODE_PREFIXES = ("m.xdut.xib.xm2.", "m.xdut.xib.xmpx.")
 TAIL_PREFIXES = ("m.xdut.xib.xmt1.", "m.xdut.xib.xmt2.")
-# gm device width over the gm_bias replica's (75 um against 37.5 um)
-REPLICA_RATIO = 2
+# gm device width over the gm_bias replica's (150 um against 37.5 um)
+REPLICA_RATIO = 4
 BIAS_PREFIXES = ("m.xdut.xbm.", "m.xdut.xtr.", "m.xdut.xgb.")
 MINIMUM_MARGIN = 0.050
 IF_OUT_RANGE = (0.6, 1.2)

@@ -404,7 +404,7 @@ def test_blocks_by_nets(tmp_path, cases, write_noise_raw):
     path = write_noise_raw(tmp_path / "noise.raw", 1e8, ELEMENTS)
     densities = noise.block_densities(noise.element_totals(noise.read_spectrum(path, 1e8)), blocks)
     assert densities == pytest.approx({
-        "gm": 3e-9, "quad": 4e-9, "rs": 1e-9, "rl": 2e-9, "gate_feed": 0.5e-9, "buffer": 2.5e-9,
+        "gm": 3e-9, "quad": 4e-9, "rs": 1e-9, "bleed": 0.0, "rl": 2e-9, "gate_feed": 0.5e-9, "buffer": 2.5e-9,
         "bias": math.hypot(0.1e-9, 0.2e-9), "source": 1e-9, "other": 0.3e-9,
     }, rel=1e-9, abs=0)
 
@@ -415,6 +415,37 @@ def test_device_outside_the_netlist_fails(tmp_path, cases, write_noise_raw):
     path = write_noise_raw(tmp_path / "noise.raw", 1e8, elements)
     with pytest.raises(MeasurementError, match="xcore.x99"):
         noise.block_densities(noise.element_totals(noise.read_spectrum(path, 1e8)), blocks)
+
+
+# the fixture's core with a bleed: two PMOS on bleed_gate into the quad sources, each on R_B from vdd
+BLEED_LINES = (
+    "X40 drain_p bleed_gate xbl_src_p vdd sky130_fd_pr__pfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=0.15",
+    "X41 drain_n bleed_gate xbl_src_n vdd sky130_fd_pr__pfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=0.15",
+    "X42 vdd xbl_src_p vdd sky130_fd_pr__res_high_po_1p41 l=23.1",
+    "X43 vdd xbl_src_n vdd sky130_fd_pr__res_high_po_1p41 l=23.1",
+)
+
+
+def with_bleed(text, lines=BLEED_LINES):
+    text = text.replace(".subckt mixer_core gate_p gate_n lo_p lo_n if_p if_n vdd vss",
+                        ".subckt mixer_core gate_p gate_n lo_p lo_n if_p if_n bleed_gate vdd vss")
+    return text.replace(".ends mixer_core", "\n".join((*lines, ".ends mixer_core")))
+
+
+def test_bleed_by_nets(cases):
+    blocks = noise.device_blocks(netlist.read_subcircuits(with_bleed((cases / "noise_cells.spice").read_text())))
+    assert {path for path, block in blocks.items() if block == "bleed"} == \
+        {"xcore.x40", "xcore.x41", "xcore.x42", "xcore.x43"}
+    # R_L, also on vdd, stays R_L
+    assert {path for path, block in blocks.items() if block == "rl"} == {"xcore.x33", "xcore.x83"}
+    assert "bleed" in noise.RF_BLOCKS
+
+
+@pytest.mark.parametrize("kept", [(), BLEED_LINES[:1], BLEED_LINES[:2]])
+def test_bleed_port_without_its_devices_fails(cases, kept):
+    text = with_bleed((cases / "noise_cells.spice").read_text(), kept)
+    with pytest.raises(MeasurementError, match="bleed"):
+        noise.device_blocks(netlist.read_subcircuits(text))
 
 
 def test_netlist_without_load_resistors_fails(tmp_path, cases):

@@ -17,7 +17,7 @@ def core_phases(quad_at_crossing=30e-9, load=10e-9, gm_ratio=4.0):
     for index in range(STEPS + 1):
         angle = math.pi * index / STEPS
         source = abs(math.cos(angle)) * 1e-9
-        at_rf = {"source": source, "gm": source * math.sqrt(gm_ratio), "rs": source, "gate_feed": 0.0}
+        at_rf = {"source": source, "gm": source * math.sqrt(gm_ratio), "rs": source, "bleed": 0.0, "gate_feed": 0.0}
         at_if = {"rl": load, "buffer": 0.0, "bias": 0.0, "other": 0.0}
         quad_at_if = {"xcore.x0": quad_at_crossing * math.sin(angle) ** 2}
         phases.append(noise.HeldPhase(angle, GATE_RATIO, 1e-3 * math.cos(angle) * PORT, PORT, at_rf, at_if,

@@ -46,7 +46,7 @@ def write_gain_run(write_wrdata, path, time, gain_db, rf_amplitude=0.02, supply=
 def write_mixer_runs(folder, write_wrdata, time, small, delta):
     shutil.copy(ROOT / "tests" / "cases" / "mixer_op_devices.txt", folder / "op_devices.txt")
     shutil.copy(ROOT / "tests" / "cases" / "core_schematic.spice", folder / "cells.spice")
-    (folder / "op_levels.txt").write_text("id_replica 0.000375\nlarge_leg 0.054\n")
+    (folder / "op_levels.txt").write_text("id_replica 0.0001875\nlarge_leg 0.054\n")
     for load, supply in (("grounded", 5.5e-3), ("ac", 4.6e-3)):
         write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load], supply=supply)
         write_gain_run(write_wrdata, folder / f"gain_large_{load}.txt", time, small[load] + delta[load],

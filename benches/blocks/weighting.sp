@@ -10,9 +10,9 @@ xbm vdd 0 spare_gm ibias_buf ibias_lo beta_multiplier
 xtr vdd 0 spare_gm threshold_reference
 rspare spare_gm 0 5k
 igm vdd ibias_gm {ibias}
-xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
+xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n bleed_gate gm_bias
 xlb vdd 0 ibias_lo lo_cm lo_p lo_n lo_gate_p lo_gate_n lo_bias
-xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
+xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n bleed_gate vdd 0 mixer_core
 xib vdd 0 ibias_buf if_p if_n if_out if_buffer
 
 * -30 dBm RF and 0 dBm LO, 25 ohm a leg

@@ -4,9 +4,9 @@
 vsup vdd 0 {vdd}
 igb vdd ibias_gm {gm_current}
 ilb vdd ibias_lo {lo_current}
-xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n gm_bias
+xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n bleed_gate gm_bias
 xlb vdd 0 ibias_lo lo_cm lo_in_p lo_in_n lo_gate_p lo_gate_n lo_bias
-xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n vdd 0 mixer_core
+xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n bleed_gate vdd 0 mixer_core
 cbp if_p 0 {buffer_input_c}
 cbn if_n 0 {buffer_input_c}
 
