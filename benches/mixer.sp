@@ -17,7 +17,13 @@ set wr_vecnames
 op
 show m : id vds vdsat > op_devices.txt
 let id_replica = @m.xdut.xgb.xmg.msky130_fd_pr__nfet_01v8[id]
+let gm_replica = @m.xdut.xgb.xmg.msky130_fd_pr__nfet_01v8[gm]
+let gmbs_replica = @m.xdut.xgb.xmg.msky130_fd_pr__nfet_01v8[gmbs]
+let vs_replica = v(xdut.xgb.source)
 echo "id_replica $&id_replica" > op_levels.txt
+echo "gm_replica $&gm_replica" >> op_levels.txt
+echo "gmbs_replica $&gmbs_replica" >> op_levels.txt
+echo "vs_replica $&vs_replica" >> op_levels.txt
 ac lin 1 $&f_rf $&f_rf
 let ratio = mag(v(xdut.gate_p) - v(xdut.gate_n))
 let leg = 0.05 / ratio

@@ -2,24 +2,25 @@
 
 .subckt gm_bias vdd vss ibias lo_cm rf_p rf_n gate_p gate_n bleed_gate
 
-* input mirror, 2:3 for the quad's share and 2:3 for the bleed's
-* The replica runs at a quarter of a gm side, so the weighted current of about 71 uA is
-* taken 1.5 times into the quad's share and 1.5 times into the bleed's: 0.86 mA a side,
-* half of it bled. L of 4 um for area at a low Vdsat: xmk keeps 170 mV of margin at
-* ss, -40 C, 1.52 V.
-xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=2 mult=2
-xmk pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=3 mult=3
-xmkb bleed_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=3 mult=3
+* input mirror, 4:9 for the quad's share and 4:3 for the bleed's
+* The replica runs at a quarter of a gm side, so the weighted current of about 71 uA gives
+* 0.85 mA a side, a quarter of it bled. The quad keeps the rest so that the 200 mVpp peak
+* signal current stays near 0.8 of its current at ss, -40 C. L of 4 um for area at a low
+* Vdsat: xmk keeps 170 mV of margin at ss, -40 C, 1.52 V.
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
+xmk pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9
+xmkb bleed_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 
-* PMOS mirror 1:1, 21 fingers of w=24 l=3 at 5 uA
-xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=21 mult=21
-xmpo bias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=21 mult=21
+* PMOS mirror 1:1, 32 fingers of w=24 l=3 at 5 uA
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=32 mult=32
+xmpo bias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=32 mult=32
 
-* bleed replica diode, a quarter of one side's bleed: one 6 um finger on one 5.6 kohm unit
+* bleed replica diode, a quarter of one side's bleed: one 6 um finger on one 9.8 kohm unit
 * Its gate-drain tie is the loop that sets bleed_gate, and its Vsd (its own Vsg) sits near
-* the core bleed's at tt.
-xrbr vdd bsr vdd sky130_fd_pr__res_high_po w=1.41 l=23.1
-xmbr bleed_gate bleed_gate bsr vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the core bleed's at tt. Each bleed PMOS has its own n-well at its source: with the body
+* at vdd the replica's Vsg at ss, -40 C left its sink below saturation.
+xrbr vdd bsr vdd sky130_fd_pr__res_high_po w=1.41 l=42.3
+xmbr bleed_gate bleed_gate bsr bsr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 1 pF to vdd keeps supply steps and the diode's noise off bleed_gate
 xcbg vdd bleed_gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 
@@ -27,9 +28,9 @@ xcbg vdd bleed_gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 * so the replica gm device sees the pair's Vds. xmq carries the quad's quarter at the
 * quad's density; the bleed copy adds the bleed's quarter at mid, so xmg carries a quarter
 * of the whole gm side.
-xmq bias lo_cm mid vss sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xrbc vdd bsc vdd sky130_fd_pr__res_high_po w=1.41 l=23.1
-xmbc mid bleed_gate bsc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmq bias lo_cm mid vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrbc vdd bsc vdd sky130_fd_pr__res_high_po w=1.41 l=42.3
+xmbc mid bleed_gate bsc bsc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmg mid bias source vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.35 ad=10.88 as=10.88 pd=75.58 ps=75.58
 * three 448 ohm units, four times R_S
 xrs source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 m=3 mult=3

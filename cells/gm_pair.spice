@@ -2,8 +2,8 @@
 
 .subckt gm_pair gate_p gate_n drain_p drain_n vss
 
-* gm devices, 0.86 mA a side at tt (5.8 uA/um), 24 fingers of 6.25 um; half of it goes
-* to the quad and half to the bleed.
+* gm devices, 0.85 mA a side at tt (5.7 uA/um), 24 fingers of 6.25 um; a quarter of it
+* is bled.
 * L 0.35 keeps gm's temperature ratio the same at every corner.
 xm1 drain_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58
 xm2 drain_n gate_n source_n vss sky130_fd_pr__nfet_01v8 w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58

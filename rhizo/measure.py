@@ -396,3 +396,24 @@ def read_levels(path, names=()):
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
     return levels
+
+
+# Large-signal floor under the quad current
+
+def degenerated_gm(gm, gmbs, source_voltage, current):
+    """Transconductance of a device on a source resistor, the resistor taken as its source
+    voltage over its current."""
+    if not (current > 0 and source_voltage > 0 and gm > 0 and gmbs >= 0):
+        raise MeasurementError(f"gm {gm}, gmbs {gmbs}, source {source_voltage} V and {current} A"
+                               " do not describe a conducting degenerated device")
+    resistance = source_voltage / current
+    return gm / (1 + (gm + gmbs) * resistance)
+
+
+def signal_current_ratio(side_gm, gate_peak, quad_current):
+    """Peak signal current of one gm side at a gate's peak voltage, over that side's quad current."""
+    if not (quad_current > 0 and side_gm > 0 and gate_peak > 0):
+        raise MeasurementError(f"Gm {side_gm}, gate peak {gate_peak} V and quad current {quad_current} A"
+                               " must be positive")
+    return side_gm * gate_peak / quad_current
+

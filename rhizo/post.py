@@ -24,6 +24,8 @@ X_NODE_PREFIXES = ("m.xdut.xib.xm2.", "m.xdut.xib.xmpx.")
 TAIL_PREFIXES = ("m.xdut.xib.xmt1.", "m.xdut.xib.xmt2.")
 # gm device width over the gm_bias replica's (150 um against 37.5 um)
 REPLICA_RATIO = 4
+# 200 mVpp across the gates, 50 mV peak on each
+LARGE_GATE_PEAK = 0.05
 BIAS_PREFIXES = ("m.xdut.xbm.", "m.xdut.xtr.", "m.xdut.xgb.")
 MINIMUM_MARGIN = 0.050
 IF_OUT_RANGE = (0.6, 1.2)
@@ -108,11 +110,18 @@ def core_listing(folder, devices):
 def operating_figures(folder):
     """gm current against the replica's, and the buffer's worst saturation margin."""
     devices = measure.read_show(folder / "op_devices.txt")
-    levels = measure.read_levels(folder / "op_levels.txt", ("id_replica",))
+    levels = measure.read_levels(folder / "op_levels.txt",
+                                 ("id_replica", "gm_replica", "gmbs_replica", "vs_replica"))
 
-    gm_devices, _ = core_listing(folder, devices)
+    gm_devices, quad_devices = core_listing(folder, devices)
     gm_current = sum(abs(device["id"]) for device in gm_devices) / 2
     weighted = REPLICA_RATIO * levels["id_replica"]
+
+    # the replica stands for a quarter of one gm side, on four times R_S
+    side_gm = REPLICA_RATIO * measure.degenerated_gm(levels["gm_replica"], levels["gmbs_replica"],
+                                                     levels["vs_replica"], levels["id_replica"])
+    quad_current = sum(abs(device["id"]) for device in quad_devices) / 2
+    signal_ratio = measure.signal_current_ratio(side_gm, LARGE_GATE_PEAK, quad_current)
 
     buffer_margin, buffer_device = measure.worst_margin(devices, BUFFER_PREFIX)
     x_margin, _ = min(measure.worst_margin(devices, prefix) for prefix in X_NODE_PREFIXES)
@@ -122,6 +131,9 @@ def operating_figures(folder):
         "id_gm_ua": gm_current * 1e6,
         "id_weighted_ua": weighted * 1e6,
         "id_ratio": gm_current / weighted,
+        "id_quad_ua": quad_current * 1e6,
+        "gm_side_ms": side_gm * 1e3,
+        "signal_ratio": signal_ratio,
         "buffer_margin_mv": buffer_margin * 1e3,
         "x_margin_mv": x_margin * 1e3,
         "tail_margin_mv": tail_margin * 1e3,
@@ -397,9 +409,32 @@ def sweep_figures(gains, points, name):
     return figures
 
 
+def read_run_levels(path):
+    """The levels that a sweep deck lists, one a line after its comment lines, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"{path}: no such file")
+    levels = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        try:
+            level = float(text)
+        except ValueError:
+            raise measure.MeasurementError(f"{path}:{number}: {text!r} is not a level") from None
+        if not math.isfinite(level) or level in levels:
+            raise measure.MeasurementError(f"{path}:{number}: level {text} is not finite or repeats")
+        levels.append(level)
+    if not levels:
+        raise measure.MeasurementError(f"{path}: no levels")
+    return levels
+
+
 def lo_level_figures(folder):
-    gains, _ = sweep_gains(folder, "lo", LO_LEVELS_DBM, lambda level: (CURVE_IF_FREQUENCY, CURVE_RF_FREQUENCY))
-    return sweep_figures(gains, LO_LEVELS_DBM, lambda level: f"lo_{level_label(level)}")
+    levels = read_run_levels(folder / "lo_levels.txt")
+    gains, _ = sweep_gains(folder, "lo", levels, lambda level: (CURVE_IF_FREQUENCY, CURVE_RF_FREQUENCY))
+    return sweep_figures(gains, levels, lambda level: f"lo_{level_label(level)}")
 
 
 def if_frequency_figures(folder):

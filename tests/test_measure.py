@@ -383,3 +383,35 @@ def test_weighting_missing_run(missing):
         gains.pop((27, 150))
     with pytest.raises(MeasurementError):
         measure.weighting_figures(gains, 125, -40, 85, 27)
+
+
+# Large-signal floor under the quad current
+
+def test_degenerated_gm_known_answer():
+    # 5 mS on 100 ohm with 1 mS of gmbs: 5 mS / (1 + 0.6)
+    assert measure.degenerated_gm(5e-3, 1e-3, 0.05, 0.5e-3) == pytest.approx(5e-3 / 1.6, rel=1e-12)
+    # gm and gmbs in the other order give another answer
+    assert measure.degenerated_gm(1e-3, 5e-3, 0.05, 0.5e-3) == pytest.approx(1e-3 / 1.6, rel=1e-12)
+    # twice the source voltage at the same current is twice the resistor
+    assert measure.degenerated_gm(5e-3, 1e-3, 0.1, 0.5e-3) == pytest.approx(5e-3 / 2.2, rel=1e-12)
+
+
+def test_signal_current_ratio_known_answer():
+    assert measure.signal_current_ratio(8e-3, 0.05, 0.5e-3) == pytest.approx(0.8)
+    assert measure.signal_current_ratio(8e-3, 0.05, 1e-3) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("arguments", [
+    (5e-3, 1e-3, 0.0, 0.5e-3), (5e-3, 1e-3, 0.05, 0.0), (0.0, 1e-3, 0.05, 0.5e-3), (5e-3, -1e-3, 0.05, 0.5e-3),
+    (5e-3, 1e-3, -0.05, -0.5e-3), (float("nan"), 1e-3, 0.05, 0.5e-3),
+])
+def test_degenerated_gm_rejects_a_device_that_does_not_conduct(arguments):
+    with pytest.raises(MeasurementError):
+        measure.degenerated_gm(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [(8e-3, 0.05, 0.0), (8e-3, 0.05, -1e-3), (0.0, 0.05, 1e-3), (8e-3, 0.0, 1e-3)])
+def test_signal_current_ratio_rejects_missing_currents(arguments):
+    with pytest.raises(MeasurementError):
+        measure.signal_current_ratio(*arguments)
+

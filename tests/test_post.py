@@ -46,7 +46,8 @@ def write_gain_run(write_wrdata, path, time, gain_db, rf_amplitude=0.02, supply=
 def write_mixer_runs(folder, write_wrdata, time, small, delta):
     shutil.copy(ROOT / "tests" / "cases" / "mixer_op_devices.txt", folder / "op_devices.txt")
     shutil.copy(ROOT / "tests" / "cases" / "core_schematic.spice", folder / "cells.spice")
-    (folder / "op_levels.txt").write_text("id_replica 0.0001875\nlarge_leg 0.054\n")
+    (folder / "op_levels.txt").write_text("id_replica 0.0001875\ngm_replica 0.002\ngmbs_replica 0.0004\n"
+                                          "vs_replica 0.0375\nlarge_leg 0.054\n")
     for load, supply in (("grounded", 5.5e-3), ("ac", 4.6e-3)):
         write_gain_run(write_wrdata, folder / f"gain_small_{load}.txt", time, small[load], supply=supply)
         write_gain_run(write_wrdata, folder / f"gain_large_{load}.txt", time, small[load] + delta[load],
@@ -73,6 +74,10 @@ def test_mixer(tmp_path, run_post, write_wrdata, uneven_time, small, delta, gain
     assert figures["delta_grounded_db"] == pytest.approx(delta["grounded"], abs=0.01)
     assert figures["id_gm_ua"] == pytest.approx(750.0)
     assert figures["id_ratio"] == pytest.approx(1.0)
+    # replica on 200 ohm: Gm = 2 mS / (1 + 2.4 mS * 200 ohm), four of it against 0.75 mA of quad
+    assert figures["id_quad_ua"] == pytest.approx(750.0)
+    assert figures["gm_side_ms"] == pytest.approx(4 * 2 / 1.48, rel=1e-6)
+    assert figures["signal_ratio"] == pytest.approx(4 * 2e-3 / 1.48 * 0.05 / 0.75e-3, rel=1e-6)
     assert figures["buffer_margin_mv"] == pytest.approx(100.0)
     assert figures["x_margin_mv"] == pytest.approx(200.0)
     assert figures["tail_margin_mv"] == pytest.approx(100.0)
@@ -94,7 +99,7 @@ def test_mixer_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
     assert run_post("mixer", tmp_path) == (1, {})
 
 
-@pytest.mark.parametrize("fault", ["no_devices", "no_levels", "no_replica", "no_buffer"])
+@pytest.mark.parametrize("fault", ["no_devices", "no_levels", "no_replica", "no_replica_gm", "dead_replica", "no_buffer"])
 def test_mixer_bad_operating_point(tmp_path, run_post, write_wrdata, uneven_time, fault):
     write_mixer_runs(tmp_path, write_wrdata, uneven_time(), {"grounded": 12.0, "ac": 11.0},
                      {"grounded": 0.1, "ac": 0.1})
@@ -104,6 +109,12 @@ def test_mixer_bad_operating_point(tmp_path, run_post, write_wrdata, uneven_time
         (tmp_path / "op_levels.txt").unlink()
     elif fault == "no_replica":
         (tmp_path / "op_levels.txt").write_text("large_leg 0.054\n")
+    elif fault == "no_replica_gm":
+        text = (tmp_path / "op_levels.txt").read_text()
+        (tmp_path / "op_levels.txt").write_text(text.replace("gm_replica 0.002\n", ""))
+    elif fault == "dead_replica":
+        text = (tmp_path / "op_levels.txt").read_text()
+        (tmp_path / "op_levels.txt").write_text(text.replace("vs_replica 0.0375", "vs_replica 0"))
     else:
         text = (tmp_path / "op_devices.txt").read_text()
         (tmp_path / "op_devices.txt").write_text(text.replace("xdut.xib.", "xdut.xzz."))
@@ -626,6 +637,7 @@ def test_lo_level(tmp_path, run_post, write_wrdata, uneven_time, order):
         gains[steep, level] = 7.0 + 0.4 * level
         gains[shallow, level] = 7.2 + 0.3 * level
     write_sweep_runs(tmp_path, write_wrdata, uneven_time(), "lo", gains, fixed_tones)
+    write_lo_levels(tmp_path, post.LO_LEVELS_DBM)
     status, figures = run_post("lo_level", tmp_path)
     assert status == 0
     assert len(figures) == 3 * len(post.LO_LEVELS_DBM)
@@ -636,15 +648,40 @@ def test_lo_level(tmp_path, run_post, write_wrdata, uneven_time, order):
     assert figures["gain_lo_3_db"] == pytest.approx(8.1, abs=0.01)
 
 
-@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def write_lo_levels(folder, levels):
+    (folder / "lo_levels.txt").write_text("* LO levels of this run, dBm\n" + "".join(f"{level:g}\n" for level in levels))
+
+
+# the weak-LO row's run: -6 dBm alone, the AC-coupled load the worse
+def test_lo_level_single(tmp_path, run_post, write_wrdata, uneven_time):
+    gains = {("grounded", -6): 3.4, ("ac", -6): 2.9}
+    write_sweep_runs(tmp_path, write_wrdata, uneven_time(), "lo", gains, fixed_tones)
+    write_lo_levels(tmp_path, (-6,))
+    status, figures = run_post("lo_level", tmp_path)
+    assert status == 0
+    assert figures == pytest.approx({"gain_lo_m6_db": 2.9, "gain_grounded_lo_m6_db": 3.4, "gain_ac_lo_m6_db": 2.9},
+                                    abs=0.01)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "no_levels", "levels_garbled", "level_unrun", "repeated"])
 def test_lo_level_bad_run(tmp_path, run_post, write_wrdata, uneven_time, fault):
     gains = {(load, level): 7.0 for load in post.LOADS for level in post.LO_LEVELS_DBM}
     write_sweep_runs(tmp_path, write_wrdata, uneven_time(), "lo", gains, fixed_tones)
+    write_lo_levels(tmp_path, post.LO_LEVELS_DBM)
     path = tmp_path / "lo_-1.5_ac.txt"
+    levels = tmp_path / "lo_levels.txt"
     if fault == "missing":
         path.unlink()
-    else:
+    elif fault == "garbled":
         path.write_text(path.read_text().replace("e-", "x-", 1))
+    elif fault == "no_levels":
+        levels.unlink()
+    elif fault == "levels_garbled":
+        levels.write_text(levels.read_text().replace("-4.5", "-4,5"))
+    elif fault == "level_unrun":
+        write_lo_levels(tmp_path, (*post.LO_LEVELS_DBM, 4.5))
+    else:
+        write_lo_levels(tmp_path, (-6, -3, -6))
     assert run_post("lo_level", tmp_path) == (1, {})
 
 
