@@ -17,6 +17,7 @@ CORE_CELL = "mixer_core"
 CORE_PATH = "xdut.xcore"
 GM_GATES = {"gate_p", "gate_n"}
 QUAD_GATES = {"lo_p", "lo_n"}
+BLEED_GATE = "bleed_gate"
 MINIMUM_GM_DEVICES = 2
 MINIMUM_QUAD_DEVICES = 4
 BUFFER_PREFIX = "m.xdut.xib."
@@ -209,11 +210,37 @@ def gm_side_currents(folder, devices):
     return sides
 
 
+def bleed_side_currents(folder, devices):
+    """Drain current of the bleed into each quad source node, summed over the fingers gated by
+    bleed_gate and keyed by the gm gate whose drain shares that node."""
+    transistors = netlist.core_transistors(folder, CORE_CELL, CORE_PATH)
+    quad_nets = {net for device in netlist.gated_by(transistors, QUAD_GATES) for net in (device["d"], device["s"])}
+    side_of = {}
+    for gate in sorted(GM_GATES):
+        for device in netlist.gated_by(transistors, {gate}):
+            for net in {device["d"], device["s"]} & quad_nets:
+                if side_of.setdefault(net, gate) != gate:
+                    raise measure.MeasurementError(f"quad source node {net} is on both gm sides")
+    sides = dict.fromkeys(sorted(GM_GATES), 0.0)
+    for device in netlist.gated_by(transistors, {BLEED_GATE}):
+        nodes = {device["d"], device["s"]} & set(side_of)
+        if len(nodes) != 1:
+            raise measure.MeasurementError(f"bleed device {device['path']} reaches {len(nodes)} quad source nodes")
+        (entry,) = netlist.match_show([device], devices)
+        sides[side_of[nodes.pop()]] += abs(entry["id"])
+    empty = [gate for gate, current in sides.items() if current == 0]
+    if empty:
+        raise measure.MeasurementError(f"no bleed current on the {', '.join(empty)} side")
+    return sides
+
+
 def bias_match_figures(folder):
     """Every bias current in uA, and whether every core runs. A sample whose references
     did not start is printed with running = 0, never dropped."""
     levels = measure.read_levels(folder / "bias_levels.txt", BIAS_LEVELS)
-    sides = gm_side_currents(folder, measure.read_show(folder / "bias_devices.txt"))
+    devices = measure.read_show(folder / "bias_devices.txt")
+    sides = gm_side_currents(folder, devices)
+    bleed = bleed_side_currents(folder, devices)
     currents = {name: abs(levels[name]) for name in BIAS_LEVELS}
     running = (currents["rise"] > RUNNING_RISE and currents["fall"] > RUNNING_FALL
                and min(sides.values()) > RUNNING_GM)
@@ -225,6 +252,8 @@ def bias_match_figures(folder):
         "replica_ua": currents["replica"] * 1e6,
         "gm_ua": sides["gate_p"] * 1e6,
         "gm_n_ua": sides["gate_n"] * 1e6,
+        "bleed_ua": bleed["gate_p"] * 1e6,
+        "bleed_n_ua": bleed["gate_n"] * 1e6,
         "buffer_ua": currents["buffer"] * 1e6,
         "lo_ua": currents["lo"] * 1e6,
     }

@@ -265,9 +265,29 @@ def test_headroom_quad_gate_moved(tmp_path, cases, run_post):
 BIAS_LEVELS = "rise 6.6e-05\nfall 4.8e-06\nreplica 0.000212\nbuffer 2.5e-05\nlo -5.1e-05\n"
 
 
-def write_bias_run(folder, cases, levels=BIAS_LEVELS):
-    shutil.copy(cases / "show_extracted.txt", folder / "bias_devices.txt")
-    shutil.copy(cases / "core_extracted.spice", folder / "cells.spice")
+# two bleed fingers a side, added to the extracted excerpt, one of them listed drain to source
+BLEED_DEVICES = (
+    "X90 drain_p bleed_gate xbl_src_p xbl_src_p sky130_fd_pr__pfet_01v8 w=6 l=0.15",
+    "X91 xbl_src_p bleed_gate drain_p xbl_src_p sky130_fd_pr__pfet_01v8 w=6 l=0.15",
+    "X92 drain_n bleed_gate xbl_src_n xbl_src_n sky130_fd_pr__pfet_01v8 w=6 l=0.15",
+    "X93 drain_n bleed_gate xbl_src_n xbl_src_n sky130_fd_pr__pfet_01v8 w=6 l=0.15",
+)
+BLEED_SHOW = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xcore.x90.msky m.xdut.xcore.x91.msky m.xdut.xcore.x92.msky m.xdut.xcore.x93.msky
+      model xdut.xcore.x90:pshort xdut.xcore.x91:pshort xdut.xcore.x92:pshort xdut.xcore.x93:pshort
+         id              -2.5e-05               2.6e-05              -2.4e-05              -2.4e-05
+        vds                 -0.75                  0.75                 -0.75                 -0.75
+      vdsat                  -0.2                   0.2                  -0.2                  -0.2
+"""
+
+
+def write_bias_run(folder, cases, levels=BIAS_LEVELS, bleed=BLEED_DEVICES):
+    (folder / "bias_devices.txt").write_text((cases / "show_extracted.txt").read_text() + BLEED_SHOW)
+    text = (cases / "core_extracted.spice").read_text()
+    text = text.replace(".subckt mixer_core gate_p gate_n lo_p lo_n if_p if_n vdd vss",
+                        ".subckt mixer_core gate_p gate_n lo_p lo_n if_p if_n bleed_gate vdd vss")
+    head, _, tail = text.partition("\n.ends")
+    (folder / "cells.spice").write_text("\n".join((head, *bleed)) + "\n.ends" + tail)
     if levels is not None:
         (folder / "bias_levels.txt").write_text(levels)
 
@@ -281,6 +301,19 @@ def test_bias_match_extracted(tmp_path, cases, run_post):
     assert figures["gm_n_ua"] == pytest.approx(72.0)
     assert figures["sum_ua"] == pytest.approx(70.8)
     assert figures["lo_ua"] == pytest.approx(51.0)
+    assert figures["bleed_ua"] == pytest.approx(51.0)
+    assert figures["bleed_n_ua"] == pytest.approx(48.0)
+
+
+@pytest.mark.parametrize("bleed", [
+    BLEED_DEVICES[:2],
+    (BLEED_DEVICES[0], BLEED_DEVICES[1], BLEED_DEVICES[2].replace("drain_n", "if_n"), BLEED_DEVICES[3]),
+    (*BLEED_DEVICES[:3], BLEED_DEVICES[3].replace("xbl_src_n xbl_src_n", "drain_p xbl_src_n")),
+])
+def test_bias_match_bleed_not_found(tmp_path, cases, run_post, bleed):
+    """A side without bleed, or a bleed finger that lands on no quad source node or on both, fails."""
+    write_bias_run(tmp_path, cases, bleed=bleed)
+    assert run_post("bias_match", tmp_path) == (1, {})
 
 
 @pytest.mark.parametrize("side, other", [("x3.", "x9."), ("x9.", "x3.")])
