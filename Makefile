@@ -64,11 +64,12 @@ crossings: deps layout
 	$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom
 
 # Datasheet curves on the whole circuit, read by doc/plots/datasheet_plots.py. The LO level is
-# run again at ff_hot_low_supply, the corner with the least gain.
-CURVES := lo_level if_frequency compression
+# run at every locked corner.
+CURVES := if_frequency compression
+LOCKED := tt,ss_cold,ff_hot,ff_hot_low_supply
 curves: deps layout
 	for bench in $(CURVES); do $(SIGNOFF) sim sweeps/datasheet.toml $$bench --corner tt --samples 0 --out build/curves_$$bench || exit 1; done
-	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner ff_hot_low_supply --samples 0 --out build/curves_lo_level_ff_hot_low_supply
+	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner $(LOCKED) --samples 0 -j 4 --out build/curves_lo_level
 
 # The curves, then the model and the spread bench at tt, ss and ff at three supplies, then
 # every plot of doc/datasheet.md but the layout's

@@ -21,6 +21,8 @@ SIZE_INCHES = (6.4, 4.0)
 DPI = 100
 # the specification's conversion gain row
 MINIMUM_GAIN_DB = 3.0
+WEAK_LO_DBM = -6
+WEAK_LO_MINIMUM_DB = 3
 EXTRA_COLOURS = ("tab:orange", "tab:green", "tab:purple", "tab:brown")
 LOAD_NAMES = {"grounded": "grounded load", "ac": "AC-coupled load"}
 POINT_LABELS = {
@@ -43,7 +45,7 @@ SMALLEST_RF_DBM = -30
 
 def read_run(build, bench, corner):
     """A `make curves` run's figures, with a caption naming the command that made them."""
-    folder = Path(build) / (f"curves_{bench}" if corner == "tt" else f"curves_{bench}_{corner}")
+    folder = Path(build) / f"curves_{bench}"
     command = f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0"
     caption = f"Transistor level with the extracted core: {command}"
     return Run(bench, corner, folder, figures.read_figures(folder, bench, corner), caption)
@@ -114,12 +116,13 @@ def save(plot, path, runs):
 
 def plot_lo_level(runs, path):
     plot, axes = figure("Conversion gain against LO level, -30 dBm RF at 2.5 GHz")
-    colours = ("tab:blue", "tab:red")
+    colours = ("tab:blue", "tab:green", "tab:orange", "tab:red")
     for run, colour in zip(runs, colours):
         for load, style in (("grounded", "-"), ("ac", "--")):
             axes.plot(post.LO_LEVELS_DBM, sweep(run, "lo", post.LO_LEVELS_DBM, load), style, color=colour,
                       marker="o", markersize=3, label=f"{run.corner}, {LOAD_NAMES[load]}")
     axes.axhline(MINIMUM_GAIN_DB, color="0.3", linestyle=":", label="specification minimum, at a 0 dBm LO")
+    axes.plot([WEAK_LO_DBM], [WEAK_LO_MINIMUM_DB], "kx", markersize=7, label="weak-LO row minimum, the project's own")
     axes.set_xlabel("Available LO level (dBm)")
     axes.set_ylabel("Conversion gain (dB)")
     axes.legend(fontsize=7, loc="lower right")
@@ -257,7 +260,7 @@ def model_compression(run):
 
 def main(build=BUILD, plots=PLOTS):
     try:
-        lo_runs = [read_run(build, "lo_level", corner) for corner in ("tt", "ff_hot_low_supply")]
+        lo_runs = [read_run(build, "lo_level", corner) for corner in ("tt", "ss_cold", "ff_hot", "ff_hot_low_supply")]
         if_run = read_run(build, "if_frequency", "tt")
         compression_run = read_run(build, "compression", "tt")
         corners = [f"{process}_{supply}" for process in PROCESSES for supply in SUPPLIES]
