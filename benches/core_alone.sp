@@ -4,21 +4,31 @@ mixer_core alone: conversion gain from the gm gates to the IF nodes on ideal bia
 .param gm_bias=71u lo_bias=51u buffer_input=0.37p
 
 vsup vdd 0 {vdd}
-xdut gate_p gate_n lo_p lo_n if_p if_n vdd 0 mixer_core
+xdut gate_p gate_n lo_p lo_n if_p if_n bleed_gate vdd 0 mixer_core
 * if_buffer's input, from the IF pole with and without the buffer
 cbp if_p 0 {buffer_input}
 cbn if_n 0 {buffer_input}
 
-* gate common mode from a sixth of a gm side, which takes the weighted current itself
-ibg vdd gate_cm {gm_bias}
-xmq gate_cm lo_cm mid 0 sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmg mid gate_cm source 0 sky130_fd_pr__nfet_01v8 w=12.5 l=0.35 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xrs source 0 0 sky130_fd_pr__res_high_po w=5.73 l=6.63
+* gate common mode from gm_bias's replica, a quarter of a gm side
+* xmq takes the quad's share of the weighted current (9/4 of it, 160 uA at tt), and the bleed
+* copy adds the bleed's (3/4 of it) at mid, as gm_bias's mirror ratios give them.
+ibg vdd gate_cm {9*gm_bias/4}
+xmq gate_cm lo_cm mid 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrbc vdd bsc vdd sky130_fd_pr__res_high_po w=1.41 l=42.3
+xmbc mid bleed_gate bsc bsc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmg mid gate_cm source 0 sky130_fd_pr__nfet_01v8 w=37.5 l=0.35 ad=10.88 as=10.88 pd=75.58 ps=75.58
+xrs source 0 0 sky130_fd_pr__res_high_po w=5.73 l=6.63 m=3 mult=3
 cgcm gate_cm 0 10p
+
+* bleed gate from gm_bias's replica diode, one 6 um finger on one 9.8 kohm unit
+ibb bleed_gate 0 {3*gm_bias/4}
+xrbr vdd bsr vdd sky130_fd_pr__res_high_po w=1.41 l=42.3
+xmbr bleed_gate bleed_gate bsr bsr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cbg vdd bleed_gate 10p
 
 * LO common mode from lo_bias's quad replica
 ibl vdd lo_cm {lo_bias}
-xml lo_cm lo_cm level 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml lo_cm lo_cm level 0 sky130_fd_pr__nfet_01v8 w=10.67 l=0.25 ad=3.09 as=3.09 pd=21.92 ps=21.92
 xrl level 0 0 sky130_fd_pr__res_high_po w=1.41 l=38
 clcm lo_cm 0 10p
 

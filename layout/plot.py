@@ -56,7 +56,9 @@ def main():
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 1100, 520)
+    box = view.active_cellview().cell.dbbox()
+    width = 900
+    view.save_image(PNG, width, int(round(width * box.height() / box.width())))
     mark_generated(PNG)
     print(f"wrote {PNG} ({os.path.getsize(PNG)} bytes)")
     return 0
