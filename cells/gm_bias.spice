@@ -27,11 +27,11 @@ xcbg vdd bleed_gate sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 * replica at 1/4 of one gm side, diode taken from the top
 * so the replica gm device sees the pair's Vds. xmq carries the quad's quarter at the
 * quad's density; the bleed copy adds the bleed's quarter at mid, so xmg carries a quarter
-* of the whole gm side.
+* of the whole gm side. Six fingers of the pair's 6.25 um, so its narrow-width current matches.
 xmq bias lo_cm mid vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrbc vdd bsc vdd sky130_fd_pr__res_high_po w=1.41 l=42.3
 xmbc mid bleed_gate bsc bsc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmg mid bias source vss sky130_fd_pr__nfet_01v8 w=37.5 l=0.35 ad=10.88 as=10.88 pd=75.58 ps=75.58
+xmg mid bias source vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.35 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=6 mult=6
 * three 448 ohm units, four times R_S
 xrs source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.63 m=3 mult=3
 
