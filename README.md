@@ -15,12 +15,16 @@ gates.
 ## Block diagram
 
 ```
+                               vdd
+                                |
+                     bleed (PMOS on R_B, a quarter of each side)
+                                |
  rf_p/rf_n --C_in--+-- mixer_core: gm_pair (R_S to vss) -- switch_quad -- rc_load (R_L || C_L to vdd)
-                   |                                           |                |
-                gm_bias (1:3 mirror,          lo_bias (LO common           if_buffer --> if_out
-                 replica stack)                mode, C_LO, R_LO)           (pair, mirror, R_XY,
-                   ^   ^                           ^                        AC-coupled follower)
-   beta_multiplier +---|---------------------------+--------------------------^
+                   |        ^                                  |                |
+                gm_bias (input mirror, replica      lo_bias (LO common      if_buffer --> if_out
+                 stack, bleed replica diode)        mode, C_LO, R_LO)       (pair, mirror, R_XY,
+                   ^   ^                                 ^                   AC-coupled follower)
+   beta_multiplier +---|---------------------------------+----------------------^
    (rising current)    |
    threshold_reference-+  (falling current)
 ```
@@ -28,19 +32,21 @@ gates.
 | Cell | Function | Ports |
 |---|---|---|
 | rhizo_mixer | top level, wiring only | vdd vss rf_p rf_n lo_p lo_n if_out |
-| mixer_core | gm_pair, switch_quad and rc_load, drawn and extracted as one cell | gate_p gate_n lo_p lo_n if_p if_n vdd vss |
+| mixer_core | gm_pair, bleed, switch_quad and rc_load, drawn and extracted as one cell | gate_p gate_n lo_p lo_n if_p if_n bleed_gate vdd vss |
 | gm_pair | degenerated pseudo-differential NMOS pair | gate_p gate_n drain_p drain_n vss |
+| bleed | PMOS current sources into the quad's source nodes | bleed_gate drain_p drain_n vdd |
 | switch_quad | four NMOS switches | drain_p drain_n lo_p lo_n if_p if_n vss |
 | rc_load | load resistors and capacitors | vdd if_p if_n |
-| gm_bias | input mirror, replica stack, gate feed, RF coupling | vdd vss ibias lo_cm rf_p rf_n gate_p gate_n |
+| gm_bias | input mirror, replica stack, bleed replica diode, gate feed, RF coupling | vdd vss ibias lo_cm rf_p rf_n gate_p gate_n bleed_gate |
 | lo_bias | LO common mode from a quad replica, LO coupling | vdd vss ibias lo_cm lo_in_p lo_in_n lo_p lo_n |
 | if_buffer | differential-to-single-ended buffer and follower | vdd vss ibias if_p if_n if_out |
 | beta_multiplier | rising current, start-up | vdd vss i_gm i_buffer i_lo |
 | threshold_reference | falling current, start-up | vdd vss i_gm |
 
 The RF and LO are AC-coupled inside the IP, and the IP sets the quad's LO common mode. The gm bias is 13
-fingers of rising current and 1 of falling current (66.2 uA and 4.8 uA at tt). gm_bias triples it into a
-replica at half a gm side, so each side of the gm pair carries about 0.43 mA. The weighting and the currents'
+fingers of rising current and 1 of falling current (66.2 uA and 4.8 uA at tt). gm_bias splits it 9:3 into
+the quad's and the bleed's shares of a replica at a quarter of a gm side, so each side of the gm pair carries
+about 0.85 mA, of which the bleed takes a quarter and the quad the rest. The weighting and the currents'
 temperature slopes are derived in the datasheet, `doc/datasheet.md`, which also carries every row at every
 corner, the model's figures and the curves of gain against temperature, supply, LO level, IF frequency and RF
 level.
@@ -131,9 +137,9 @@ points of each run in a small data file.
 
 ![mixer_core layout](doc/plots/mixer_core.png)
 
-The drawn core (`doc/plots/mixer_core.png`, made by `layout/plot.py`) is 112.0 by 53.0 um. Its quad sources
-carry 29.5 and 29.2 fF of extracted wire, against a budget of about 250 fF a side before the gain at
-ff_hot_low_supply falls to 4 dB (`doc/notes/gain-margin.md`).
+The drawn core (`doc/plots/mixer_core.png`, made by `layout/plot.py`) is 87.1 by 89.7 um, with the bleed pair
+between the gm row and the quad. Its quad sources carry 50.6 fF of extracted wire each, and the extracted core
+gives 0.18 dB less gain at tt than its schematic (`doc/notes/core-layout.md`).
 
 ## Bias matching
 

@@ -346,8 +346,9 @@ noise estimate. `doc/notes/model-if-impedance.md` explains why the IF impedance 
 
 ![mixer_core layout](plots/mixer_core.png)
 
-The gm pair, the quad and the RC load are drawn by `layout/core.py` and placed in one cell, `mixer_core`,
-112.0 by 53.0 um, with the pair and the quad in common centroid. Every whole-circuit figure above uses its
+The gm pair, the bleed, the quad and the RC load are drawn by `layout/core.py` and placed in one cell,
+`mixer_core`, 87.1 by 89.7 um, with the pair and the quad in common centroid and the bleed pair mirrored about
+the centre line. Every whole-circuit figure above uses its
 extraction (capacitance only). The bias blocks, gm_bias, lo_bias and the IF buffer are simulated from their
 schematics with estimated wire loads on the gm gates.
 
