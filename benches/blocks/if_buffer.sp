@@ -10,11 +10,11 @@ vsupg vdd_g 0 {vdd}
 ibg 0 ibias_g dc {ibias_ua*1e-6}
 vpg src_pg 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 100meg)
 vng src_ng 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 100meg)
-* source as rc_load's 1.07 kohm and 0.2 pF
-rpg src_pg if_pg 1.07k
-rng src_ng if_ng 1.07k
-cpg if_pg vdd_g 0.2p
-cng if_ng vdd_g 0.2p
+* source as rc_load's 535 ohm and 0.4 pF
+rpg src_pg if_pg 535
+rng src_ng if_ng 535
+cpg if_pg vdd_g 0.4p
+cng if_ng vdd_g 0.4p
 xg vdd_g 0 ibias_g if_pg if_ng out_g if_buffer
 rlg out_g 0 1k
 clg out_g 0 2p
@@ -24,10 +24,10 @@ vsupa vdd_a 0 {vdd}
 iba 0 ibias_a dc {ibias_ua*1e-6}
 vpa src_pa 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 100meg)
 vna src_na 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 100meg)
-rpa src_pa if_pa 1.07k
-rna src_na if_na 1.07k
-cpa if_pa vdd_a 0.2p
-cna if_na vdd_a 0.2p
+rpa src_pa if_pa 535
+rna src_na if_na 535
+cpa if_pa vdd_a 0.4p
+cna if_na vdd_a 0.4p
 xa vdd_a 0 ibias_a if_pa if_na out_a if_buffer
 cla out_a 0 2p
 cca out_a load_a 10n
