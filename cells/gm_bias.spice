@@ -5,11 +5,11 @@
 * input mirror, 4:9 for the quad's share and 4:3 for the bleed's
 * The replica runs at a quarter of a gm side, so the weighted current of about 71 uA gives
 * 0.85 mA a side, a quarter of it bled. The quad keeps the rest so that the 200 mVpp peak
-* signal current stays near 0.8 of its current at ss, -40 C. L of 4 um for area at a low
-* Vdsat: xmk keeps 170 mV of margin at ss, -40 C, 1.52 V.
-xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
-xmk pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9
-xmkb bleed_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
+* signal current stays near 0.8 of its current at ss, -40 C. L of 4 um for area, and 40 um
+* fingers for a low Vdsat: xmkb sits under the bleed replica's Vsg, least at ff, 85 C, 1.62 V.
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=4 mult=4
+xmk pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=9 mult=9
+xmkb bleed_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3
 
 * PMOS mirror 1:1, 32 fingers of w=24 l=3 at 5 uA
 xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=32 mult=32

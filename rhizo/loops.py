@@ -48,10 +48,12 @@ LOOPS = (
     Loop(name="beta_multiplier", cell="beta_multiplier", device="xmn2", terminal="g",
          terminal_drives=False, kind="positive", port_voltages={"i_gm": 0.9, "i_buffer": 1.0, "i_lo": 0.9},
          nodeset={"vn": "0.8", "vp": "{vdd-1.1}"}, core_device="xmp2", minimum_current=5e-6),
-    # The replica's diode is taken from the top of the stack, through the quad device.
+    # The replica's diode is taken from the top of the stack, through the quad device. The
+    # gm gates and the core's two bleed PMOS load the outputs.
     Loop(name="gm_bias_replica", cell="gm_bias", device="xmg", terminal="g",
          terminal_drives=False, kind="negative", port_voltages={"lo_cm": 1.2, "rf_p": 0, "rf_n": 0},
-         port_currents={"ibias": 70e-6}, port_capacitances={"gate_p": 0.15e-12, "gate_n": 0.15e-12},
+         port_currents={"ibias": 70e-6},
+         port_capacitances={"gate_p": 0.3e-12, "gate_n": 0.3e-12, "bleed_gate": 0.1e-12},
          core_device="xmg", minimum_current=20e-6),
 )
 
