@@ -29,7 +29,7 @@ ccouple load_return 0 10n
 * coupling preset
 * The operating point has the LO static, so the quad's threshold mismatch leaves an offset
 * at the IF nodes that the running LO averages away, and the buffer's input and follower
-* couplings (2 pF with 50 kohm) take about 240 ns to follow it. These switches hold the
+* couplings (up to 6 pF with 50 kohm) take up to 300 ns to follow it. These switches hold the
 * coupled nodes at their bias until 3 ns and open (1e15 ohm) at 3.5 ns, so each coupling
 * enters the benches' 10 to 20 ns window with the LO's running charge. A switch on a net
 * that the buffer does not have lands on a new floating node and does nothing, so the
@@ -40,4 +40,5 @@ vassist assist 0 pwl(0 {settle_assist} {assist_open} {settle_assist} {assist_ope
 sassist_p xdut.xib.gp xdut.xib.cm assist 0 assist_switch
 sassist_n xdut.xib.gn xdut.xib.cm assist 0 assist_switch
 sassist_f xdut.xib.fg xdut.xib.fgr assist 0 assist_switch
+sassist_s xdut.xib.sg xdut.xib.sd assist 0 assist_switch
 .model assist_switch sw vt=0.5 vh=0 ron=100 roff=1e15
