@@ -1,7 +1,7 @@
 mixer_core alone: conversion gain from the gm gates to the IF nodes on ideal bias
 
 * gm_bias and lo_bias currents of the whole circuit at the corner, set in mixer_core.toml
-.param gm_bias=71u lo_bias=51u buffer_input=0.37p
+.param gm_bias=71u lo_bias=51u buffer_input=0.67p
 
 vsup vdd 0 {vdd}
 xdut gate_p gate_n lo_p lo_n if_p if_n bleed_gate vdd 0 mixer_core

@@ -18,8 +18,10 @@ LO_FREQUENCY = 2.4e9
 # open-circuit LO amplitude a leg, 0 dBm as in the mixer bench
 LO_LEG = 0.158
 PHASE_STEPS = 16
-# if_buffer's input as seen from the IF nodes, the figure benches/blocks/core.sp uses
-BUFFER_INPUT_C = 0.37e-12
+# if_buffer's input as seen from the IF nodes, the figure benches/blocks/core.sp uses. The
+# first buffer's 0.37 pF came from the IF pole; the common-tail buffer's input is 0.30 pF
+# larger at 250 MHz (0.51 pF against 0.21 pF, an AC drive of the buffer alone at tt).
+BUFFER_INPUT_C = 0.67e-12
 # the LO's window, whole periods after the coupling has settled
 WINDOW = (10e-9, 10e-9)
 # the noise runs on the grounded load, as the buffer's own noise run does
