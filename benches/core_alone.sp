@@ -5,7 +5,7 @@ mixer_core alone: conversion gain from the gm gates to the IF nodes on ideal bia
 
 vsup vdd 0 {vdd}
 xdut gate_p gate_n lo_p lo_n if_p if_n bleed_gate vdd 0 mixer_core
-* if_buffer's input, from the IF pole with and without the buffer
+* if_buffer's input, as rhizo/noise_model.py's BUFFER_INPUT_C
 cbp if_p 0 {buffer_input}
 cbn if_n 0 {buffer_input}
 

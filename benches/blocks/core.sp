@@ -11,7 +11,7 @@ ibl vdd ibias_lo 51u
 xgb vdd 0 ibias_gm lo_cm rf_p rf_n gate_p gate_n bleed_gate gm_bias
 xlb vdd 0 ibias_lo lo_cm lo_in_p lo_in_n lo_gate_p lo_gate_n lo_bias
 xcore gate_p gate_n lo_gate_p lo_gate_n if_p if_n bleed_gate vdd 0 mixer_core
-* buffer input, from the IF pole with and without if_buffer (quad held static, tt)
+* buffer input, as rhizo/noise_model.py's BUFFER_INPUT_C
 cbp if_p 0 0.67p
 cbn if_n 0 0.67p
 
