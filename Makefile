@@ -13,7 +13,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 PYTHON_EXE ?= $(PYTHON)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves datasheet layout clean
+.PHONY: deps mixer test signoff weighting chain if-buffer bias bias-match crossings curves $(CURVE_RUNS) sweep-model datasheet layout clean
 
 deps: $(VENV)/installed
 
@@ -64,16 +64,22 @@ crossings: deps layout
 	$(SIGNOFF) sim sweeps/crossings.toml headroom --corner $(CROSSINGS) --samples 4 --out build/crossings_headroom
 
 # Datasheet curves on the whole circuit, read by doc/plots/datasheet_plots.py. The LO level is
-# run at every locked corner.
-CURVES := if_frequency compression
+# run at every locked corner. Each run is its own target, so `make -j4 datasheet` runs them side by side.
 LOCKED := tt,ss_cold,ff_hot,ff_hot_low_supply
-curves: deps layout
-	for bench in $(CURVES); do $(SIGNOFF) sim sweeps/datasheet.toml $$bench --corner tt --samples 0 --out build/curves_$$bench || exit 1; done
-	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner $(LOCKED) --samples 0 -j 4 --out build/curves_lo_level
+CURVE_RUNS := curve-if_frequency curve-compression curve-lo_level
+curves: $(CURVE_RUNS)
+
+curve-if_frequency curve-compression: deps layout
+	$(SIGNOFF) sim sweeps/datasheet.toml $(@:curve-%=%) --corner tt --samples 0 --out build/curves_$(@:curve-%=%)
+
+curve-lo_level: deps layout
+	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner $(LOCKED) --samples 0 -j 2 --out build/curves_lo_level
 
 # The curves, then the model and the spread bench at tt, ss and ff at three supplies, then
 # every plot of doc/datasheet.md but the layout's
 SWEEP_CORNERS := tt_1v62,tt_1v80,tt_1v98,ss_1v62,ss_1v80,ss_1v98,ff_1v62,ff_1v80,ff_1v98
-datasheet: curves
+sweep-model: deps layout
 	$(SIGNOFF) sim sweeps/datasheet.toml model spread --corner $(SWEEP_CORNERS) --samples 0 -j 4 --out build/datasheet_model
+
+datasheet: curves sweep-model
 	$(PYTHON) doc/plots/datasheet_plots.py
