@@ -66,14 +66,14 @@ crossings: deps layout
 # Datasheet curves on the whole circuit, read by doc/plots/datasheet_plots.py. The LO level is
 # run at every locked corner. Each run is its own target, so `make -j4 datasheet` runs them side by side.
 LOCKED := tt,ss_cold,ff_hot,ff_hot_low_supply
-CURVE_RUNS := curve-if_frequency curve-compression curve-lo_level
+CURVE_RUNS := curve-if_frequency curve-compression curve-lo_curve
 curves: $(CURVE_RUNS)
 
 curve-if_frequency curve-compression: deps layout
 	$(SIGNOFF) sim sweeps/datasheet.toml $(@:curve-%=%) --corner tt --samples 0 --out build/curves_$(@:curve-%=%)
 
-curve-lo_level: deps layout
-	$(SIGNOFF) sim sweeps/datasheet.toml lo_level --corner $(LOCKED) --samples 0 -j 2 --out build/curves_lo_level
+curve-lo_curve: deps layout
+	$(SIGNOFF) sim sweeps/datasheet.toml lo_curve --corner $(LOCKED) --samples 0 -j 2 --out build/curves_lo_curve
 
 # The curves, then the model and the spread bench at tt, ss and ff at three supplies, then
 # every plot of doc/datasheet.md but the layout's

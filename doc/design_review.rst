@@ -203,29 +203,39 @@ so.
        50 mV, and with Gm at 7 mS and the quad at 0.4 mA the ratio reaches 1.15 at -40 C with
        high-resistance passives, so each quad side cuts off on every RF trough. A lower R_S makes it worse.
      - serious
-     - Open, with the quieter core: the quad's current will be sized from the row, with the signal current
-       at most 0.8 of the quad's at the cold, high-resistance crossing, and the mixer bench will print the
-       ratio. Today the gm pair carries the quad's whole current.
-     - ``large_signal_gain`` at every corner.
+     - The bleed takes a quarter of each gm side and the quad keeps 0.64 mA a side at tt. The mixer bench
+       prints ``signal_ratio``, Gm times 50 mV over the quad's current a side, with Gm from gm_bias's
+       replica. It is 0.75 at ss_cold on the extracted core, after the gm pair and its replica were written as
+       the drawn 6.25 um fingers (as one wide device the replica read 7 % high against them, and the
+       extracted core gave 0.80). Half of each side bled gave 1.08 (``doc/notes/quieter-core.md``).
+     - ``large_signal_gain`` at every corner; the mixer bench's ``signal_ratio``.
    * - R24
      - A mirrored PMOS bleed at the stack's allowed Vsg sits in moderate inversion, and 0.6 mA of it adds a
        third to a half of the gm stage's noise. A long L only adds area and capacitance at the quad sources.
      - serious
-     - Open, with the quieter core: a short-L PMOS with 0.5 to 0.7 V across a source resistor, its gate from
-       a small replica loop, and a half-scale copy at gm_bias's replica.
-     - The noise bench and the mixer bench's ``id_ratio``, once the bleed is built.
+     - Each bleed is four 6 um PMOS fingers at L 0.15 on 2.45 kohm (0.5 V at 0.2 mA), its body at its
+       source in its own n-well, its gate from a diode-connected replica at a quarter of one side, and a
+       quarter-scale copy feeds gm_bias's replica at its mid node. The noise bench counts the bleed as a block
+       of its own at the RF: 1.4 % of the circuit's own noise at tt. More than 0.5 V across R_B, or the body
+       at vdd, left the replica's NMOS sink in triode at ss, -40 C.
+     - The noise bench's ``noise_share_bleed``; ``id_ratio``; ``bias_match`` prints each side's bleed.
    * - R25
      - More core gain overdrives the IF buffer, whose pair steers fully near 0.21 V while the core already
        gives 0.18 V.
      - serious
-     - Open, with the quieter core: the core's gain and the buffer's range are budgeted together.
+     - R_L was halved with the doubled Gm, so the core's gain stayed near its old figure, and the IF buffer
+       was rebuilt on a common tail of 0.68 mA a side at tt with 190 ohm halves of degeneration, a
+       degenerated mirror and a sink whose gate is coupled from the mirror and the pair. The 200 mVpp delta
+       is -0.49 dB at ss_cold, the worst corner (``doc/notes/if-buffer-noise-range.md``).
      - ``large_signal_gain`` at every corner.
    * - R26
      - Bleeding alone does not reach the 15 dB noise figure. A trial with ideal bleed sources at twice the
        gm current gave 16.4 to 17.1 dB on the held-quad estimate, and 15.8 dB with the LO swing doubled.
      - serious
-     - The stretch row stays at 15 dB. The estimate was made sound first (R28), and the quieter core adds
-       an LO amplifier and resizes the buffer beside the bleed.
+     - The stretch row stays at 15 dB. The estimate was made sound first (R28). The quieter core doubles
+       the gm current, bleeds a quarter of it and rebuilds the buffer. No LO amplifier was built (R50). The
+       estimate is 14.94 dB at tt, so the specification's stretch figure is met there, and 14.5 to 15.5 dB at
+       the locked corners at 27 C: ss_cold misses 15 dB by 0.5 dB and the 14 dB aim is missed everywhere.
      - The ``noise`` bench at the four locked corners (``noise_figure_corners``, stretch).
    * - R27
      - Extracted finger by finger, the whole IP would have 700 to 1,200 MOS instances against 122 today,
@@ -251,9 +261,12 @@ so.
      - At ff_hot_low_supply the gain falls below 3 dB for an LO weaker than -4.9 dBm, because the gm bias
        runs 1.35 times its tt value there while the LO swing stays 0.29 V peak.
      - serious
-     - Open, with the quieter core: an LO amplifier, and a row of the project's own for the gain at a
-       -6 dBm LO at every locked corner. The datasheet states the LO range today.
-     - The LO-level curve in ``doc/datasheet.md`` (``make datasheet``), until the row exists.
+     - The project's row ``weak_lo_gain`` (3 dB at a -6 dBm LO at every locked corner) exists and misses
+       at ff_hot_low_supply with 2.40 dB. Its three recorded attempts (the bleed's share, the quad's width
+       up to 120 um, the buffer's gain at ff) are in the row's ``out_of_reach`` and in
+       ``doc/notes/quieter-core.md``, and the row stands in ``signoff/pending``. An LO amplifier does not fit
+       the supply row (R50). The LO curve runs at every locked corner.
+     - ``weak_lo_gain``; the LO-level curve in ``doc/datasheet.md`` (``make datasheet``).
    * - R30
      - No power-down, so a receiver that duty-cycles cannot use the IP.
      - serious
@@ -334,8 +347,12 @@ so.
      - At the ff corners the IF output's DC slope against temperature breaks near -15 C, and the gain's
        slope changes at the same place.
      - moderate
-     - Open, with the quieter core: found once on a fine grid and removed if a device changes region there.
-     - The spread bench on a fine grid, once.
+     - Found once on a one-degree grid (``benches/blocks/temperature_grid.sp``): no device changes region.
+       The kit's ff model of the L 0.15 um NMOS joins its two mobility formulas near -5 C, where gm's
+       temperature slope steps, and the buffer's pair, replica and follower sit at that length. The step is
+       recorded in ``doc/notes/ff-cold-slope-break.md`` with a proposed move to L 0.16 um, which was not made
+       because no device changes region and it would raise the buffer's gain against the 200 mVpp row.
+     - The temperature-grid block bench, run once on 7106b9a.
    * - R42
      - The tests caught every mutation of the calculation functions but missed 8 of 17 in all, each in the
        code that assembles figures: the model taking the grounded load, the noise model handed a gain in
@@ -422,19 +439,21 @@ so.
        IF buffer then 37 % of the circuit's own noise. At ss_cold the delta follows the gain there, so the
        limit is the buffer's range and the follower's sink.
      - serious
-     - Open, with the quieter core (step 1 of the plan): a quieter buffer with more range at the cold
-       corners, its noise share at most about 20 %, sharing about 1.1 mA with the LO drive.
-     - The ``noise`` bench and ``large_signal_gain`` at every corner, once built.
+     - The buffer was rebuilt for noise and range inside the supply. Its share of the circuit's own noise is
+       20.5 % at tt on the extracted core, and the 200 mVpp delta is -0.49 dB or better at every corner. It
+       draws 0.89 mA more than the old buffer at tt.
+     - The ``noise`` bench and ``large_signal_gain`` at every corner.
    * - R50
      - An LO amplifier does not fit the supply row. The quad gates are about 0.2 pF a phase, so twice
        today's swing at 2.4 GHz needs a class-A tail of 1.7 mA or more (about 2.5 mA at ss_cold), and the
        quieter buffer up to 1 mA more, against 1.15 mA left after twice the gm current: 7 to 9 mA at tt
        against 6.5 mA.
      - serious
-     - Open, with the quieter core: the supply summed block by block before sizing, a narrower quad first,
-       and the LO amplifier built only where the sum allows. Where it does not, the stretch noise figure
-       gives way and the binding supply row stands.
-     - ``supply_current`` and the current budget note, once built.
+     - The supply was summed block by block (``benches/blocks/supply.sp``, ``doc/notes/quieter-core.md``)
+       and the LO amplifier was not built: after the gm current doubled and the buffer grew, 5.79 mA of the
+       6.5 mA is used at tt. A narrower quad did not help, because the quad's current did not fall. It
+       raised the overdrive, and a wider quad (80 um) switches a weak LO better. The weak-LO row stays missed.
+     - ``supply_current``; the supply block bench.
    * - R51
      - A two-stage RC polyphase for the quadrature LO, driven from 25 ohm a leg and loaded by LO
        amplifiers, loses 5 to 9 dB, and amplifiers that restore the swing would put the pair past its

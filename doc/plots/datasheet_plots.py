@@ -260,7 +260,7 @@ def model_compression(run):
 
 def main(build=BUILD, plots=PLOTS):
     try:
-        lo_runs = [read_run(build, "lo_level", corner) for corner in ("tt", "ss_cold", "ff_hot", "ff_hot_low_supply")]
+        lo_runs = [read_run(build, "lo_curve", corner) for corner in ("tt", "ss_cold", "ff_hot", "ff_hot_low_supply")]
         if_run = read_run(build, "if_frequency", "tt")
         compression_run = read_run(build, "compression", "tt")
         corners = [f"{process}_{supply}" for process in PROCESSES for supply in SUPPLIES]
