@@ -125,8 +125,10 @@ def plot_lo_level(runs, path):
     axes.plot([WEAK_LO_DBM], [WEAK_LO_MINIMUM_DB], "kx", markersize=7, label="weak-LO row minimum, the project's own")
     axes.set_xlabel("Available LO level (dBm)")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.legend(fontsize=7, loc="lower right")
-    save(plot, path, runs)
+    axes.legend(fontsize=6, loc="lower right", ncol=2)
+    corners = ",".join(run.corner for run in runs)
+    caption = f"Transistors, extracted core: signoff sim {CONFIG} {runs[0].bench} --corner {corners} --samples 0"
+    save(plot, path, [runs[0]._replace(caption=caption)])
 
 
 def plot_if_frequency(run, path):

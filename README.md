@@ -152,16 +152,19 @@ sample ran. The budget by term is in `doc/notes/bias-matching.md`.
 | Current | Mean at tt | Sigma at tt | Mean at ss_cold | Sigma at ss_cold |
 |---|---|---|---|---|
 | rising (gm share) | 66.2 uA | 0.73 % | 46.4 uA | 0.93 % |
-| falling (gm share) | 4.88 uA | 7.2 % | 4.88 uA | 8.2 % |
-| sum into gm_bias | 71.0 uA | 0.89 % | 51.3 uA | 1.21 % |
-| gm_bias replica | 212 uA | 0.93 % | 150 uA | 1.27 % |
-| gm pair, gate_p side | 416 uA | 1.74 % | 288 uA | 2.28 % |
-| gm pair, gate_n side | 415 uA | 1.72 % | 288 uA | 2.25 % |
+| falling (gm share) | 4.90 uA | 7.2 % | 4.90 uA | 8.2 % |
+| sum into gm_bias | 71.1 uA | 0.89 % | 51.3 uA | 1.21 % |
+| gm_bias replica | 211 uA | 0.89 % | 148 uA | 1.21 % |
+| gm pair, gate_p side | 849 uA | 1.15 % | 595 uA | 1.52 % |
+| gm pair, gate_n side | 847 uA | 1.22 % | 594 uA | 1.61 % |
+| bleed, gate_p side | 207 uA | 1.03 % | 143 uA | 1.43 % |
+| bleed, gate_n side | 207 uA | 1.09 % | 142 uA | 1.50 % |
 | IF buffer bias | 25.5 uA | 0.85 % | 17.9 uA | 1.08 % |
 | LO bias | 50.6 uA | 0.77 % | 35.5 uA | 0.97 % |
 
-These sigmas are from the commit that moved the bench onto the extracted core (3fdb86e). The extracted gm side
-spreads more than the schematic's single device did (1.40 % at tt), as the note explains.
+These sigmas are from `make bias-match` on commit 5bd78b4. With the gm pair twice as large, one side spreads
+less than before (1.74 % at tt), and each side's bleed, which the post step finds by the quad source node it
+shares with that side's gm drain, stays under 2 %, as a gm side does.
 
 ## Running
 
