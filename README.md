@@ -6,9 +6,9 @@ single-ended into 1 kohm parallel 2 pF. Its conversion gain is held over -40 to 
 the gm stage runs on a weighted sum of a rising current from a beta multiplier and a falling one from a
 threshold reference, and the IF buffer's gain rises with temperature where the core's falls.
 
-Every block is a hand-written ngspice subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and
-cap_mim_m3_1. The gm pair, the switching quad and the RC load are drawn by `layout/core.py` and placed with the
-wires between them in one cell, `mixer_core`, which every whole-circuit bench simulates from its extraction.
+Every block is a hand-written ngspice subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po,
+res_generic_po (the IF buffer's gain resistor) and cap_mim_m3_1. The gm pair, the bleed, the switching quad and
+the RC load are drawn by `layout/core.py` and placed with the wires between them in one cell, `mixer_core`, which every whole-circuit bench simulates from its extraction.
 The bias blocks and the IF buffer are simulated from their schematics, with estimated wire loads on the gm
 gates.
 
@@ -53,47 +53,52 @@ level.
 
 ## Results
 
-Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit 32a2a9b with an
-empty HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` and `signoff run signoff/mixer_core.toml`. In every
-whole-circuit row the core (gm pair, quad and RC load with their wires) is the extracted layout of
-`mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF buffer are their schematics with estimated wire
-loads on the gm gates. signoff prints such rows as "on the schematic", because not every cell is drawn. The loop
-rows simulate the bias blocks alone from their schematics, and the model row compares the model (block
-simulations at the corner, with the extracted core) with the mixer deck run beside it. The gain is the
-single-ended IF over the differential RF at the gm gates, with a 0 dBm LO (632 mVpp differential open-circuit)
-and a -30 dBm RF, and is the worse of a grounded and an AC-coupled 1 kohm parallel 2 pF load. The spread is the
-worse of the two loads too. A mismatch entry gives the least and greatest of its 10 samples.
+Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit CIHASH with an
+empty HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` and
+`signoff run signoff/mixer_core.toml`. In every whole-circuit row the core (gm pair, bleed, quad and RC load
+with their wires) is the extracted layout of `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF
+buffer are their schematics with estimated wire loads on the gm gates. signoff prints such rows as "on the
+schematic", because not every cell is drawn. The loop rows simulate the bias blocks alone from their
+schematics, and the model row compares the model (block simulations at the corner, with the extracted core)
+with the mixer deck run beside it. The gain is the single-ended IF over the differential RF at the gm gates,
+with a 0 dBm LO (632 mVpp differential open-circuit) and a -30 dBm RF, and is the worse of a grounded and an
+AC-coupled 1 kohm parallel 2 pF load. The spread is the worse of the two loads too. A mismatch entry gives the
+least and greatest of its 10 samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.28 dB | 8.97 dB | 6.78 dB | 5.93 dB | 9.64 dB | met |
-| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.35 dB | 8.85 to 9.07 dB | 6.70 to 6.82 dB | 5.85 to 5.97 dB | not run (locked corners only) | met |
-| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | met |
-| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.29 dB | 0.25 to 0.34 dB | 0.41 to 0.51 dB | not run (locked corners only) | met |
-| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.35 dB | -0.69 dB | -0.20 dB | -0.21 dB | -0.70 dB | met |
+| Conversion gain | at least 3 dB | 8.42 dB | 8.62 dB | 7.45 dB | 6.41 dB | 9.57 dB | met |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.24 to 8.59 dB | 8.40 to 8.81 dB | 7.29 to 7.61 dB | 6.24 to 6.58 dB | not run (locked corners only) | met |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.16 dB | 0.22 dB | 0.51 dB | 0.53 dB | 0.23 dB | met |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.12 to 0.21 dB | 0.18 to 0.27 dB | 0.44 to 0.56 dB | 0.44 to 0.58 dB | not run (locked corners only) | met |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.29 dB | -0.49 dB | -0.20 dB | -0.22 dB | -0.44 dB | met |
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run (ss_cold only) | 40 of 40 | not run | not run | not run | met |
-| Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | met |
-| Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run (tt only) | not run | not run | not run | met |
-| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.017 dB | 0.022 dB | 0.027 dB | 0.018 dB | met |
+| Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0004 % | 0.0006 % | 0.0000 % | 0.0000 % | 0.0002 % | met |
+| Supply current, grounded load | at most 6.5 mA | 5.80 mA | not run (tt only) | not run | not run | not run | met |
+| Model gain against the transistors | within 0.5 dB | 0.097 dB | 0.081 dB | 0.093 dB | 0.091 dB | 0.106 dB | met |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | met |
-| Phase margin, gm_bias replica loop | at least 45 deg | 113.4 deg | 111.3 deg | 115.2 deg | 115.2 deg | 111.2 deg | met |
+| Phase margin, gm_bias replica loop | at least 45 deg | 125.7 deg | 128.4 deg | 122.0 deg | 121.3 deg | 128.9 deg | met |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | met |
-| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 17.9 dB | not run (tt only) | not run | not run | not run | missed, stretch |
-| Noise figure at 27 C, DSB, estimate from .noise (project's stretch row) | at most 15 dB | 17.9 dB | 18.4 dB | 17.4 dB | 17.6 dB | not run (locked corners only) | missed, stretch |
-| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | met, stretch |
-| Core alone on the circuit's bias, extracted (`mixer_core.toml`) | at least 2 dB | 5.58 dB | 5.31 dB | 5.74 dB | 5.50 dB | not a corner there | met |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 14.94 dB | not run (tt only) | not run | not run | not run | met, stretch |
+| Noise figure at 27 C, DSB, estimate from .noise (project's stretch row) | at most 15 dB | 14.94 dB | 15.47 dB | 14.47 dB | 14.66 dB | not run (locked corners only) | missed at ss_cold, stretch |
+| Gain spread (stretch) | at most 0.6 dB | 0.16 dB | 0.22 dB | 0.51 dB | 0.53 dB | 0.23 dB | met, stretch |
+| Gain with a -6 dBm LO (project's row) | at least 3 dB | 5.47 dB | 6.62 dB | 3.48 dB | 2.40 dB | not run (locked corners only) | missed at ff_hot_low_supply, pending |
+| Core alone on the circuit's bias, extracted (`mixer_core.toml`) | at least 2 dB | 5.59 dB | 5.33 dB | 5.76 dB | 5.53 dB | not a corner there | met |
 
 The verdicts of that run are SIGNOFF PASS for `signoff/mixer_core.toml` (DRC in the KLayout deck and Magic's
-full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF PASS for
-`signoff/rhizo_mixer.toml` (every row, and both planted faults caught: the open start-up branch by the
-start-up row at 100 %, and the swapped weighting by the gain spread, 1.44 to 1.85 dB at the five corners).
-`signoff/pending` is empty. Both stretch noise rows, estimates from .noise, are printed as missed and gate
-nothing. Beside each estimate the noise bench prints an upper bound under the same assumptions, 19.2 dB at tt
-and 18.7 to 19.9 dB at the four locked corners.
+full rules, LVS, extraction, the core's gain row, and the layout fault caught) and SIGNOFF OPEN for
+`signoff/rhizo_mixer.toml`. Every specification row is met and both planted faults are caught (the open
+start-up branch by the start-up row at 100 %, and the swapped weighting by the gain spread, 1.48 to 1.89 dB at
+the five corners). The one open item is the project's weak-LO row, which misses at ff_hot_low_supply with
+2.40 dB against 3 dB. It carries the records of its three attempts (`out_of_reach`, in `doc/notes/weak-lo/`)
+and is the only row in `signoff/pending`. The stretch noise row at the locked corners is printed as missed at
+ss_cold (15.47 dB) and gates nothing. Beside each estimate the noise bench prints an upper bound under the same
+assumptions, 16.1 dB at tt and 15.6 to 16.7 dB at the four locked corners.
 
-The start-up errors printed as 0.000000 % at every corner and ramp: each bias current at 10 us after the ramp
-equals its operating-point value to the six digits that the bench writes. The supply current with the
-AC-coupled load, the IP's own, is 3.11 mA at tt (`supply_ip_ma`), against 4.04 mA with the grounded load's DC.
+The start-up error is the largest difference between a bias current at 10 us after the ramp and its
+operating-point value, at most 0.0006 %. The supply current with the AC-coupled load, the IP's own, is 4.88 mA
+at tt (`supply_ip_ma`), against 5.80 mA with the grounded load's DC. The supply row is judged at tt alone; at
+ff_hot the grounded-load current is 8.04 mA.
 
 The corners are tt (1.8 V, 27 C), ss_cold (slow devices, high-resistance and high-capacitance passives,
 1.62 V, -40 C), ff_hot (fast devices, low-resistance and low-capacitance passives, 1.98 V, 85 C) and
@@ -102,32 +107,36 @@ ff_hot_low_supply (as ff_hot but at 1.62 V), from the locked limits, and ss_cold
 sweeps -40, -15, 10, 35, 60 and 85 C inside each corner's deck on both loads. The project's noise row runs the
 noise bench at the four locked corners' process, supply and passives, at 27 C.
 
-Over the 40 headroom samples at ss_cold the worst gm or quad device keeps 257 to 278 mV above Vdsat, if_out sits
-at 0.726 to 0.731 V, and the bias devices keep 217 to 222 mV. The gm current is within 4 % of twice the
-replica's current at every corner (`id_ratio` of the mixer bench, 0.961 at ss_cold).
+The gm current is within 0.2 % of four times the replica's current at every corner (`id_ratio` of the mixer
+bench), and the 200 mVpp peak signal current is at most 0.76 of the quad's current (`signal_ratio`, 0.755 at
+ss_cold). The IF buffer's tightest device keeps 66 mV above Vdsat at ss_cold.
 
-### Since the run on fc00f7a
+### Since the run on 32a2a9b
 
-- The RF starts at 4 ns, after the coupling preset's switches open at 3.5 ns. Before, the RF ran from 0 and the
-  switches kept the IF's value at the instant they opened, which read the 200 mVpp gain up to 0.088 dB high at
-  ss_cold. The 200 mVpp deltas now read -0.69 dB at ss_cold and -0.70 dB at ss_cold_high_supply (against
-  -0.60 and -0.64 dB), close to the settled circuit's, and -0.20 and -0.21 dB at the ff corners (against -0.26
-  and -0.29 dB). Long runs put the window within 0.020 dB of the settled gain at -30 dBm and 200 mVpp in every
-  sample at ss_cold and ff_hot_low_supply, -40 C (`doc/notes/mismatch-settling.md`).
-- The noise estimate counts the quad's noise in two parts, the mean at the IF and what the LO's harmonics fold
-  down from 2.5 GHz, and prints an upper bound beside it (`doc/notes/noise-estimate.md`). It reads 17.90 dB at
-  tt (17.43 to 18.43 dB at the locked corners), 0.3 dB below the earlier arithmetic, with the bound at
-  19.25 dB. The gm devices (30 %) and the quad (29 %, two thirds of it at the IF) are the largest blocks at tt,
-  then the IF buffer (23 %).
-- The Python packages live in a virtual environment under `build/venv`, so a fresh machine whose `python3` is
-  externally managed runs CI as it stands.
+- The core was made quieter (`doc/notes/quieter-core.md`). The gm pair carries 0.85 mA a side at tt in twice
+  the width on half R_S, so its Gm is about 7.6 mS. A PMOS source on 2.45 kohm at each quad source node takes a
+  quarter of that current, from a replica diode in gm_bias fed by the same weighted gm current, so the quad
+  keeps 0.64 mA a side. The mixer bench prints `signal_ratio`, the 200 mVpp peak signal current over the
+  quad's current, which is 0.755 at ss_cold against the 0.8 that the large-signal row needs. R_L is halved
+  and C_L doubled, and the quad is 80 um, which switches a weak LO better than 60 um.
+- The IF buffer runs on a common tail with a degenerated mirror and a sink whose gate is coupled from the
+  mirror and the pair (`doc/notes/if-buffer-noise-range.md`). Its share of the circuit's own noise is
+  20.5 % at tt, and the 200 mVpp delta is -0.49 dB or better at every corner.
+- The noise estimate is 14.94 dB at tt, inside the specification's 15 dB stretch figure, and 14.47 to 15.47 dB at the
+  four locked corners at 27 C, where ss_cold misses 15 dB. The 14 dB aim is missed at every corner.
+- The project's row `weak_lo_gain` (3 dB with a -6 dBm LO at every locked corner) misses at
+  ff_hot_low_supply with 2.40 dB after three recorded attempts, and stands in `signoff/pending`. No LO
+  amplifier was built, because the supply row leaves no room for its tail.
+- The supply current at tt is 5.80 mA against 4.04 mA, of 6.5 mA. `benches/blocks/supply.sp` sums it block
+  by block.
+- The ff slope break near -5 C (R41) is the kit's mobility model of the L 0.15 um NMOS, not a region change
+  (`doc/notes/ff-cold-slope-break.md`).
 
-The whole CI run took 11 minutes 51 seconds on 8 cores and 75 CPU minutes (4465 s user and 62 s system,
-measured with `/usr/bin/time` around `.ci/run`), most of it in the spread and mixer benches over the mismatch
-samples on the extracted core, in the model and in the noise bench. On a machine with 2 cores the same run
-would take about 40 minutes, inside CI's 120 minutes but past the 30 minutes that CI aims at. The run on
-fc00f7a was recorded as 138 CPU minutes. The benches did not grow in between, and the difference was not
-looked into.
+The whole CI run took CIWALL on 8 cores and CICPU CPU minutes (CIUSER s user and CISYS s system, measured
+with `/usr/bin/time` around `.ci/run`), most of it in the spread and mixer benches over the mismatch samples on
+the extracted core, in the model and in the noise bench. The run on 32a2a9b took 75 CPU minutes, and the rise
+was not looked into. On a machine with 2 cores the same run would take about CI2CORE minutes, inside CI's
+120 minutes.
 
 The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alone at the corner and forms the
 gain as the product of the switching factor, the gm pair's Gm, the IF node impedance and the buffer's and
@@ -202,22 +211,24 @@ core's own gain row, kind analog).
 
 | Bench | Figures | Runs per sign-off |
 |---|---|---|
-| mixer | gain_db, gain_delta_db, supply_ma, supply_ip_ma | 5 corners, two levels into two loads, and 10 samples at the four locked corners |
+| mixer | gain_db, gain_delta_db, supply_ma, supply_ip_ma, signal_ratio (the 200 mVpp peak signal current over the quad's) | 5 corners, two levels into two loads, and 10 samples at the four locked corners |
 | spread | spread_db (the worse load), spread_grounded_db, spread_ac_db | 5 corners, six temperatures on two loads, and 10 samples at the four locked corners |
 | headroom | pass, with margins and if_out DC | 40 samples at ss_cold |
 | startup | error_pct over every bias current | 5 corners, two ramps |
 | loops | phase_margin_deg, positive_gain | 5 corners, three loops |
 | noise | nf_dsb_db (an estimate from .noise over held LO phases), nf_dsb_bound_db (its bound), with the split by block | tt, and the four locked corners at 27 C for the project's stretch row |
 | model | gain_error_db (the model against the mixer deck run in the same folder), with every stage's figure, the gain against temperature with and without the falling share, the input P1dB and a noise estimate | 5 corners |
+| lo_level | gain at each LO level on both loads; the project's weak-LO row runs -6 dBm alone (`lo_steps = 1`) | the four locked corners |
 | core_alone (mixer_core.toml) | gain_db of the extracted core on ideal sources at the circuit's own bias currents | 4 locked corners |
 
 The mixer, spread and noise benches and the datasheet's `lo_level`, `if_frequency` and `compression` benches,
 all in `benches/`, take their RF and LO sources and their IF load from `benches/stimulus.inc`, and so do the
-`chain` and `settling` block benches. The same file presets the IF buffer's input and follower couplings with
-three bench switches on the buffer's inner nets, which hold them at their bias until 3 ns and open at 3.5 ns,
-and starts the RF at 4 ns. Long runs put the 10 to 20 ns window within 0.020 dB of the settled gain at -30 dBm
-and at 200 mVpp in every mismatch sample at ss_cold and ff_hot_low_supply (-40 C). At 0 dBm and above it reads
-0.05 to 0.2 dB low, because a large RF moves the IF path's DC (`doc/notes/mismatch-settling.md`). A test finds
+`chain` and `settling` block benches. The same file presets the IF buffer's input, follower and sink-gate
+couplings with four bench switches on the buffer's inner nets, which hold them at their bias until 3 ns and open
+at 3.5 ns, and starts the RF at 4 ns. On the rebuilt buffer a 500 ns settling run put the 10 to 20 ns window
+within 0.005 dB of the settled gain at ss_cold and ff_hot_low_supply on the AC-coupled load, without samples.
+On the earlier buffer, long runs did the same within 0.020 dB in every mismatch sample, and at 0 dBm and above
+the window read 0.05 to 0.2 dB low, because a large RF moves the IF path's DC (`doc/notes/mismatch-settling.md`). A test finds
 every net of the preset in the buffer's netlist, since a switch on a missing net would do nothing and the run
 would still pass.
 
@@ -229,10 +240,11 @@ shorted dummies out.
 The block benches in `benches/blocks` are run by hand and used by no row: `core` (the core on ideal bias),
 `chain` (the gain split into core, buffer and follower), `weighting` (the gain's temperature slope at a fixed
 gm bias current and its sensitivity to that current, on both loads), `bias_match` (every bias current, for
-mismatch runs), `settling` (the gain and the DC levels over a long run), `if_buffer`, `bias_op` and
-`bias_temp`. The Makefile has a target for most of them (`make weighting`, `make chain`, `make if-buffer`,
+mismatch runs), `settling` (the gain and the DC levels over a long run), `supply` (each block's supply
+current), `temperature_grid` (the operating point and buffer gain on a one-degree grid), `if_buffer`, `bias_op`
+and `bias_temp`. The Makefile has a target for most of them (`make weighting`, `make chain`, `make if-buffer`,
 `make bias`, `make bias-match`), and `make crossings` runs the benches at the crossings of
-`sweeps/crossings.toml`. `make datasheet` runs the datasheet's benches of `sweeps/datasheet.toml` (gain against
+`sweeps/crossings.toml`. `make -j4 datasheet` runs the datasheet's benches of `sweeps/datasheet.toml` side by side (gain against
 LO level, IF frequency and RF level on the whole circuit, and the model and the spread bench at three processes
 and three supplies) and draws its plots with `doc/plots/datasheet_plots.py`.
 
@@ -264,11 +276,13 @@ Each design failure met so far has a short note in `doc/notes`, with its cause a
 | model-if-impedance.md | the model's first IF impedance, taken with the quad held, and why it is now taken with the LO running |
 | noise-estimate.md | the noise estimate held in one quad state, and the one averaged over held LO phases with the gm stage taken at the RF |
 | mismatch-settling.md | mismatch samples read before they settled, and the DFT, gate feed and coupling preset that settle them |
+| quieter-core.md | the bleed's share, the quad's width, the supply sum, and why no LO amplifier was built |
+| if-buffer-noise-range.md | the IF buffer rebuilt on a common tail for noise and range, and the variants that failed |
+| ff-cold-slope-break.md | the ff slope break near -5 C, the kit's mobility model of the L 0.15 um NMOS |
+| weak-lo/ | the weak-LO row's three recorded attempts |
 
 The design reviews are in `doc/design_review.rst`, with the test or run that covers each case. The plan's
-budgets have moved: the gm pair runs at about 0.43 mA a side instead of 1.25 mA, the quad is at L 0.25 um, R_L
-is 1.07 kohm, and the buffer carries more of the gain. At tt the core gives +5.27 dB from the gm gates to
-the IF nodes, the buffer +4.64 dB from the IF nodes to X and the follower -1.32 dB
-(`signoff sim signoff/rhizo_mixer.toml chain --corner tt`, extracted core, on commit 2025b5e, before the
-gate feed and coupling preset changes, and not run again since). The blocks and their structure are
-those of the plan.
+budgets have moved: the gm pair runs at about 0.85 mA a side with a quarter of it bled, the quad is 80 um at
+L 0.25 um, R_L is 535 ohm, and the buffer carries more of the gain. The `chain` bench, which splits the gain
+into core, buffer and follower, was not run on this circuit. The blocks and their structure are those of the
+plan, with the bleed added to the core.

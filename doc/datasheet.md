@@ -2,7 +2,8 @@
 
 rhizo-mixer is a double-balanced active down-conversion mixer for the receiver of a low-power 2.4 GHz radio,
 on SKY130 at 1.8 V. A resistively degenerated NMOS gm pair drives an NMOS switching quad into a parallel RC
-load, and a differential-to-single-ended buffer with a source follower delivers the IF at if_out. The RF and
+load, with a quarter of the pair's current bled by PMOS sources at the quad's source nodes, and a
+differential-to-single-ended buffer with a source follower delivers the IF at if_out. The RF and
 LO are AC-coupled inside the IP, which also sets the quad's LO common mode. The conversion gain holds within
 1.2 dB from -40 to 85 C without trim, because the gm pair is biased from a weighted sum of a rising current
 (a beta multiplier) and a falling one (a threshold reference). The IP has no logic and no control pins.
@@ -13,12 +14,12 @@ LO are AC-coupled inside the IP, which also sets the quad's LO common mode. The 
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | 0 V, and the substrate |
-| rf_p, rf_n | input | RF, differential, AC-coupled through 2 pF a side to the gm gates, which sit at about 0.78 V (tt) |
-| lo_p, lo_n | input | LO, differential, AC-coupled through 2 pF a side to the quad gates, biased through 5 kohm from the LO common mode (1.30 V at tt) |
-| if_out | output | IF, single-ended, from a source follower; 0.98 V DC at tt into the grounded 1 kohm load |
+| rf_p, rf_n | input | RF, differential, AC-coupled through 4 pF a side to the gm gates, which sit at about 0.78 V (tt) |
+| lo_p, lo_n | input | LO, differential, AC-coupled through 2 pF a side to the quad gates, biased through 5.8 kohm from the LO common mode (1.28 V at tt) |
+| if_out | output | IF, single-ended, from a source follower; 0.93 V DC at tt into the grounded 1 kohm load |
 
 The DC levels are the operating point of the mixer bench at tt (`signoff sim signoff/rhizo_mixer.toml mixer
---corner tt`, extracted core).
+--corner tt`, extracted core, commit 6e3e9d5).
 
 ## Operating conditions
 
@@ -41,91 +42,92 @@ is the worse of the two loads, as the specification's rows take it, unless a loa
 
 ## Characteristics
 
-Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit 32a2a9b with an empty
-HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` (verdict SIGNOFF PASS). The source column says what was
-simulated. "Extracted core" means the whole circuit with mixer_core from its extraction and the bias blocks,
-gm_bias, lo_bias and the IF buffer from their schematics, which signoff prints as "on the schematic" because
-not every cell is drawn. A mismatch entry gives the least and the greatest of its 10 samples.
+Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit CIHASH with an empty
+HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` (verdict
+SIGNOFF OPEN, with the weak-LO row the one open item). The source column says what was simulated. "Extracted
+core" means the whole circuit with mixer_core from its extraction and the bias blocks, gm_bias, lo_bias and
+the IF buffer from their schematics, which signoff prints as "on the schematic" because not every cell is
+drawn. A mismatch entry gives the least and the greatest of its 10 samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.28 dB | 8.97 dB | 6.78 dB | 5.93 dB | 9.64 dB | extracted core |
-| Conversion gain, 10 mismatch samples | at least 3 dB | 8.18 to 8.35 dB | 8.85 to 9.07 dB | 6.70 to 6.82 dB | 5.85 to 5.97 dB | not run | extracted core |
-| Gain spread, -40 to 85 C | at most 1.2 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | extracted core |
-| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.26 to 0.34 dB | 0.22 to 0.29 dB | 0.25 to 0.34 dB | 0.41 to 0.51 dB | not run | extracted core |
-| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.35 dB | -0.69 dB | -0.20 dB | -0.21 dB | -0.70 dB | extracted core |
+| Conversion gain | at least 3 dB | 8.42 dB | 8.62 dB | 7.45 dB | 6.41 dB | 9.57 dB | extracted core |
+| Conversion gain, 10 mismatch samples | at least 3 dB | 8.24 to 8.59 dB | 8.40 to 8.81 dB | 7.29 to 7.61 dB | 6.24 to 6.58 dB | not run | extracted core |
+| Gain spread, -40 to 85 C | at most 1.2 dB | 0.16 dB | 0.22 dB | 0.51 dB | 0.53 dB | 0.23 dB | extracted core |
+| Gain spread, 10 mismatch samples | at most 1.2 dB | 0.12 to 0.21 dB | 0.18 to 0.27 dB | 0.44 to 0.56 dB | 0.44 to 0.58 dB | not run | extracted core |
+| Gain at 200 mVpp less small-signal gain | within 1 dB | -0.29 dB | -0.49 dB | -0.20 dB | -0.22 dB | -0.44 dB | extracted core |
 | Headroom yield, 40 mismatch samples | at least 38 of 40 | not run | 40 of 40 | not run | not run | not run | extracted core |
-| Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | 0.0000 % | extracted core |
-| Supply current, grounded load | at most 6.5 mA | 4.04 mA | not run | not run | not run | not run | extracted core |
-| Model gain against the transistors | within 0.5 dB | 0.003 dB | 0.017 dB | 0.022 dB | 0.027 dB | 0.018 dB | model, against the extracted core |
+| Bias current error 10 us after the supply settles, 1 us and 1 ms ramps | at most 1 % | 0.0004 % | 0.0006 % | 0.0000 % | 0.0000 % | 0.0002 % | extracted core |
+| Supply current, grounded load | at most 6.5 mA | 5.80 mA | not run | not run | not run | not run | extracted core |
+| Model gain against the transistors | within 0.5 dB | 0.097 dB | 0.081 dB | 0.093 dB | 0.091 dB | 0.106 dB | model, against the extracted core |
 | Phase margin, threshold reference loop | at least 45 deg | 65.3 deg | 59.8 deg | 68.4 deg | 69.2 deg | 58.5 deg | schematic |
-| Phase margin, gm_bias replica loop | at least 45 deg | 113.4 deg | 111.3 deg | 115.2 deg | 115.2 deg | 111.2 deg | schematic |
+| Phase margin, gm_bias replica loop | at least 45 deg | 125.7 deg | 128.4 deg | 122.0 deg | 121.3 deg | 128.9 deg | schematic |
 | Beta multiplier's positive loop gain | at most 0.9 | 0.355 | 0.340 | 0.376 | 0.377 | 0.338 | schematic |
-| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 17.9 dB | not run | not run | not run | not run | extracted core |
-| Noise figure at 27 C, DSB, estimate from .noise (the project's stretch row) | at most 15 dB | 17.9 dB | 18.4 dB | 17.4 dB | 17.6 dB | not run | extracted core |
-| Gain spread (stretch) | at most 0.6 dB | 0.30 dB | 0.25 dB | 0.30 dB | 0.46 dB | 0.21 dB | extracted core |
+| Noise figure, DSB, estimate from .noise (stretch) | at most 15 dB | 14.94 dB | not run | not run | not run | not run | extracted core |
+| Noise figure at 27 C, DSB, estimate from .noise (the project's stretch row) | at most 15 dB | 14.94 dB | 15.47 dB | 14.47 dB | 14.66 dB | not run | extracted core |
+| Gain spread (stretch) | at most 0.6 dB | 0.16 dB | 0.22 dB | 0.51 dB | 0.53 dB | 0.23 dB | extracted core |
+| Gain with a -6 dBm LO (the project's row) | at least 3 dB | 5.47 dB | 6.62 dB | 3.48 dB | 2.40 dB | not run | extracted core |
 
-Every binding row is met. The noise figure misses its stretch figure at every corner. The locked corners are tt (1.8 V, 27 C),
-ss_cold (slow devices, high-resistance and high-capacitance passives, 1.62 V, -40 C), ff_hot (fast devices,
-low-resistance and low-capacitance passives, 1.98 V, 85 C) and ff_hot_low_supply (as ff_hot at 1.62 V). The
-project adds ss_cold_high_supply (as ss_cold at 1.98 V). Rows with one corner follow the specification, which
-gives the supply current and the noise at tt and the headroom at ss_cold. The project's noise row takes the
-four locked corners' process, supply and passives at the specification's 27 C. The supply current with the
-AC-coupled load, which carries no DC, is the IP's own, 3.11 mA at tt.
+Every binding row of the specification is met. The project's weak-LO row misses at ff_hot_low_supply after
+three recorded attempts and stands in `signoff/pending`. The noise figure meets the specification's stretch
+figure at tt and misses it at ss_cold at 27 C, and the 14 dB aim is missed at every corner. The locked corners
+are tt (1.8 V, 27 C), ss_cold (slow devices, high-resistance and high-capacitance passives, 1.62 V, -40 C),
+ff_hot (fast devices, low-resistance and low-capacitance passives, 1.98 V, 85 C) and ff_hot_low_supply (as
+ff_hot at 1.62 V). The project adds ss_cold_high_supply (as ss_cold at 1.98 V). Rows with one corner follow the
+specification, which gives the supply current and the noise at tt and the headroom at ss_cold. The project's
+noise row takes the four locked corners' process, supply and passives at the specification's 27 C. The supply
+current with the AC-coupled load, which carries no DC, is the IP's own, 4.88 mA at tt.
 
 The model's own figures in the same run:
 
 | Model figure | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_cold_high_supply |
 |---|---|---|---|---|---|
-| Gain | 8.27 dB | 8.99 dB | 6.76 dB | 5.91 dB | 9.66 dB |
-| Gain spread, -40 to 85 C | 0.29 dB | 0.24 dB | 0.27 dB | 0.43 dB | 0.18 dB |
-| Gain spread, rising share alone | 0.40 dB | 0.35 dB | 0.16 dB | 0.33 dB | 0.22 dB |
-| Input P1dB | -4.97 dBm | -7.67 dBm | -2.91 dBm | -2.92 dBm | -7.71 dBm |
-| Noise figure, DSB, estimate from .noise, at the corner's temperature | 18.0 dB | 18.0 dB | 18.2 dB | 18.3 dB | 17.8 dB |
+| Gain | 8.32 dB | 8.54 dB | 7.36 dB | 6.32 dB | 9.47 dB |
+| Gain spread, -40 to 85 C | 0.14 dB | 0.19 dB | 0.53 dB | 0.55 dB | 0.23 dB |
+| Gain spread, rising share alone | 0.23 dB | 0.30 dB | 0.43 dB | 0.44 dB | 0.16 dB |
+| Input P1dB | -3.48 dBm | -6.23 dBm | -2.58 dBm | -2.73 dBm | -4.66 dBm |
+| Noise figure, DSB, estimate from .noise, at the corner's temperature | 15.1 dB | 15.1 dB | 15.2 dB | 15.4 dB | 14.9 dB |
 | gm bias current | 71.0 uA | 51.3 uA | 97.9 uA | 96.4 uA | 52.4 uA |
-| Switching factor against 2/pi | 0.857 | 0.871 | 0.835 | 0.834 | 0.871 |
+| Switching factor against 2/pi | 0.846 | 0.865 | 0.816 | 0.816 | 0.865 |
 
 Every gain in these tables is read by a single-bin DFT over 10 to 20 ns of a transient that starts from the
-operating point, with the line through the window's ends taken out. The benches preset the IF buffer's two
-couplings with switches that open at 3.5 ns and start the RF at 4 ns. Long runs of the ten samples of the
-settling bench at ff_hot_low_supply (-40 C) and ss_cold, 300 ns on both loads, put every window within
-0.020 dB of the gain at the run's end at -30 dBm and at the 200 mVpp level, the window mostly reading high
-(`doc/notes/mismatch-settling.md`).
+operating point, with the line through the window's ends taken out. The benches preset the IF buffer's
+couplings (input, follower and sink gate) with switches that open at 3.5 ns and start the RF at 4 ns. On the
+rebuilt buffer, one 500 ns run of the settling bench at ss_cold on the AC-coupled load put the window within
+0.003 dB of the gain at the run's end (`signoff sim signoff/rhizo_mixer.toml settling --corner ss_cold
+--samples 0 --at coupled=1`, on the tree of commit 6e3e9d5 with the sink-gate switch added), and the same run
+at ff_hot_low_supply (85 C) within 0.005 dB. On the earlier circuit, long runs of the ten mismatch samples at
+ff_hot_low_supply (-40 C) and ss_cold put every window within 0.020 dB of the settled gain at -30 dBm and at
+the 200 mVpp level (`doc/notes/mismatch-settling.md`). Those sample runs were not repeated on this circuit.
 
 ## Gain against temperature and supply
 
 ![Gain against temperature](plots/gain_vs_temperature.png)
 
-The plot shows the gain from -40 to 85 C at each process and supply, on the worse load. It and the curves
-below were made on commit 4d6aff5, before gm_bias's gate feed went from 10 to 2.5 kohm, before the DFT took
-out the window's drift and before the benches preset the IF buffer's couplings. At tt those changes moved the
-transistor gain from 8.24 to 8.27 dB, the model's from 8.31 to 8.28 dB and the spread from 0.31 to 0.30 dB.
-The error column of the table below is the model against the old DFT (0.072 dB at tt, against 0.003 dB in the
-CI run above). The lines are the
+The plot shows the gain from -40 to 85 C at each process and supply, on the worse load. The lines are the
 model, with the falling share (solid) and with the rising share alone scaled to the same current at 27 C
 (dashed). The points are the spread bench on the transistors, with the extracted core. Both come from
-`make datasheet` on commit 4d6aff5, which runs `signoff sim sweeps/datasheet.toml model spread --corner
+`make datasheet` on commit 4c8ff34, which runs `signoff sim sweeps/datasheet.toml model spread --corner
 {tt,ss,ff}_{1v62,1v80,1v98} --samples 0`. The passives follow the process (high with ss, low with ff). Each run
 also runs the mixer bench's own deck at 27 C and compares the model with it.
 
 | Corner | Model gain at 27 C | Transistors at 27 C | Error | Model spread | Rising share alone | Transistor spread |
 |---|---|---|---|---|---|---|
-| tt, 1.62 V | 7.93 dB | 7.86 dB | 0.073 dB | 0.32 dB | 0.44 dB | 0.35 dB |
-| tt, 1.80 V | 8.31 dB | 8.24 dB | 0.072 dB | 0.28 dB | 0.40 dB | 0.31 dB |
-| tt, 1.98 V | 8.63 dB | 8.55 dB | 0.072 dB | 0.24 dB | 0.36 dB | 0.26 dB |
-| ss, 1.62 V | 9.27 dB | 9.18 dB | 0.090 dB | 0.24 dB | 0.35 dB | 0.26 dB |
-| ss, 1.80 V | 9.57 dB | 9.48 dB | 0.090 dB | 0.18 dB | 0.28 dB | 0.19 dB |
-| ss, 1.98 V | 9.82 dB | 9.73 dB | 0.090 dB | 0.19 dB | 0.22 dB | 0.21 dB |
-| ff, 1.62 V | 6.15 dB | 6.10 dB | 0.058 dB | 0.44 dB | 0.33 dB | 0.45 dB |
-| ff, 1.80 V | 6.57 dB | 6.52 dB | 0.058 dB | 0.34 dB | 0.23 dB | 0.36 dB |
-| ff, 1.98 V | 6.91 dB | 6.85 dB | 0.057 dB | 0.27 dB | 0.16 dB | 0.29 dB |
+| tt, 1.62 V | 7.81 dB | 7.90 dB | 0.091 dB | 0.22 dB | 0.33 dB | 0.24 dB |
+| tt, 1.80 V | 8.32 dB | 8.42 dB | 0.097 dB | 0.14 dB | 0.23 dB | 0.16 dB |
+| tt, 1.98 V | 8.73 dB | 8.83 dB | 0.100 dB | 0.14 dB | 0.16 dB | 0.13 dB |
+| ss, 1.62 V | 8.73 dB | 8.83 dB | 0.102 dB | 0.19 dB | 0.30 dB | 0.22 dB |
+| ss, 1.80 V | 9.15 dB | 9.27 dB | 0.112 dB | 0.18 dB | 0.19 dB | 0.18 dB |
+| ss, 1.98 V | 9.49 dB | 9.61 dB | 0.120 dB | 0.23 dB | 0.16 dB | 0.23 dB |
+| ff, 1.62 V | 6.58 dB | 6.66 dB | 0.083 dB | 0.55 dB | 0.44 dB | 0.53 dB |
+| ff, 1.80 V | 7.16 dB | 7.24 dB | 0.084 dB | 0.54 dB | 0.43 dB | 0.52 dB |
+| ff, 1.98 V | 7.60 dB | 7.69 dB | 0.086 dB | 0.53 dB | 0.43 dB | 0.51 dB |
 
-The gain rises by 0.55 to 0.76 dB from 1.62 to 1.98 V, most of it in the buffer (4.48 to 4.90 dB at tt on
-the AC-coupled load). The falling share flattens the curves at tt and ss and steepens them at ff,
-where the gain at a fixed bias current falls fastest when hot. At ss the curves are bowed with their peak near
-27 C, so the spread is set by the cold end, which the falling share lifts. The worst spread is 0.44 dB with the
-falling share (ff, 1.62 V) and 0.44 dB without it (tt, 1.62 V), so the share moves the worst case from one
-corner to another rather than lowering it. The next section derives the weighting.
+The gain rises by 0.8 to 1.1 dB from 1.62 to 1.98 V, most of it in the buffer (4.00 to 4.57 dB at tt on the
+AC-coupled load). At tt and ss the curves are bowed with their peak near 27 C, and the falling share lifts the
+cold end. At ff the gain falls with temperature over the whole range, because the buffer's gain rises less
+there than the core's falls, and the falling share steepens it. The worst spread is 0.55 dB with the falling
+share (ff, 1.62 V) and 0.44 dB without it (ff, 1.62 V). The next section derives the weighting.
 
 ## Bias currents and the weighting
 
@@ -197,10 +199,13 @@ S_I (alpha_gm - alpha_required) x 125 K at each corner, and its worst case is sm
 share. The references' outputs come in whole 5 uA fingers, so the choice lies between no falling finger
 (worst residual 0.24 dB, at tt) and one in fourteen (6.8 % at tt, worst residual 0.31 dB, at
 ff_hot_low_supply; +0.11, -0.20, -0.17 and -0.31 dB at the four corners). The design keeps one falling finger,
-as the specification's paired rising and falling currents ask. On the whole circuit the two choices end with
-the same worst case: the model's worst spread over the nine process and supply corners is 0.44 dB either way
-(the table above), where the falling share helps at tt (0.28 against 0.40 dB at 1.8 V) and costs at ff (0.44
-against 0.33 dB at 1.62 V). A smaller falling finger of about 1 uA would reach the 1.5 % share.
+as the specification's paired rising and falling currents ask. The S_T and S_I table above is from the core
+before the bleed. On the quieter core the weighting was checked again on the whole circuit, with the model's
+spread over the nine process and supply corners of `make datasheet` (commit 4c8ff34). The falling finger helps
+at tt (0.14 against 0.23 dB at 1.8 V, 0.22 against 0.33 dB at 1.62 V) and at ss at 1.62 V (0.19 against
+0.30 dB), and costs at ff (0.55 against 0.44 dB at 1.62 V). Its worst case over the nine corners is 0.55 dB
+against 0.44 dB with no falling finger, both inside the 0.6 dB stretch figure, and the design keeps it. A
+smaller falling finger of about 1 uA would sit between the two.
 
 ## Gain against LO level and IF frequency
 
@@ -208,26 +213,31 @@ against 0.33 dB at 1.62 V). A smaller falling finger of about 1 uA would reach t
 
 ![Gain against IF frequency](plots/gain_vs_if_frequency.png)
 
-Both come from `make datasheet` on commit 4d6aff5, on the transistors with the extracted core:
-`signoff sim sweeps/datasheet.toml lo_level --corner tt` (and `--corner ff_hot_low_supply`) and
-`signoff sim sweeps/datasheet.toml if_frequency --corner tt`, with `--samples 0`.
+Both come from `make datasheet`, on the transistors with the extracted core: `signoff sim sweeps/datasheet.toml
+lo_curve --corner tt,ss_cold,ff_hot,ff_hot_low_supply` on commit 5bd78b4 and `signoff sim sweeps/datasheet.toml
+if_frequency --corner tt` on 4c8ff34, with `--samples 0` (the circuit is the same in both commits).
 
 | LO level | -6 dBm | -4.5 dBm | -3 dBm | -1.5 dBm | 0 dBm | +1.5 dBm | +3 dBm |
 |---|---|---|---|---|---|---|---|
-| Gain at tt | 5.59 dB | 6.55 dB | 7.31 dB | 7.87 dB | 8.24 dB | 8.48 dB | 8.64 dB |
-| Gain at ff_hot_low_supply | 2.13 dB | 3.36 dB | 4.43 dB | 5.28 dB | 5.90 dB | 6.32 dB | 6.58 dB |
+| Gain at tt | 5.47 dB | 6.51 dB | 7.35 dB | 7.98 dB | 8.42 dB | 8.70 dB | 8.90 dB |
+| Gain at ss_cold | 6.62 dB | 7.37 dB | 7.94 dB | 8.34 dB | 8.62 dB | 8.84 dB | 9.03 dB |
+| Gain at ff_hot | 3.48 dB | 4.74 dB | 5.86 dB | 6.76 dB | 7.45 dB | 7.92 dB | 8.23 dB |
+| Gain at ff_hot_low_supply | 2.40 dB | 3.68 dB | 4.80 dB | 5.71 dB | 6.41 dB | 6.89 dB | 7.20 dB |
 
-The specification's gain rows hold at a 0 dBm LO. At ff_hot_low_supply the gain falls below 3 dB for an LO
-weaker than about -4.9 dBm, so there the LO must not fall more than about 4.9 dB below its nominal
-0 dBm.
+The specification's gain rows hold at a 0 dBm LO. The project's row `weak_lo_gain` asks for 3 dB with a -6 dBm
+LO at every locked corner, and ff_hot_low_supply misses it with 2.40 dB. There the gain stays above 3 dB for an
+LO down to about -5.3 dBm. The row's three recorded attempts and why no LO amplifier was built are in
+`doc/notes/quieter-core.md`, and the row stands in `signoff/pending`.
 
 | IF | 50 MHz | 75 MHz | 100 MHz | 125 MHz | 150 MHz | 175 MHz | 200 MHz |
 |---|---|---|---|---|---|---|---|
-| Gain at tt | 9.03 dB | 8.64 dB | 8.24 dB | 7.83 dB | 7.36 dB | 6.80 dB | 6.20 dB |
+| Gain at tt | 9.27 dB | 8.91 dB | 8.41 dB | 7.82 dB | 7.14 dB | 6.38 dB | 5.57 dB |
 
-The gain falls by 2 dB from 100 to 200 MHz. The IF node's pole is at 249 MHz at tt (204 MHz at ss, 315 MHz
-at ff, from the model's IF impedance measured with the LO running), and the buffer's pole at X and the
-follower's output pole add to it.
+The gain falls by 2.8 dB from 100 to 200 MHz. The IF node's pole is at 232 MHz at tt (198 MHz at ss and
+287 MHz at ff, from the model's IF impedance measured with the LO running in the sweep's 1.8 V runs). R_L is
+half what it was and C_L twice, and the new buffer loads each IF node with 0.51 pF at 250 MHz against 0.21 pF,
+so the pole sits lower than the 249 MHz of the earlier core. The buffer's pole at X and the follower's output
+pole add to it.
 
 ## Compression
 
@@ -235,20 +245,18 @@ follower's output pole add to it.
 
 | Figure at tt | Transistors, extracted core | Model |
 |---|---|---|
-| Input P1dB, at the source | -4.75 dBm | -4.98 dBm |
-| Input P1dB, at the gm gates | 334 mVpp | 326 mVpp |
-| Gain at 200 mVpp less small-signal gain | -0.30 dB (mixer bench) | -0.36 dB |
+| Input P1dB, at the source | -3.65 dBm | -3.48 dBm |
+| Input P1dB, at the gm gates | 372 mVpp | 380 mVpp |
 
-The transistor curve is `signoff sim sweeps/datasheet.toml compression --corner tt --samples 0`, and the model's
-is from its run at tt, 1.8 V in the same sweep. The model fits an odd polynomial (first, third and fifth order
-in amplitude) to the core's large-signal runs (with the buffer as its load) and to the buffer's own, each up to
-2 dB of compression, and composes the two. Both put the 1 dB point on the AC-coupled load. At the sweep's other
-corners the model's input P1dB is -3.9 to -4.0 dBm at ff and -6.4 to -6.5 dBm at ss. The transistor runs read the gain
-over a 10 to 20 ns window. Against 200 ns runs at tt that window reads within 0.012 dB up to -5 dBm, 0.05 and
-0.08 dB low at 0 dBm and 0.18 and 0.31 dB low at +4 dBm (grounded and AC-coupled), because a large RF moves the
-IF path's DC and the buffer's input coupling takes hundreds of nanoseconds to follow
-(`doc/notes/mismatch-settling.md`). The P1dB at tt, between -5 and -4 dBm, moves by little, and the curve's top
-is not settled.
+The transistor curve is `signoff sim sweeps/datasheet.toml compression --corner tt --samples 0` on 4c8ff34,
+and the model's is from its run at tt, 1.8 V in the same sweep. The model fits an odd polynomial (first, third
+and fifth order in amplitude) to the core's large-signal runs (with the buffer as its load) and to the buffer's
+own, each up to 2 dB of compression, and composes the two. The transistors put the 1 dB point on the
+AC-coupled load. At the sweep's other corners the model's input P1dB is -2.8 to -3.2 dBm at ff and -3.5 to
+-5.6 dBm at ss, the core and the buffer each taking about half of the decibel. The transistor runs read the
+gain over a 10 to 20 ns window, and the top of the curve is not settled: a large RF moves the IF path's DC, and
+the buffer's input couplings take hundreds of nanoseconds to follow (`doc/notes/mismatch-settling.md` measured
+this on the earlier buffer, and it was not measured again).
 
 ## Noise
 
@@ -273,34 +281,35 @@ counts the whole mean square of each element's current at 2.5 GHz in place of it
 
 | At 27 C | tt | ss_cold | ff_hot | ff_hot_low_supply |
 |---|---|---|---|---|
-| Noise figure, DSB, estimate | 17.90 dB | 18.43 dB | 17.43 dB | 17.57 dB |
-| Upper bound under the same assumptions | 19.25 dB | 19.88 dB | 18.67 dB | 18.80 dB |
-| Estimate from every other phase (9) | 17.90 dB | 18.43 dB | 17.43 dB | 17.56 dB |
-| Running mixer's gain, grounded load | 8.63 dB | 9.61 dB | 7.17 dB | 6.39 dB |
-| LO amplitude at the quad gates, peak differential | 285 mV | 288 mV | 281 mV | 281 mV |
-| Share of the circuit's own noise: gm devices | 29.9 % | 29.8 % | 29.1 % | 28.8 % |
-| R_S | 8.1 % | 7.9 % | 8.0 % | 7.8 % |
-| gate feed | 0.05 % | 0.03 % | 0.07 % | 0.07 % |
-| quad, at the IF | 20.4 % | 18.9 % | 22.3 % | 21.4 % |
-| quad, folded from the LO's harmonics | 8.7 % | 9.6 % | 8.5 % | 8.3 % |
-| R_L | 9.7 % | 10.2 % | 9.0 % | 9.1 % |
-| IF buffer | 23.1 % | 23.6 % | 22.9 % | 24.5 % |
-| bias blocks and the rest | 0.05 % | 0.04 % | 0.08 % | 0.10 % |
+| Noise figure, DSB, estimate | 14.94 dB | 15.47 dB | 14.47 dB | 14.66 dB |
+| Upper bound under the same assumptions | 16.12 dB | 16.74 dB | 15.58 dB | 15.76 dB |
+| Estimate from every other phase (9) | 14.94 dB | 15.47 dB | 14.47 dB | 14.66 dB |
+| Running mixer's gain, grounded load | 8.49 dB | 8.99 dB | 7.69 dB | 6.66 dB |
+| LO amplitude at the quad gates, peak differential | 276 mV | 280 mV | 270 mV | 270 mV |
+| Share of the circuit's own noise: gm devices | 31.0 % | 30.8 % | 30.2 % | 29.8 % |
+| R_S | 8.2 % | 7.9 % | 8.1 % | 7.7 % |
+| bleed | 1.4 % | 1.5 % | 1.3 % | 1.3 % |
+| gate feed | 0.10 % | 0.08 % | 0.14 % | 0.14 % |
+| quad, at the IF | 19.7 % | 18.0 % | 22.1 % | 21.1 % |
+| quad, folded from the LO's harmonics | 6.8 % | 7.5 % | 6.6 % | 6.4 % |
+| R_L | 10.9 % | 11.6 % | 10.1 % | 10.3 % |
+| IF buffer | 20.5 % | 21.4 % | 19.9 % | 21.3 % |
+| bias blocks and the rest | 1.5 % | 1.2 % | 1.6 % | 1.8 % |
 
-These are the noise bench's figures in the CI run on 32a2a9b, at each locked corner's process, supply and
-passives with the temperature at 27 C (the project's stretch row `noise_figure_corners`). The gm devices and
-the quad give close to 30 % each, and the buffer about a quarter. Two thirds of the quad's share is its noise
-at the IF while the LO crosses, which is long because a 0 dBm LO puts only 285 mV peak differential on its
-gates. Every corner misses the specification's stretch figure of 15 dB, and so does every bound. The estimate
-sits 0.3 dB below the earlier arithmetic, which averaged the quad's IF density in power and so let the noise
-around the LO's harmonics reach the IF through the 100 MHz transfer (18.2 dB at tt in the CI run on fc00f7a).
-The estimate held in one quad state, before that, read 18.9 dB at tt.
+These are the noise bench's figures in the CI run on CIHASH, at each locked corner's process, supply and
+passives with the temperature at 27 C (the project's stretch row `noise_figure_corners`). The gm devices give
+about 31 %, the quad about 26 % and the buffer about a fifth. The quieter core took 3 dB off the estimate at
+tt (17.90 dB in the CI run on 32a2a9b): the gm pair's Gm doubled, a quarter of its current is bled so the
+quad keeps its share, and the rebuilt buffer's own noise fell by more than half. tt meets the specification's
+stretch figure of 15 dB by 0.06 dB, ss_cold misses it by 0.47 dB, and every corner misses the 14 dB aim. The
+bias blocks' share rose from 0.05 % to 1.5 %, because the buffer's degenerated mirror rejects less common-mode
+noise. The bound misses 15 dB at every corner.
 
-The model uses the same arithmetic on its own decks (the core held at the same phases with a 0.37 pF stand-in
-for the buffer, and the buffer alone) and gives 18.00 dB at tt in the same run (bound 19.32 dB), 0.1 dB above
+The model uses the same arithmetic on its own decks (the core held at the same phases with a 0.67 pF stand-in
+for the buffer, and the buffer alone) and gives 15.06 dB at tt in the same run (bound 16.22 dB), 0.12 dB above
 the bench. It sets the source against its own gain on the grounded load, takes the buffer's gain and noise on
 ideal drive, and feeds the bias from ideal currents. At its other corners it runs at the corner's own
-temperature (17.8 to 18.3 dB).
+temperature (14.9 to 15.4 dB).
 
 The estimate leaves out:
 
@@ -357,9 +366,12 @@ schematics with estimated wire loads on the gm gates.
 - Wire resistance in the core, because the extraction is capacitance only.
 - Mismatch of the extracted core's own devices beyond what the mismatch rows simulate (10 samples at the four
   locked corners).
-- IF frequencies outside 50 to 200 MHz, and LO levels outside -6 to +3 dBm. The LO and IF curves ran at tt,
-  and the LO curve at ff_hot_low_supply too.
+- IF frequencies outside 50 to 200 MHz, and LO levels outside -6 to +3 dBm. The LO curve ran at every locked
+  corner and the IF curve at tt.
 - Periodic noise. Both noise figures are estimates from `.noise` with the quad held at phases of the LO, and
   the Noise section lists what they leave out.
-- Long runs of the mismatch samples at tt, ff_hot and the spread's middle temperatures. The settled-window runs
-  cover ff_hot_low_supply at -40 C and ss_cold, on both loads.
+- Long runs of the mismatch samples on this circuit. The settled-window runs of the earlier circuit covered
+  ff_hot_low_supply at -40 C and ss_cold on both loads over the samples, and this circuit's covered ss_cold
+  and ff_hot_low_supply on the AC-coupled load without samples.
+- The step in the gain's temperature slope near -5 C at the ff corners, which comes from the kit's mobility
+  model of the buffer's L 0.15 um devices (`doc/notes/ff-cold-slope-break.md`). No device changes region there.

@@ -68,6 +68,27 @@ gain and the buffer's own noise added. The source is set against the model's own
 
 ## Results
 
+### The quieter core
+
+With the gm pair doubled, a quarter of it bled, R_L halved and the IF buffer rebuilt, the noise bench at the
+four locked corners at 27 C gives the figures below. They are from the CI run recorded in the README (CIRUN),
+on the extracted core. The bleed is a block of its own, taken at the RF as the gm devices are.
+
+| Corner at 27 C | NF | bound | NF, 9 phases | gm devices | R_S | bleed | quad at the IF | quad folded | R_L | IF buffer | gate feed, bias and other | gain |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.94 dB | 16.12 dB | 14.94 dB | 31.0 % | 8.2 % | 1.4 % | 19.7 % | 6.8 % | 10.9 % | 20.5 % | 1.6 % | 8.49 dB |
+| ss_cold | 15.47 dB | 16.74 dB | 15.47 dB | 30.8 % | 7.9 % | 1.5 % | 18.0 % | 7.5 % | 11.6 % | 21.4 % | 1.3 % | 8.99 dB |
+| ff_hot | 14.47 dB | 15.58 dB | 14.47 dB | 30.2 % | 8.1 % | 1.3 % | 22.1 % | 6.6 % | 10.1 % | 19.9 % | 1.8 % | 7.69 dB |
+| ff_hot_low_supply | 14.66 dB | 15.76 dB | 14.66 dB | 29.8 % | 7.7 % | 1.3 % | 21.1 % | 6.4 % | 10.3 % | 21.3 % | 2.0 % | 6.66 dB |
+
+The circuit's own noise at if_out fell from 24.6 to 16.8 nV/rtHz at tt, against a source noise at the IF
+that stayed near 3.1 nV/rtHz. The gm devices' share hardly moved (31 % against 30 %), the quad's fell from
+29 % to 26 %, and the buffer's from 23 % to 20.5 %, its own noise power to 41 % of before. The last column
+rose from under 0.1 % to 1.6 % at tt, most of it the bias blocks, because the buffer's degenerated mirror
+rejects less common-mode noise.
+
+### Before the bleed
+
 The noise bench at the four locked corners, each at 27 C, on the extracted core (commit 02db0a3,
 `signoff sim signoff/rhizo_mixer.toml noise --corner tt,ss_cold,ff_hot,ff_hot_low_supply --at temp=27
 --samples 0 -j 2 --out build/noise_corners`). The shares are of the circuit's own noise at if_out.

@@ -67,34 +67,37 @@ gives the most gain at ff_hot_low_supply with a 0 dBm LO.
 
 ## LO amplifier
 
-An LO amplifier was not built. The supply sum below leaves about 1.6 mA at tt below the specification's
-6.5 mA before the buffer grows. A class-A stage that doubles the swing on the quad gates needs a tail of
+An LO amplifier was not built. The first supply sum below left about 1.6 mA at tt below the specification's
+6.5 mA before the buffer grew, and the rebuilt buffer took 0.9 mA of it. A class-A stage that doubles the swing on the quad gates needs a tail of
 about 1.7 mA for the 60 um quad's 0.2 pF a phase (finding R50), and so about 2.3 mA for the 80 um quad, more
 at the lowest-bias corner. The weak-LO row stays missed instead (below).
 
 ## Weak-LO row
 
 The project's row `weak_lo_gain` asks for 3 dB of gain with a -6 dBm LO at every locked corner (finding R29).
-ff_hot_low_supply binds, where the gm bias runs 1.3 times its tt value and a 0 dBm LO already leaves only
-6 dB. The three recorded attempts are the bleed share (half: 2.42 dB, against the 200 mVpp floor), the quad
-width (up to 2.41 dB at 120 um with a quarter bled, 2.68 dB at 90 um with half), and the LO amplifier, which
-the supply does not allow. The best figure that keeps the other rows is 2.41 dB, and the row stays in
+ff_hot_low_supply binds, where the gm bias runs 1.36 times its tt value and a 0 dBm LO leaves 6.4 dB. The
+three recorded attempts, each in its own file under `doc/notes/weak-lo/` and named by the row's
+`out_of_reach`, are the bleed's share (half bled gave 2.42 dB, but past the 200 mVpp floor), the quad's width
+(up to 2.41 dB at 120 um with a quarter bled), and the rebuilt buffer's gain at ff (2.40 dB on the extracted
+core in CI). The supply leaves no room for an LO amplifier. The row reads 2.40 dB and stays in
 `signoff/pending`.
 
 ## Supply
 
 `benches/blocks/supply.sp` gives every block its own supply source at the operating point, with the grounded
 load (`signoff sim signoff/rhizo_mixer.toml supply --corner tt,ss_cold,ff_hot,ff_hot_low_supply --samples 0
---schematic`, on 7106b9a with today's buffer).
+--schematic`). The first sum, on 7106b9a with the earlier buffer, set the room for the buffer and the LO drive.
+The second is on f802cf2, with the rebuilt buffer.
 
-| Block, mA | tt | ss_cold | ff_hot | ff_hot_low_supply |
-|---|---|---|---|---|
-| references | 0.22 | 0.16 | 0.29 | 0.29 |
-| gm_bias | 0.42 | 0.30 | 0.59 | 0.56 |
-| mixer_core (gm pair, bleed included) | 1.69 | 1.19 | 2.36 | 2.24 |
-| IF buffer, own | 1.62 | 1.12 | 2.29 | 2.21 |
-| grounded load | 0.93 | 0.73 | 1.13 | 0.82 |
-| total | 4.89 | 3.50 | 6.67 | 6.13 |
+| Block, mA | tt, first | tt | ss_cold | ff_hot | ff_hot_low_supply |
+|---|---|---|---|---|---|
+| references | 0.22 | 0.22 | 0.16 | 0.29 | 0.29 |
+| gm_bias | 0.42 | 0.42 | 0.30 | 0.59 | 0.57 |
+| mixer_core (gm pair, bleed included) | 1.69 | 1.69 | 1.19 | 2.37 | 2.25 |
+| IF buffer, own | 1.62 | 2.54 | 1.70 | 3.67 | 3.45 |
+| grounded load | 0.93 | 0.93 | 0.72 | 1.12 | 0.82 |
+| total | 4.89 | 5.80 | 4.07 | 8.05 | 7.37 |
 
 lo_bias draws nothing from vdd of its own (its current comes from the references). The specification's
-supply row is judged at tt, where 1.6 mA is left.
+supply row is judged at tt, where 0.7 mA is left, too little for an LO amplifier's tail. Each gm side carries
+0.85 mA at tt, of which the bleed takes 0.21 mA, and the buffer's follower sinks 1.06 mA.
