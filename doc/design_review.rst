@@ -252,8 +252,9 @@ so.
      - The noise bench and the model average ``.noise`` over the quad held at 17 phases of the running LO,
        and take the gm stage and the gate feed at 2.5 GHz, carried to the IF by the quad's steering
        (``doc/notes/noise-estimate.md``). At tt the estimate was 18.20 dB against 18.87 dB held. Since R45
-       it counts the quad's noise folded down from the LO's harmonics and reads 17.90 dB, with the gm devices
-       and the quad close to 30 % each of the circuit's own noise.
+       it counts the quad's noise folded down from the LO's harmonics and read 17.90 dB, with the gm devices
+       and the quad close to 30 % each of the circuit's own noise. On the quieter core it reads 14.94 dB at
+       tt, the bleed counted as a block of its own at the RF.
      - ``noise_figure`` at tt and ``noise_figure_corners`` at the four locked corners at 27 C, both
        stretch; ``tests/test_noise.py`` with white noise through square and sine steering and a dead zone
        of known answer.

@@ -53,7 +53,7 @@ level.
 
 ## Results
 
-Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit CIHASH with an
+Every figure in this table is from one whole CI run, `.ci/run` on a clean clone of commit 7a4b71a with an
 empty HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` and
 `signoff run signoff/mixer_core.toml`. In every whole-circuit row the core (gm pair, bleed, quad and RC load
 with their wires) is the extracted layout of `mixer_core`, and the bias blocks, gm_bias, lo_bias and the IF
@@ -132,10 +132,9 @@ ss_cold). The IF buffer's tightest device keeps 66 mV above Vdsat at ss_cold.
 - The ff slope break near -5 C (R41) is the kit's mobility model of the L 0.15 um NMOS, not a region change
   (`doc/notes/ff-cold-slope-break.md`).
 
-The whole CI run took CIWALL on 8 cores and CICPU CPU minutes (CIUSER s user and CISYS s system, measured
-with `/usr/bin/time` around `.ci/run`), most of it in the spread and mixer benches over the mismatch samples on
-the extracted core, in the model and in the noise bench. The run on 32a2a9b took 75 CPU minutes, and the rise
-was not looked into. On a machine with 2 cores the same run would take about CI2CORE minutes, inside CI's
+The whole CI run took 18 minutes 35 seconds on 8 cores and 117 CPU minutes (6917 s user and 76 s system, measured
+with `/usr/bin/time` around `.ci/run`). signoff's rows took 905 s of the wall time and the planted faults
+155 s. The run on 32a2a9b took 75 CPU minutes, and the rise was not looked into. On a machine with 2 cores the same run would take about an hour, inside CI's
 120 minutes.
 
 The model (`python3 -m rhizo.model`, the `model` bench) simulates each block alone at the corner and forms the

@@ -42,7 +42,7 @@ is the worse of the two loads, as the specification's rows take it, unless a loa
 
 ## Characteristics
 
-Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit CIHASH with an empty
+Every figure in this table comes from one CI run, `.ci/run` on a clean clone of commit 7a4b71a with an empty
 HOME and a PATH whose `python3` is the system's, which ran `signoff run signoff/rhizo_mixer.toml` (verdict
 SIGNOFF OPEN, with the weak-LO row the one open item). The source column says what was simulated. "Extracted
 core" means the whole circuit with mixer_core from its extraction and the bias blocks, gm_bias, lo_bias and
@@ -263,7 +263,7 @@ this on the earlier buffer, and it was not measured again).
 The double-sideband noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis
 and its devices are silent in transient. The noise bench runs the whole mixer with its LO for the conversion
 gain and the LO's amplitude at the quad gates, then holds the quad gates at 17 phases of that LO from 0 to pi.
-At each phase it takes the gm devices', R_S's and the gate feed's noise at 2.5 GHz, where the source's 25 ohm a
+At each phase it takes the gm devices', R_S's, the bleed's and the gate feed's noise at 2.5 GHz, where the source's 25 ohm a
 leg shunts the feed and the gm devices' 1/f noise is gone, and carries it to the IF through the quad's
 steering. R_L's, the buffer's and the bias blocks' noise is taken at the 100 MHz IF and averaged in power over
 the phases. The source's noise reaches the IF in both sidebands through the gate ratio and the running mixer's
@@ -296,7 +296,7 @@ counts the whole mean square of each element's current at 2.5 GHz in place of it
 | IF buffer | 20.5 % | 21.4 % | 19.9 % | 21.3 % |
 | bias blocks and the rest | 1.5 % | 1.2 % | 1.6 % | 1.8 % |
 
-These are the noise bench's figures in the CI run on CIHASH, at each locked corner's process, supply and
+These are the noise bench's figures in the CI run on 7a4b71a, at each locked corner's process, supply and
 passives with the temperature at 27 C (the project's stretch row `noise_figure_corners`). The gm devices give
 about 31 %, the quad about 26 % and the buffer about a fifth. The quieter core took 3 dB off the estimate at
 tt (17.90 dB in the CI run on 32a2a9b): the gm pair's Gm doubled, a quarter of its current is bled so the

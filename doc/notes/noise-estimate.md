@@ -71,7 +71,7 @@ gain and the buffer's own noise added. The source is set against the model's own
 ### The quieter core
 
 With the gm pair doubled, a quarter of it bled, R_L halved and the IF buffer rebuilt, the noise bench at the
-four locked corners at 27 C gives the figures below. They are from the CI run recorded in the README (CIRUN),
+four locked corners at 27 C gives the figures below. They are from the CI run recorded in the README (on 7a4b71a),
 on the extracted core. The bleed is a block of its own, taken at the RF as the gm devices are.
 
 | Corner at 27 C | NF | bound | NF, 9 phases | gm devices | R_S | bleed | quad at the IF | quad folded | R_L | IF buffer | gate feed, bias and other | gain |
