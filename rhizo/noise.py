@@ -164,15 +164,13 @@ def device_blocks(subcircuits):
         blocks[device["path"]] = "gate_feed" if set(device["nets"]) & GM_GATES else "bias"
 
     found = set(blocks.values())
-    needed = ("rs", "rl", "gate_feed")
     # a core with a bleed_gate port must have its bleed found: devices and their R_B
     if BLEED_GATE in subcircuits[CORE_CELL][0]:
-        resistors = [path for path, block in blocks.items() if block == "bleed" and path not in
-                     {device["path"] for device in bleed}]
-        if len(bleed) < 2 or len(resistors) < 2:
-            raise MeasurementError(f"{len(bleed)} bleed devices gated by {BLEED_GATE} and {len(resistors)}"
+        resistors = sum(block == "bleed" for block in blocks.values()) - len(bleed)
+        if len(bleed) < 2 or resistors < 2:
+            raise MeasurementError(f"{len(bleed)} bleed devices gated by {BLEED_GATE} and {resistors}"
                                    f" bleed resistors from {SUPPLY} in {CORE_CELL}")
-    missing = [block for block in needed if block not in found]
+    missing = [block for block in ("rs", "rl", "gate_feed") if block not in found]
     if missing:
         raise MeasurementError(f"no device of block {', '.join(missing)} found by its nets")
     return blocks

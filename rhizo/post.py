@@ -198,9 +198,8 @@ RUNNING_FALL = 2e-6
 RUNNING_GM = 150e-6
 
 
-def gm_side_currents(folder, devices):
+def gm_side_currents(transistors, devices):
     """Drain current of each gm side, summed over the fingers that its gate net drives."""
-    transistors = netlist.core_transistors(folder, CORE_CELL, CORE_PATH)
     sides = {}
     for gate in sorted(GM_GATES):
         found = netlist.gated_by(transistors, {gate})
@@ -210,10 +209,9 @@ def gm_side_currents(folder, devices):
     return sides
 
 
-def bleed_side_currents(folder, devices):
+def bleed_side_currents(transistors, devices):
     """Drain current of the bleed into each quad source node, summed over the fingers gated by
     bleed_gate and keyed by the gm gate whose drain shares that node."""
-    transistors = netlist.core_transistors(folder, CORE_CELL, CORE_PATH)
     quad_nets = {net for device in netlist.gated_by(transistors, QUAD_GATES) for net in (device["d"], device["s"])}
     side_of = {}
     for gate in sorted(GM_GATES):
@@ -239,8 +237,9 @@ def bias_match_figures(folder):
     did not start is printed with running = 0, never dropped."""
     levels = measure.read_levels(folder / "bias_levels.txt", BIAS_LEVELS)
     devices = measure.read_show(folder / "bias_devices.txt")
-    sides = gm_side_currents(folder, devices)
-    bleed = bleed_side_currents(folder, devices)
+    transistors = netlist.core_transistors(folder, CORE_CELL, CORE_PATH)
+    sides = gm_side_currents(transistors, devices)
+    bleed = bleed_side_currents(transistors, devices)
     currents = {name: abs(levels[name]) for name in BIAS_LEVELS}
     running = (currents["rise"] > RUNNING_RISE and currents["fall"] > RUNNING_FALL
                and min(sides.values()) > RUNNING_GM)
