@@ -337,12 +337,12 @@ for the grounded and the AC-coupled load, and takes the worse, as the mixer benc
 |---|---|---|
 | Bias currents | beta multiplier and threshold reference alone, outputs held, swept from -40 to 85 C | 66.2 and 4.83 uA |
 | Weighting | the output fingers read from the netlist | 13 and 1 |
-| Gm | gm_bias and the core with the quad held, AC at 2.5 GHz into IF ports held at their DC | 3.63 mS |
-| Switching factor k_sw | the core with the LO running at 0 dBm, IF ports held, IF current against 2/pi Gm | 0.857 |
-| Z_IF | the core with the LO running and the buffer on its IF ports, driven by a 100 MHz current | 924 ohm, pole at 249 MHz |
-| Buffer and follower | if_buffer alone at 100 MHz on each load | +4.71 and -1.66 dB (AC-coupled) |
+| Gm | gm_bias and the core with the quad held, AC at 2.5 GHz into IF ports held at their DC | 7.22 mS |
+| Switching factor k_sw | the core with the LO running at 0 dBm, IF ports held, IF current against 2/pi Gm | 0.846 |
+| Z_IF | the core with the LO running and the buffer on its IF ports, driven by a 100 MHz current | 457 ohm, pole at 232 MHz |
+| Buffer and follower | if_buffer alone at 100 MHz on each load | +4.32 and -0.99 dB (AC-coupled) |
 
-The tt column is the model's run in the CI run on 32a2a9b. The block runs are plain decks in `benches/model`,
+The tt column is the model's run in the CI run on 7a4b71a. The block runs are plain decks in `benches/model`,
 with the gm_bias, lo_bias and core lines once in `biased_core.inc`, and the model runs them on the corner's
 models and cells with the points of each run in a small data file.
 

@@ -82,6 +82,15 @@ three recorded attempts, each in its own file under `doc/notes/weak-lo/` and nam
 core in CI). The supply leaves no room for an LO amplifier. The row reads 2.40 dB and stays in
 `signoff/pending`.
 
+## Faults met on the way
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The extracted core read signal_ratio 0.80 at ss_cold against 0.75 on the schematic, and id_ratio 0.961 | gm_bias's replica was one 37.5 um device and the pair one 150 um device in the schematic, while the pair is drawn as 6.25 um fingers, which carry about 7 % less per um at ss, -40 C | The pair and the replica are written as 6.25 um fingers (m=24 and m=6), so the replica matches the drawn pair: 0.755 on the extracted core |
+| The bleed reference's NMOS sink in gm_bias sat at 41 mV of margin at ff_hot_low_supply, after the fix above | The bleed replica's Vsg and the drop on R_B leave little room under bleed_gate | The input mirror's fingers went from 20 to 40 um at L 4, 87 mV of margin |
+| The loops bench stopped at every corner | Its probe of gm_bias had no load for the new bleed_gate port | The probe loads bleed_gate with 0.1 pF and the doubled gm gates with 0.3 pF each; the replica loop keeps 121 deg or more |
+| The datasheet's LO curve ran -6 dBm alone | The weak-LO row's `lo_steps = 1` applies to every run of its bench | The curve is a bench of its own, `lo_curve` in `sweeps/datasheet.toml`, on the same deck |
+
 ## Supply
 
 `benches/blocks/supply.sp` gives every block its own supply source at the operating point, with the grounded
